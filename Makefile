@@ -1,0 +1,69 @@
+# hoist-margin build and sign-off
+
+SHELL := bash
+.SHELLFLAGS := -eo pipefail -c
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+CELLS := rhsp16t
+BUILD := build
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
+LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds)
+
+.PHONY: all venv netlist layout signoff test unit pending clean
+.DELETE_ON_ERROR:
+
+all: netlist layout signoff
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+netlist: $(NETLISTS)
+
+layout: $(LAYOUTS)
+
+# xschem wants a HOME with .xschem, and undo in memory for parallel runs
+$(BUILD)/netlist/%.spice: cells/%.sch
+	mkdir -p $(BUILD)/xhome/.xschem $(@D)
+	HOME=$(abspath $(BUILD)/xhome) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+		--tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o $(@D) -N $(@F) $< > $(BUILD)/netlist/$*.xschem.log 2>&1
+	grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*" >&2; rm -f $@; exit 1; }
+
+$(BUILD)/gds/%.gds: layout/%.py layout/devices.py $(BUILD)/netlist/%.spice $(VENV)/.installed
+	mkdir -p $(@D)
+	$(PYTHON) layout/$*.py $(BUILD)/netlist/$*.spice $@
+
+# sign off every configuration; OPEN and PASS exit 0, FAIL and ERROR do not
+signoff: netlist layout
+	for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		start=$$(date +%s); \
+		signoff run $$config | tee $(BUILD)/$$(basename $$config .toml).signoff.txt; \
+		echo "== $$config took $$(( $$(date +%s) - start )) s"; \
+		tail -n 1 $(BUILD)/$$(basename $$config .toml).signoff.txt | grep -q -E '^SIGNOFF (PASS|OPEN)' \
+			|| { echo "== $$config did not pass" >&2; exit 1; }; \
+	done
+
+unit: netlist layout
+	start=$$(date +%s); \
+	PYTHONPATH=. $(PYTHON) -m pytest -q tests; \
+	echo "== unit tests took $$(( $$(date +%s) - start )) s"
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: unit signoff pending
+
+clean:
+	rm -rf $(BUILD)

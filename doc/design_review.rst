@@ -1,0 +1,144 @@
+Design review findings
+======================
+
+The plan was read by three reviewers, each hunting one kind of failure, and a second reading of the
+plan and the specification added three cases. This table keeps each finding with the test or run
+that covers it. Where that test or run does not exist yet, the column names the row of
+``signoff/pending`` that stays open until it does.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - R1
+     - The pattern read every word once per pattern, 128 bits, so ``pattern_reads`` (at least 256)
+       failed at every corner on a good array.
+     - high
+     - Every word is read after the write and again after the strikes, for both patterns
+       (4 x 64 = 256 bits).
+     - Pattern bench printing ``bits_read = 256`` at five corners. Not built: pending row
+       ``sram8x8:spec:pattern_reads``.
+   * - R2
+     - The pattern struck Q and S0 of one cell in one hold, the pair case that upsets below 10 fC,
+       and a read while a struck node was still low could flip the cell.
+     - high
+     - One strike node a cell a hold (Q or QB in the checkerboard hold, S0 or S1 in the inverse
+       hold), and reads start 20 ns after the last strike.
+     - Pattern bench and a test that no hold strikes two nodes of one cell. Not built: pending row
+       ``sram8x8:spec:pattern``.
+   * - R3
+     - Screening held hold power at ff_125 (115 nW at the paper's ratios) against the 1 nW row, so
+       every point was infeasible.
+     - high
+     - Each row is screened only at the corners it names, so hold power at tt_27.
+     - Search test with a candidate at 1.04 nW that is infeasible in screening. Not built: pending
+       row ``sizing:search:rhsp16t``.
+   * - R4
+     - A failed WWTV run added no violation, so pymoo kept a NaN point on the front as feasible.
+     - high
+     - A failed run, flip or wrong start adds a fixed violation of 10, with finite placeholder
+       objectives.
+     - Search test with a write that never flips. Not built: pending row
+       ``sizing:search:rhsp16t``.
+   * - R5
+     - Groups inferred from equal widths merge NMOS access, PMOS access and storage pull-down, which
+       are all 0.45 um at the paper's ratios.
+     - high
+     - Every instance names its group in a ``group`` attribute, and groups are never inferred.
+     - ``cells/rhsp16t.sch`` carries the attribute on all 16 devices and
+       ``tests/test_schematic.py`` checks the seven groups. The reader test with two groups at
+       0.15 um comes with the schematic reader: pending row ``sizing:search:rhsp16t``.
+   * - R6
+     - ``.ic`` does not reach ``.op`` or ``.dc``, the symmetric cell can settle at its metastable
+       point, and ``.ic`` at the rails reads leakage and strike margins optimistic.
+     - medium
+     - The hold state comes from an operating point seeded by ``.nodeset`` and checked by level.
+       Transient benches start from the operating-point levels.
+     - ``tests/test_hold.py``: DC against the transient average within 2 %, a wrong seed and a
+       mid-rail seed that must both fail the level check.
+   * - R7
+     - The CI estimate summed to 56 of 60 minutes before the corrected pattern added 5 to 10.
+     - high
+     - Pattern with 1 ns read cycles, one strike event a node type a hold, C extraction unless time
+       allows RC.
+     - ``.ci/run`` prints the time of every step. The pattern corner time comes with the array:
+       pending row ``sram8x8:spec:pattern``.
+   * - R8
+     - A sense-amplifier search with 40 samples and bisection on every evaluation needs about
+       7 CPU hours.
+     - medium
+     - Screening with 8 seeds and a stepped split, 40 samples with bisection only on the final
+       front.
+     - Sizing record of the sense-amplifier search. Not built: pending row
+       ``sizing:search:sense_amp``.
+   * - R9
+     - The pair critical charge is below 10 fC, so a 5 fC sweep passes a bisection that is off by
+       a factor of 2.
+     - medium
+     - Sweep from 0 to 20 fC in 0.5 fC steps, agreement within one step.
+     - Cross-check test of ``qcrit_pair_fc`` at tt_27. Not built: pending row
+       ``acceptance:qcrit:sweep``.
+   * - R10
+     - The resolve bench timed a rising output, but both precharged outputs start high and only
+       one falls.
+     - medium
+     - ``correct`` from the final levels, delay on the falling output.
+     - Resolve bench at nine corners and a test with the falling output missing. Not built:
+       pending row ``sense_amp:spec:sa_resolve``.
+
+Second review
+-------------
+
+The second reading found three cases by reasoning alone. Each was checked with the shortest
+simulation that the built parts allow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 30
+
+   * - id
+     - failing case
+     - status
+     - rule
+     - covering test or run
+   * - C1
+     - Sense enable comes from the ports with no stated delay from WL. At ss_m55 the split at sense
+       enable can be 25 mV, which the mismatch-free pattern still reads correctly, while an
+       amplifier with the 40 mV offset that ``sa_offset`` allows reads it wrongly.
+     - not built
+     - The sense-enable delay from WL is an array timing requirement. The pattern bench measures
+       the BL-BLB split at sense enable on every read and counts a bit as wrong below 50 mV.
+     - Pending row ``sram8x8:spec:pattern`` carries the rule until the pattern bench exists.
+   * - C2
+     - With 1 stored, N5 and P3 are on, so a strike on nb pulls Q down and a strike on nd pulls S0
+       up. A layout that keeps only Q from S0 can put nb and nd inside the 1.62 um gap. The case
+       holds: at tt_27 on the schematic, the pairs nb+nd, nb+S0 and Q+nd upset the cell at 20.5,
+       20.0 and 7.0 fC per node, against 4.5 fC for Q+S0 and more than 200 fC for any single node
+       (``study/pair_strikes.md``).
+     - layout fixed, check not built
+     - Drawn Activ on Q or nb stays at least 1.62 um from Activ on S0 or nd, and QB or na from S1
+       or nc. The spacing figures measure these sets.
+     - The layout places the two sets in separate halves of the cell. The spacing check over the
+       sets is not written yet: pending rows ``rhsp16t:spec:q_s0_spacing`` and
+       ``rhsp16t:spec:qb_s1_spacing``.
+   * - C3
+     - Every row runs at 1.2 V, and the study runs only the shortest bench at 1.08 V at two
+       corners, so a read margin lost at sf_125 and 1.08 V, or an offset above 50 mV at 1.32 V,
+       passes unseen.
+     - still open
+     - The study runs every binding electrical bench, Monte Carlo included, at 1.08 V and 1.32 V
+       at every corner including sf and fs.
+     - Only the hold bench exists. Run at every corner at 1.08 V and 1.32 V on the schematic, it
+       first flipped the cell at fs_m55 and 1.08 V, because the ``.nodeset`` seeds sat at the
+       rails. The same seeds also flipped it at ss_m55, ss_125 and ff_125 at 1.2 V. The bench now
+       seeds Q at 0.8 VDD and S0 at 0.2 VDD and holds at all 27 points. The read, write and
+       offset benches are not built: pending rows ``study:crossings:rhsp16t``,
+       ``study:crossings:sense_amp`` and ``study:crossings:sram8x8``.

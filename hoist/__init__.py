@@ -1,0 +1,1 @@
+"""hoist: sizing and measurement tool for the hoist-margin cells."""

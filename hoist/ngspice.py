@@ -1,0 +1,106 @@
+"""Batch ngspice runs at the locked corners"""
+
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+VOID = re.compile(r"\berror\b|failed|checkvalid|no such vector|no such command|singular matrix|timestep too small",
+                  re.IGNORECASE)
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class SpiceError(RuntimeError):
+    """A run that cannot give a figure."""
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    path = Path(root) / KIT
+    if not path.is_dir():
+        raise SpiceError(f"kit {KIT} not found under {root}")
+    return path
+
+
+def load_corners(limits):
+    """Return the corners of a locked limits file by name."""
+    try:
+        with open(limits, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise SpiceError(f"{limits}: no such limits file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpiceError(f"{limits}: {error}") from None
+    if data.get("kit") != KIT:
+        raise SpiceError(f"{limits}: kit {data.get('kit')!r} is not {KIT}")
+    corners = {corner["name"]: corner for corner in data.get("corner", [])}
+    if not corners:
+        raise SpiceError(f"{limits}: no corners")
+    return corners
+
+
+def header(corner):
+    """Return the model and condition lines for one corner."""
+    models = kit_root() / "libs.tech" / "ngspice" / "models"
+    return [
+        f".lib {models / 'cornerMOSlv.lib'} mos_{corner['process']}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+
+
+def compose(bench, netlists, corner):
+    """Put the corner header and the cells after the bench's title line."""
+    lines = Path(bench).read_text().splitlines()
+    if not lines:
+        raise SpiceError(f"{bench}: empty deck")
+    body = header(corner) + [f".include {Path(n).resolve()}" for n in netlists]
+    return "\n".join([lines[0]] + body + lines[1:]) + "\n"
+
+
+def run(deck, folder):
+    """Run one deck in its own folder and return the printed figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # kit init with one thread, so parallel workers share the cores
+    init = (kit_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    (folder / "run.sp").write_text(deck)
+
+    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+
+    # any error, failure or missing vector voids the run
+    if result.returncode != 0:
+        raise SpiceError(f"{folder}: ngspice exit {result.returncode}: {tail(log)}")
+    for line in log.splitlines():
+        if VOID.search(line):
+            raise SpiceError(f"{folder}: {line.strip()}")
+    return parse(log, folder)
+
+
+def parse(log, where="log"):
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SpiceError(f"{where}: unreadable figure line {line!r}") from None
+    return figures
+
+
+def tail(log, count=3):
+    return " | ".join(line.strip() for line in log.strip().splitlines()[-count:])
