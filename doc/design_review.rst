@@ -126,8 +126,9 @@ simulation that the built parts allow.
      - layout fixed, check not built
      - Drawn Activ on Q or nb stays at least 1.62 um from Activ on S0 or nd, and QB or na from S1
        or nc. The spacing figures measure these sets.
-     - The layout places the two sets in separate halves of the cell. The spacing check over the
-       sets is not written yet: pending rows ``rhsp16t:spec:q_s0_spacing`` and
+     - The layout places the two sets in separate halves of the cell, with nb to S0 the least
+       spacing at 1.66 um, and the layout script refuses a drawing below 1.62 um. The spacing
+       check over the sets is not written yet: pending rows ``rhsp16t:spec:q_s0_spacing`` and
        ``rhsp16t:spec:qb_s1_spacing``.
    * - C3
      - Every row runs at 1.2 V, and the study runs only the shortest bench at 1.08 V at two

@@ -63,3 +63,37 @@ The widths follow the paper's ratios at an access width of 0.45 um and L = 0.13 
 | internal_pullup | P6, P2 | 0.155 |
 | read_stack | P7, P3 | 0.765 |
 | read_partner | N7, N2 | 0.765 |
+
+## Layout
+
+The layout is drawn by `layout/rhsp16t.py` from the widths in the netlist, so a new sizing needs
+only `make`. The NMOS devices lie in the lower row and the PMOS devices in one NWell in the upper
+row. The cell is split into two mirrored halves. The left half holds every diffusion on Q, S1, nb
+and nc, and the right half every diffusion on QB, S0, na and nd. Diffusion on Q or nb is therefore
+kept at least 1.62 um from diffusion on S0 or nd, and QB or na from S1 or nc, because a strike
+shared by any such pair upsets the cell at a few femtocoulombs (`study/pair_strikes.md`). The
+script refuses to write a layout that breaks this spacing. BL and BLB run vertically in Metal2 at
+the cell edges, and Q, QB, S0 and S1 are labelled in the top cell so that benches can probe them
+after extraction.
+
+| figure | value |
+|---|---|
+| cell size | 7.99 um x 5.66 um (45.2 um2) |
+| Q to S0, QB to S1 Activ spacing | 3.10 um |
+| least {Q, nb} to {S0, nd} and {QB, na} to {S1, nc} spacing | 1.66 um |
+
+## Results
+
+The figures below come from `signoff run signoff/rhsp16t.toml` on the extracted netlist (RC
+parasitics), run by `make test` on 2026-12-23 at the paper's ratios.
+
+| row | bound | result |
+|---|---|---|
+| hold_power at tt_27 | at most 1.0 nW | 0.677 nW, met |
+| hold_power_hot (stretch) at 125 C | at most 50 nW | 3.10 nW (ss), 11.7 nW (sf), 17.5 nW (fs), 114.6 nW (ff), missed at ff_125 |
+| area (stretch) | at most 25 um2 | 45.2 um2, missed |
+
+The hold figure agrees with the transient average from the same state within 2 %
+(`tests/test_hold.py`, on the schematic netlist at tt_27). Every other row of the bitcell, and
+every row of the sense amplifier and the array, is listed in `signoff/pending` with the reason it
+is still open.
