@@ -1,12 +1,16 @@
 """Runner: corners, errors and figure parsing"""
 
+from pathlib import Path
+
 import pytest
 
 from hoist import ngspice
 
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "rhsp16t.limits.toml"
+
 
 def test_corners_come_from_limits():
-    corners = ngspice.load_corners("signoff/rhsp16t.limits.toml")
+    corners = ngspice.load_corners(LIMITS)
     assert len(corners) == 9
     assert corners["ss_m55"]["process"] == "ss" and corners["ss_m55"]["temp"] == -55
 

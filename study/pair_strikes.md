@@ -35,6 +35,6 @@ The pairs that include nb need about four times the charge of Q+S0. The likely r
 
 ## Notes
 
-The bisection assumes that upset is monotonic in charge. Two checks were run by hand with the same decks and are not part of the script. A sweep from 5 fC to 200 fC in 5 fC steps showed a single threshold for each case, and reducing the maximum time step from 10 ps to 1 ps did not move any threshold.
+The bisection assumes that upset is monotonic in charge. Two further checks were run once with the same decks, outside the script. A sweep from 5 fC to 200 fC in 5 fC steps showed a single threshold for each case, and reducing the maximum time step from 10 ps to 1 ps did not move any threshold.
 
 The weak levels recover slowly after a strike that does not upset the cell. After 4 fC on Q and S0, Q is at 0.80 V and S0 at 0.33 V 20 ns later, and a longer run showed Q still at 0.92 V after 1 us (0.98 V before the strike). The upset check uses the sign of each pair, so these levels are well clear of it, but a second strike in that window finds the cell with less margin.
