@@ -33,11 +33,20 @@ P_MAIN = ["nc", "Q", "S1", "S0", "VDD", "QB", "nb"]
 
 # Contacts away from the channel where a gate contact sits above them
 ANCHORS = {("nmos", "VSS"): "far", ("nmos", "Q"): "far", ("pmos", "S1"): "far", ("pmos", "VDD"): "far"}
-# A taller VDD node in the PMOS row lifts its contact clear of the via below it
-HEIGHTS = {("pmos", "VDD"): 0.45}
 
 # Contact to gate in the main strips, so that a Metal1 stub with a via pad fits beside each gate column
 MAIN_CLEARANCE = 0.22
+
+# Metal1 reach of a single contact from its Activ edge, and of a Via1 pad from its track
+CONTACT_REACH = dev.CNT_C + dev.CNT_A + dev.M1_C1
+VIA_REACH = dev.V1_A / 2 + dev.V1_C1
+# Least heights of the main nodes whose far contact shares its column with a pad at the channel edge
+# (the bar contact over VSS, a top-track via under S1 in one half and under VDD in the other). Narrow
+# neighbouring gates would otherwise leave the contact's Metal1 closer than M1.b to that pad. Both
+# follow the bar and track placement in stack_rows.
+UNDER_BAR = CONTACT_REACH + dev.M1_B - (dev.CNT_E - dev.M1_C1)
+OVER_TRACK = CONTACT_REACH + dev.M1_B + VIA_REACH - dev.CNT_A / 2 - dev.CNT_E
+HEIGHTS = {("n_main", "VSS"): UNDER_BAR, ("p_main", "S1"): OVER_TRACK, ("p_main", "VDD"): OVER_TRACK}
 # Activ-free gap between the halves. It keeps nb 1.62 um from S0 within the PMOS row (and na from S1);
 # the channel between the rows separates every other hardened pair.
 GAP = 0.35
@@ -138,14 +147,14 @@ def find_device(devices, used, kind, gate, one, other):
 
 # Drawing
 
-def items_for(plan, names, devices, used, kind, clearance=None):
+def items_for(plan, names, devices, used, kind, clearance=None, row=None):
     items = []
     for index, net in enumerate(plan):
         if index % 2 == 0:
             items.append(Diffusion(names(net), before=clearance if index else None,
                                    after=clearance if index < len(plan) - 1 else None,
                                    anchor=ANCHORS.get((kind, net), "edge"),
-                                   least_height=HEIGHTS.get((kind, net), 0.0)))
+                                   least_height=HEIGHTS.get((row, net), 0.0)))
         else:
             name, device = find_device(devices, used, kind, names(net), names(plan[index - 1]), names(plan[index + 1]))
             items.append(Gate(name, round(device["w"] / dev.GRID) * dev.GRID, round(device["l"] / dev.GRID) * dev.GRID))
@@ -169,9 +178,9 @@ def size_halves(devices):
         halves.append(dict(
             names=names,
             n_access=items_for(N_ACCESS, names, devices, used, "nmos"),
-            n_main=items_for(N_MAIN, names, devices, used, "nmos", MAIN_CLEARANCE),
+            n_main=items_for(N_MAIN, names, devices, used, "nmos", MAIN_CLEARANCE, "n_main"),
             p_access=items_for(P_ACCESS, names, devices, used, "pmos"),
-            p_main=items_for(P_MAIN, names, devices, used, "pmos", MAIN_CLEARANCE)))
+            p_main=items_for(P_MAIN, names, devices, used, "pmos", MAIN_CLEARANCE, "p_main")))
     if unused := sorted(set(devices) - used):
         raise LayoutError(f"netlist devices with no place in the layout: {', '.join(unused)}")
     return halves
@@ -195,7 +204,12 @@ def stack_rows(halves):
     rows["ptap_top"] = rows["ptap_bottom"] + dev.CONTACTED
     rows["wwl_bottom"] = rows["ptap_top"] + dev.GAT_D
     wwl_top = rows["wwl_bottom"] + dev.GAT_A
-    rows["n_top"] = snap(max(wwl_top + dev.GAT_B + dev.GAT_C + widest_gate("n"), wwl_top + dev.GAT_D + tallest_activ("n")))
+    rows["wwl_pin"] = rows["ptap_top"] + dev.M1_B + dev.CNT_A / 2
+
+    # Keep the NMOS row clear of the WWL pin in the gap, whose Metal1 reaches under the nb contacts
+    pin_clearance = max(dev.M1_B + CONTACT_REACH, dev.CNT_E + dev.CONTACTED)
+    rows["n_top"] = snap(max(wwl_top + dev.GAT_B + dev.GAT_C + widest_gate("n"), wwl_top + dev.GAT_D + tallest_activ("n"),
+                             rows["wwl_pin"] + dev.CNT_A / 2 + pin_clearance))
     rows["bar_bottom"] = rows["n_top"] + dev.GAT_D
     rows["bar_contact"] = rows["n_top"] + dev.CNT_E + dev.CNT_A / 2
     bar_pad_top = rows["bar_contact"] + dev.POLY_PAD / 2
@@ -209,7 +223,10 @@ def stack_rows(halves):
     rows["p_bottom"] = rows["tracks"][TRACKS[-1]] + dev.CNT_A / 2 + dev.CNT_E
     p_top = rows["p_bottom"] + tallest_activ("p")
     rows["wl_bottom"] = snap(max(rows["p_bottom"] + widest_gate("p") + dev.GAT_C + dev.GAT_B, p_top + dev.GAT_D))
-    rows["ntap_bottom"] = snap(max(rows["wl_bottom"] + dev.GAT_A + dev.GAT_D, p_top + dev.PSD_I + dev.PSD_D1))
+
+    # Keep the S1 link and the WL pin, one Metal1 space under the rail, clear of the PMOS contacts below them
+    rows["ntap_bottom"] = snap(max(rows["wl_bottom"] + dev.GAT_A + dev.GAT_D, p_top + dev.PSD_I + dev.PSD_D1,
+                                   rows["p_bottom"] + pin_clearance + dev.CNT_A + dev.M1_B))
     rows["ntap_top"] = rows["ntap_bottom"] + dev.CONTACTED
     rows["top"] = rows["ntap_top"] + dev.NW_E
     rows["nwell_bottom"] = rows["p_bottom"] - dev.NW_C
@@ -217,8 +234,9 @@ def stack_rows(halves):
         raise LayoutError("the channel is too short for the NWell edge")
 
     # Place the Q link and the S1 link one Metal1 space from the rails
-    rows["q_link"] = rows["ptap_top"] + dev.M1_B + dev.V1_A / 2 + dev.V1_C1
+    rows["q_link"] = rows["ptap_top"] + dev.M1_B + VIA_REACH
     rows["s1_link"] = rows["ntap_bottom"] - dev.M1_B - dev.M1_A / 2
+    rows["wl_pin"] = rows["ntap_bottom"] - dev.M1_B - dev.CNT_A / 2
     return rows
 
 
@@ -227,14 +245,13 @@ def draw_half(view, half, rows, margin, vias):
     names, tracks = half["names"], rows["tracks"]
     n_top, p_bottom = rows["n_top"], rows["p_bottom"]
     pad_width = dev.V1_A + 2 * dev.V1_C
-    via_reach = dev.V1_A / 2 + dev.V1_C1
     pad_length = dev.least_length(pad_width, dev.M1_D)
 
-    # Place the strips
+    # Place the strips, the main ones Act.b clear of the longer access strip
     n_access = dev.strip(view, "nmos", margin, n_top, "top", half["n_access"])
-    main_left = n_access.right + dev.ACT_B
-    n_main = dev.strip(view, "nmos", main_left, n_top, "top", half["n_main"])
     p_access = dev.strip(view, "pmos", margin, p_bottom, "bottom", half["p_access"])
+    main_left = max(n_access.right, p_access.right) + dev.ACT_B
+    n_main = dev.strip(view, "nmos", main_left, n_top, "top", half["n_main"])
     p_main = dev.strip(view, "pmos", main_left, p_bottom, "bottom", half["p_main"])
     n_bitline, wwl_gate, access_q = n_access.items
     p_bitline, wl_gate, access_s1 = p_access.items
@@ -285,9 +302,9 @@ def draw_half(view, half, rows, margin, vias):
             view.box(dev.GATPOLY, gate.left, y, gate.right, p_bottom)
         dev.poly_contact(view, gate.centre, y, via_above=True)
         if names(net) == TRACKS[-1]:
-            dev.wire(view, 1, gate.centre, y - via_reach, gate.centre, y - via_reach + pad_length, pad_width)
+            dev.wire(view, 1, gate.centre, y - VIA_REACH, gate.centre, y - VIA_REACH + pad_length, pad_width)
         else:
-            dev.wire(view, 1, gate.centre, y + via_reach, gate.centre, y + via_reach - pad_length, pad_width)
+            dev.wire(view, 1, gate.centre, y + VIA_REACH, gate.centre, y + VIA_REACH - pad_length, pad_width)
         vias[names(net)].append(view.x(gate.centre))
 
     # Join both S1 nodes above the PMOS row, then take the access one down to its track
@@ -370,8 +387,7 @@ def build(devices):
 
     # Run the word-line poly across the cell, each with one contact and its pin in the gap
     pin_half = dev.least_length(dev.CNT_A, dev.M1_D / 2)
-    for name, bottom, contact_y in (("WWL", rows["wwl_bottom"], rows["ptap_top"] + dev.M1_B + dev.CNT_A / 2),
-                                    ("WL", rows["wl_bottom"], rows["ntap_bottom"] - dev.M1_B - dev.CNT_A / 2)):
+    for name, bottom, contact_y in (("WWL", rows["wwl_bottom"], rows["wwl_pin"]), ("WL", rows["wl_bottom"], rows["wl_pin"])):
         canvas.box(dev.GATPOLY, margin, bottom, width - margin, bottom + dev.GAT_A)
         canvas.box(dev.GATPOLY, axis - dev.POLY_PAD / 2, min(bottom, contact_y - dev.POLY_PAD / 2),
                    axis + dev.POLY_PAD / 2, max(bottom + dev.GAT_A, contact_y + dev.POLY_PAD / 2))
