@@ -333,11 +333,14 @@ def least_spacing(activ_by_net):
             one += activ_by_net.get(net, db.Region())
         for net in second:
             other += activ_by_net.get(net, db.Region())
-        pairs = one.separation_check(other, dev.units(5.0))
-        least = min((pair.distance() * dev.DBU for pair in pairs.each()), default=None)
         key = f"{'/'.join(sorted(first))} to {'/'.join(sorted(second))}"
-        if least is None:
-            raise LayoutError(f"no Activ of {key} within 5 um: the nets were not drawn")
+        if one.is_empty() or other.is_empty():
+            raise LayoutError(f"no Activ on one side of {key}: the nets were not drawn")
+
+        # Sets farther apart than the search range count as the range itself
+        reach = 5.0
+        pairs = one.separation_check(other, dev.units(reach))
+        least = min((pair.distance() * dev.DBU for pair in pairs.each()), default=reach)
         if least < HARDENED_SPACING - 1e-9:
             raise LayoutError(f"Activ of {key} is {least:.3f} um apart, less than {HARDENED_SPACING} um")
         spacing[key] = least

@@ -64,3 +64,47 @@ def test_real_netlist_gives_labelled_cell(tmp_path):
             if layout.get_info(index).datatype == 2 and not top.shapes(index).is_empty()}
     for port in PORTS:
         assert any(datatype == 25 and layer in pins for layer, datatype in texts[port]), f"{port} has no pin"
+
+
+def spacing_guard():
+    sys.path.insert(0, str(SCRIPT.parent))
+    import rhsp16t
+
+    return rhsp16t
+
+
+def activ(left, right):
+    import klayout.db as db
+
+    return db.Region(db.Box(round(left * 1000), 0, round(right * 1000), 450))
+
+
+@pytest.mark.parametrize("gap, passes", [(1.615, False), (1.62, True), (1.625, True)])
+def test_spacing_guard_at_its_limit(gap, passes):
+    cell = spacing_guard()
+    nets = {"Q": activ(0.0, 0.6), "S0": activ(0.6 + gap, 1.2 + gap),
+            "QB": activ(10.0, 10.6), "S1": activ(20.0, 20.6)}
+    if passes:
+        spacing = cell.least_spacing(nets)
+        assert spacing["Q/nb to S0/nd"] == pytest.approx(gap)
+        assert spacing["QB/na to S1/nc"] == pytest.approx(5.0)
+    else:
+        with pytest.raises(cell.LayoutError, match="1.615 um apart"):
+            cell.least_spacing(nets)
+
+
+@pytest.mark.parametrize("close", ["nb", "nd"])
+def test_spacing_guard_takes_least_of_set(close):
+    # a stack node closer than Q and S0 sets the figure, on either side
+    cell = spacing_guard()
+    nets = {"Q": activ(0.0, 0.6), "S0": activ(4.0, 4.6), "QB": activ(10.0, 10.6), "S1": activ(20.0, 20.6)}
+    nets[close] = activ(2.1, 2.3) if close == "nb" else activ(2.4, 2.6)
+    spacing = cell.least_spacing(nets)
+    assert spacing["Q/nb to S0/nd"] == pytest.approx(1.7 if close == "nb" else 1.8)
+
+
+def test_spacing_guard_refuses_missing_net():
+    cell = spacing_guard()
+    nets = {"Q": activ(0.0, 0.6), "QB": activ(10.0, 10.6), "S1": activ(20.0, 20.6)}
+    with pytest.raises(cell.LayoutError, match="not drawn"):
+        cell.least_spacing(nets)

@@ -49,3 +49,16 @@ def test_unknown_command_voids_run(tmp_path):
     deck = "* unknown command\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nnosuchcommand 3\n.endc\n.end\n"
     with pytest.raises(ngspice.SpiceError, match="no such command"):
         ngspice.run(deck, tmp_path)
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(ngspice.SpiceError, match="unreadable figure"):
+        ngspice.parse("hold_power_nw = 0.68.63\n")
+
+
+def test_missing_netlist_voids_run(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* missing cell\nx1 a 0 rhsp16t_absent\n.control\nop\n.endc\n.end\n")
+    corner = ngspice.load_corners(LIMITS)["tt_27"]
+    with pytest.raises(ngspice.SpiceError):
+        ngspice.run(ngspice.compose(deck, [tmp_path / "absent.spice"], corner), tmp_path / "run")
