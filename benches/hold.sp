@@ -21,6 +21,8 @@ vwwl wwl 0 0
 .nodeset v(xone.q)={0.8*vdd} v(xone.qb)=0 v(xone.s1)={vdd} v(xone.s0)={0.2*vdd}
 .nodeset v(xzero.q)=0 v(xzero.qb)={0.8*vdd} v(xzero.s1)={0.2*vdd} v(xzero.s0)={vdd}
 
+.option itl1=200
+
 .control
 op
 

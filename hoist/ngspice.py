@@ -5,11 +5,12 @@ import re
 import shutil
 import subprocess
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
-VOID = re.compile(r"\berror\b|failed|checkvalid|no such vector|no such command|singular matrix|timestep too small",
-                  re.IGNORECASE)
+VOID = re.compile(r"\berror\b|failed|checkvalid|no such vector|no such command|singular matrix|timestep too small"
+                  r"|iteration limit", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -44,22 +45,34 @@ def load_corners(limits):
     return corners
 
 
-def header(corner):
-    """Return the model and condition lines for one corner."""
+def header(corner, seed=None):
+    """Return the model and condition lines for one corner, or one mismatch sample."""
     models = kit_root() / "libs.tech" / "ngspice" / "models"
-    return [
-        f".lib {models / 'cornerMOSlv.lib'} mos_{corner['process']}",
+    section = f"mos_{corner['process']}"
+    lines = []
+    if seed is not None:
+        if corner["process"] != "tt":
+            raise SpiceError(f"mismatch samples are taken at the typical process, not {corner['process']}")
+        section += "_mismatch"
+        lines.append(f".option seed={int(seed)}")
+    return [f".lib {models / 'cornerMOSlv.lib'} {section}"] + lines + [
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ]
 
 
-def compose(bench, netlists, corner):
+def compose(bench, netlists, corner, seed=None):
     """Put the corner header and the cells after the bench's title line."""
-    lines = Path(bench).read_text().splitlines()
+    bench = Path(bench)
+    if not bench.is_file():
+        raise SpiceError(f"{bench}: no such bench")
+    lines = bench.read_text().splitlines()
     if not lines:
         raise SpiceError(f"{bench}: empty deck")
-    body = header(corner) + [f".include {Path(n).resolve()}" for n in netlists]
+    for netlist in netlists:
+        if not Path(netlist).is_file():
+            raise SpiceError(f"{netlist}: no such netlist")
+    body = header(corner, seed) + [f".include {Path(n).resolve()}" for n in netlists]
     return "\n".join([lines[0]] + body + lines[1:]) + "\n"
 
 
@@ -88,6 +101,27 @@ def run(deck, folder):
         if VOID.search(line):
             raise SpiceError(f"{folder}: {line.strip()}")
     return parse(log, folder)
+
+
+def run_many(jobs, workers):
+    """Run (deck, folder) pairs on a pool of workers, one ngspice thread each.
+
+    Returns one entry per job in order, the figures or the SpiceError that voided it.
+    """
+    folders = [Path(folder).resolve() for _, folder in jobs]
+    if len(set(folders)) != len(folders):
+        raise SpiceError("two runs share one folder")
+    if workers < 1:
+        raise SpiceError(f"workers must be at least 1, not {workers}")
+
+    def attempt(job):
+        try:
+            return run(*job)
+        except SpiceError as error:
+            return error
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(attempt, jobs))
 
 
 def parse(log, where="log"):

@@ -1,0 +1,47 @@
+"""Figures from the data that a bench wrote"""
+
+import os
+import sys
+from pathlib import Path
+
+from hoist import measures
+
+
+def rsnm(folder):
+    forced, out_a, out_b, *inner = measures.load_table(Path(folder) / "rsnm.dat", 7, least_rows=100)[1:]
+    upper, lower = measures.rsnm_rotated(forced, out_a, out_b, inner)
+    return {"rsnm_upper_mv": 1e3 * float(upper), "rsnm_lower_mv": 1e3 * float(lower),
+            "rsnm_mv": 1e3 * float(min(upper, lower))}
+
+
+def wwtv(folder):
+    columns = measures.load_table(Path(folder) / "wwtv.dat", 10, least_rows=100)
+    time, vdd, wwl = columns[0], columns[1], columns[2]
+    one = measures.write_trip(time, wwl, *columns[3:7], stored=1, vdd=vdd[0])
+    zero = measures.write_trip(time, wwl, *columns[7:11], stored=0, vdd=vdd[0])
+    return {"wwtv_one_mv": 1e3 * one, "wwtv_zero_mv": 1e3 * zero, "wwtv_mv": float(measures.wwtv_mv(one, zero))}
+
+
+BENCHES = {"rsnm": rsnm, "wwtv": wwtv}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python -m hoist.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("hoist.post: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except measures.MeasureError as error:
+        print(f"hoist.post {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -35,9 +35,9 @@ everything that failed is listed in `signoff/pending`, which `make test` prints 
 | `cells/` | xschem schematics, each device with its `group` attribute |
 | `layout/` | klayout.db device primitives and cell layout scripts |
 | `benches/` | ngspice testbenches that `signoff` runs on the extracted cells |
-| `hoist/` | the Python tool: ngspice runner at the locked corners |
+| `hoist/` | the Python tool: schematic reader, deck writer, ngspice runner and measures |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
-| `tests/` | unit tests, with own inputs in `tests/cases/` |
+| `tests/` | unit tests, with own inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design review table |
 | `study/` | simulation studies outside CI |
 
@@ -82,6 +82,41 @@ after extraction.
 | Q to S0, QB to S1 Activ spacing | 3.10 um |
 | least {Q, nb} to {S0, nd} and {QB, na} to {S1, nc} spacing | 1.66 um |
 
+## Testbenches
+
+Every testbench instantiates the cell by name and is run by `signoff` on the extracted netlist at
+the corners of `signoff/rhsp16t.limits.toml`. RSNM and WWTV write their waveforms with `wrdata`, and
+a post script (`python -m hoist.post`) takes the figure from them with the same measure that the
+sizing search uses.
+
+| bench | bias | figure |
+|---|---|---|
+| `benches/hold.sp` | hold, bit lines at VDD, state from a seeded operating point | `hold_power_nw`, the larger of the two stored values |
+| `benches/rsnm.sp` | read (WL low, BL and BLB at VDD), Q forced in one cell and QB in another, DC sweep in 1.2 mV steps | `rsnm_mv`, the smaller lobe by the rotated-square method |
+| `benches/wwtv.sp` | WWL rising and WL falling over 20 ns, bit lines at the new data, state from a seeded operating point | `wwtv_mv`, VDD minus WWL at the later of the Q/QB and S1/S0 crossings, lower of both directions |
+
+A run fails, and gives no figure, when ngspice reports an error or a convergence failure, when a
+half cell does not invert or S1 and S0 do not follow Q at the ends of the butterfly sweep, when the
+butterfly has only one lobe, or when a write starts in the wrong state, never flips or flips back.
+
+## hoist
+
+`hoist` is the Python side of the flow. It reads the schematic, writes decks and measures what
+ngspice wrote, so that the sizing search and `signoff` judge the same figure.
+
+| module | use |
+|---|---|
+| `hoist/schematic.py` | reads `cells/NAME.sch`: every device with its symbol, W, L, fingers and `group` |
+| `hoist/ngspice.py` | writes a deck from a bench at one corner or mismatch sample of the locked limits, and runs ngspice in batch |
+| `hoist/measures.py` | RSNM (rotated square and direct search) and write-trip measures |
+| `hoist/post.py` | figures from a bench's data, for `signoff` post scripts and for hoist |
+| `hoist/benches.py` | one bench run with all of its figures |
+
+Each run has its own folder, with the kit's `.spiceinit` and one ngspice thread, so several runs
+can share the cores (`ngspice.run_many`). Runs are limited by counts only: the benches set the
+iteration limits (`itl1`, `itl2`, `itl4`), and no run is stopped by a clock. Mismatch samples use
+the kit's `mos_tt_mismatch` section with a fixed `.option seed`, as `signoff` does.
+
 ## Results
 
 The figures below come from `signoff run signoff/rhsp16t.toml` on the extracted netlist (RC
@@ -89,11 +124,44 @@ parasitics), run by `make test` on 2026-12-23 at the paper's ratios.
 
 | row | bound | result |
 |---|---|---|
+| rsnm, every corner | at least 150 mV | 168.7 mV at sf_125 (worst), met |
+| rsnm_mc, 40 samples at tt_27 | mean minus 3 sigma at least 100 mV | 171.4 mV (mean 193.4 mV, sigma 7.3 mV), met |
+| wwtv, every corner | at least 250 mV | 492.4 mV at ss_m55 (worst), met |
 | hold_power at tt_27 | at most 1.0 nW | 0.677 nW, met |
-| hold_power_hot (stretch) at 125 C | at most 50 nW | 3.10 nW (ss), 11.7 nW (sf), 17.5 nW (fs), 114.6 nW (ff), missed at ff_125 |
+| hold_power_hot (stretch) at 125 C | at most 50 nW | 114.6 nW at ff_125, missed |
 | area (stretch) | at most 25 um2 | 45.2 um2, missed |
 
-The hold figure agrees with the transient average from the same state within 2 %
-(`tests/test_hold.py`, on the schematic netlist at tt_27). Every other row of the bitcell, and
-every row of the sense amplifier and the array, is listed in `signoff/pending` with the reason it
-is still open.
+| corner | RSNM (mV) | WWTV (mV) | hold power (nW) |
+|---|---|---|---|
+| tt_27 | 203.0 | 588.5 | 0.677 |
+| ss_m55 | 216.4 | 492.4 | |
+| ss_125 | 196.4 | 581.6 | 3.10 |
+| ff_m55 | 205.8 | 602.3 | |
+| ff_125 | 183.7 | 650.8 | 114.6 |
+| sf_m55 | 188.5 | 556.0 | |
+| sf_125 | 168.7 | 631.4 | 11.7 |
+| fs_m55 | 230.8 | 541.0 | |
+| fs_125 | 212.1 | 622.0 | 17.5 |
+
+The planted fault `wide_s_pullups` (P2 and P6 at the 0.45 um read-access width) moves WWTV by 10.7
+mV at most (ff_125) and by 2.8 mV at the worst corner (ss_m55), so the WWTV row does not catch it.
+The fault stays in the configuration and its miss is listed in `signoff/pending`.
+
+Each measure is compared with a second method by `make test`, at tt_27 on the schematic netlist:
+
+| figure | second method | agreement | result |
+|---|---|---|---|
+| hold_power_nw | transient average from the same state | 2 % | 0.6863 against 0.6863 nW |
+| rsnm_mv | largest nested square by direct search on the unrotated curves | 2 mV | 203.27 against 203.25 mV |
+| wwtv_mv | DC sweep of the word lines, crossings found by ngspice `meas` | 20 mV | 618.9 against 695.2 mV, missed |
+
+The WWTV comparison is a listed miss (`tests/test_benches.py`, marked xfail). The 20 ns ramp crosses
+about 1.3 ns after the DC trip point, because the write takes that long to complete near the trip, so
+the ramp figure reads 76 mV lower. With the ramp stretched to 2 us the same bench and measure give
+690.2 mV, within 5 mV of the DC sweep, and that case is kept as a passing test. The ramp figure is
+the lower, so the 20 ns row is the stricter of the two.
+
+At 1.08 V, RSNM falls to 144.6 mV at sf_125 on the schematic (`study/crossings.md`), below its
+bound. That case stays listed under `study:crossings:rhsp16t` until the sizing search holds it.
+Every other row of the bitcell, and every row of the sense amplifier and the array, is listed in
+`signoff/pending` with the reason it is still open.
