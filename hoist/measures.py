@@ -159,9 +159,8 @@ def _first_flip(time, difference, stored):
     flipped = np.nonzero(sign * difference < 0)[0]
     if flipped.size == 0:
         return None
+    # the start check keeps the first sample on the stored side
     index = flipped[0]
-    if index == 0:
-        raise MeasureError("cell starts in the written state")
     before, after = difference[index - 1], difference[index]
     return time[index - 1] + (time[index] - time[index - 1]) * before / (before - after)
 

@@ -22,6 +22,15 @@ def inner(name):
     return measures.load_table(CASES / f"{name}.dat", 7)[4:]
 
 
+def post_figures(bench, case, folder, capsys):
+    """Run the post script on a written case and return what it printed."""
+    (folder / f"{bench}.dat").write_text((CASES / f"{case}.dat").read_text())
+    assert post.main(["post", bench, str(folder)]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    return {name: float(value) for name, value in (line.split(" = ") for line in printed.strip().splitlines())}
+
+
 # rotated squares
 
 @pytest.mark.parametrize("name, upper, lower", [("rsnm_upper_small", 0.15, 0.25),
@@ -96,13 +105,9 @@ def test_sweep_must_increase():
 # data files
 
 def test_post_prints_rsnm(tmp_path, capsys):
-    (tmp_path / "rsnm.dat").write_text((CASES / "rsnm_lower_small.dat").read_text())
-    assert post.main(["post", "rsnm", str(tmp_path)]) == 0
-    printed = capsys.readouterr().out
-    print(printed)
-    figures = dict(line.split(" = ") for line in printed.strip().splitlines())
-    assert float(figures["rsnm_mv"]) == pytest.approx(150.0, abs=0.1)
-    assert float(figures["rsnm_upper_mv"]) == pytest.approx(250.0, abs=0.1)
+    figures = post_figures("rsnm", "rsnm_lower_small", tmp_path, capsys)
+    assert figures["rsnm_mv"] == pytest.approx(150.0, abs=0.1)
+    assert figures["rsnm_upper_mv"] == pytest.approx(250.0, abs=0.1)
 
 
 @pytest.mark.parametrize("bench", ["rsnm", "wwtv"])
@@ -188,12 +193,10 @@ def test_start_level_just_past_half(level, good):
             measures.write_trip(TIME, WWL, q, qb, s1, s0, stored=1, vdd=VDD)
 
 
-def test_post_prints_wwtv(tmp_path, capsys):
-    (tmp_path / "wwtv.dat").write_text((CASES / "wwtv_unequal.dat").read_text())
-    assert post.main(["post", "wwtv", str(tmp_path)]) == 0
-    printed = capsys.readouterr().out
-    print(printed)
-    figures = dict(line.split(" = ") for line in printed.strip().splitlines())
-    assert float(figures["wwtv_one_mv"]) == pytest.approx(600.0, abs=1.0)
-    assert float(figures["wwtv_zero_mv"]) == pytest.approx(540.0, abs=1.0)
-    assert float(figures["wwtv_mv"]) == pytest.approx(540.0, abs=1.0)
+@pytest.mark.parametrize("case, one, zero", [("wwtv_unequal", 600.0, 540.0),
+                                             ("wwtv_unequal_reversed", 540.0, 600.0)])
+def test_post_prints_wwtv(tmp_path, capsys, case, one, zero):
+    figures = post_figures("wwtv", case, tmp_path, capsys)
+    assert figures["wwtv_one_mv"] == pytest.approx(one, abs=1.0)
+    assert figures["wwtv_zero_mv"] == pytest.approx(zero, abs=1.0)
+    assert figures["wwtv_mv"] == pytest.approx(540.0, abs=1.0)

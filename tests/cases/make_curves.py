@@ -74,7 +74,8 @@ if __name__ == "__main__":
 
     # WWL is 0.6 V at 11 ns and 0.66 V at 12 ns
     write_ramp("wwtv_unequal", (10e-9, 11e-9), (12e-9, 11e-9))
-    print("wrote wwtv_unequal")
+    write_ramp("wwtv_unequal_reversed", (12e-9, 11e-9), (10e-9, 11e-9))
+    print("wrote wwtv_unequal and wwtv_unequal_reversed")
 
     # garble one line of a good file each
     for name, source, line, damage in (
