@@ -47,7 +47,7 @@ VIA_REACH = dev.V1_A / 2 + dev.V1_C1
 UNDER_BAR = CONTACT_REACH + dev.M1_B - (dev.CNT_E - dev.M1_C1)
 OVER_TRACK = CONTACT_REACH + dev.M1_B + VIA_REACH - dev.CNT_A / 2 - dev.CNT_E
 HEIGHTS = {("n_main", "VSS"): UNDER_BAR, ("p_main", "S1"): OVER_TRACK, ("p_main", "VDD"): OVER_TRACK}
-# Activ-free gap between the halves. It keeps nb 1.62 um from S0 within the PMOS row (and na from S1);
+# Activ-free gap between the halves. It keeps nb at least 1.62 um from S0 within the PMOS row (and na from S1);
 # the channel between the rows separates every other hardened pair.
 GAP = 0.35
 # Horizontal Metal2 tracks that cross the gap, lowest first
@@ -278,9 +278,11 @@ def draw_half(view, half, rows, margin, vias):
     dev.wire(view, 2, access_q.centre - reach, link, main_q.centre + reach, link)
     track_via(names("Q"), main_q.centre)
 
-    # Run nc and nb straight across the channel
-    for n_side, p_side in ((n_nc, p_nc), (n_nb, p_nb)):
+    # Run nc and nb straight across the channel, each labelled at its middle
+    for net, n_side, p_side in (("nc", n_nc, p_nc), ("nb", n_nb, p_nb)):
         dev.wire(view, 1, n_side.centre, n_side.contact_ys[0], n_side.centre, p_side.contact_ys[0])
+        middle = round((n_side.contact_ys[0] + p_side.contact_ys[0]) / 2 / dev.GRID) * dev.GRID
+        view.label(1, names(net), n_side.centre, middle)
 
     # Tie the sources to the rails
     dev.wire(view, 1, vss.centre, rows["ptap_top"], vss.centre, vss.contact_ys[0])

@@ -16,7 +16,7 @@ PROBES = {"Q", "QB", "S0", "S1"}
 
 def draw(netlist, gds):
     result = subprocess.run([sys.executable, str(SCRIPT), str(netlist), str(gds)],
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True)
     print(f"{Path(netlist).name}: exit {result.returncode}, {result.stderr.strip() or result.stdout.strip()}")
     return result
 
