@@ -61,8 +61,12 @@ def header(corner, seed=None):
     ]
 
 
-def compose(bench, netlists, corner, seed=None):
-    """Put the corner header and the cells after the bench's title line."""
+def compose(bench, netlists, corner, seed=None, params=None, head=None):
+    """Put the corner header, the bench parameters and the cells after the bench's title line.
+
+    head replaces the corner header with lines of the caller's own, such as an
+    .include of the header that signoff writes for a command bench.
+    """
     bench = Path(bench)
     if not bench.is_file():
         raise SpiceError(f"{bench}: no such bench")
@@ -72,7 +76,9 @@ def compose(bench, netlists, corner, seed=None):
     for netlist in netlists:
         if not Path(netlist).is_file():
             raise SpiceError(f"{netlist}: no such netlist")
-    body = header(corner, seed) + [f".include {Path(n).resolve()}" for n in netlists]
+    body = list(head) if head is not None else header(corner, seed)
+    body += [f".param {name}={value:.9g}" for name, value in (params or {}).items()]
+    body += [f".include {Path(n).resolve()}" for n in netlists]
     return "\n".join([lines[0]] + body + lines[1:]) + "\n"
 
 
