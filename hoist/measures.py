@@ -165,9 +165,7 @@ def _first_flip(time, difference, stored):
     return time[index - 1] + (time[index] - time[index - 1]) * before / (before - after)
 
 
-def write_trip(time, wwl, q, qb, s1, s0, stored, vdd):
-    """Return VDD minus WWL (V) at the later of the Q/QB and S1/S0 crossings."""
-    time, wwl, q, qb, s1, s0 = (np.asarray(values, dtype=float) for values in (time, wwl, q, qb, s1, s0))
+def _check_start(q, qb, s1, s0, stored, vdd):
     half = vdd / 2
     if stored:
         start = q[0] > half and qb[0] < half and s1[0] > half and s0[0] < half
@@ -176,6 +174,12 @@ def write_trip(time, wwl, q, qb, s1, s0, stored, vdd):
     if not start:
         raise MeasureError(f"stored {int(stored)} cell starts in the wrong state: Q {q[0]:.3f} QB {qb[0]:.3f} "
                            f"S1 {s1[0]:.3f} S0 {s0[0]:.3f} V")
+
+
+def write_trip(time, wwl, q, qb, s1, s0, stored, vdd):
+    """Return VDD minus WWL (V) at the later of the Q/QB and S1/S0 crossings."""
+    time, wwl, q, qb, s1, s0 = (np.asarray(values, dtype=float) for values in (time, wwl, q, qb, s1, s0))
+    _check_start(q, qb, s1, s0, stored, vdd)
 
     flips = [_first_flip(time, q - qb, stored), _first_flip(time, s1 - s0, stored)]
     if None in flips:
@@ -189,3 +193,76 @@ def write_trip(time, wwl, q, qb, s1, s0, stored, vdd):
 def wwtv_mv(one, zero):
     """Return the lower write-trip voltage (mV) of the two write directions."""
     return 1e3 * min(one, zero)
+
+
+# access times
+
+def _first_above(time, values, level, start=0):
+    """Return the time where values first rise to level at or after index start."""
+    above = np.nonzero(values[start:] >= level)[0]
+    if above.size == 0:
+        return None, None
+    index = start + above[0]
+    if index == 0:
+        return time[0], 0
+    before, after = values[index - 1], values[index]
+    return time[index - 1] + (time[index] - time[index - 1]) * (level - before) / (after - before), index
+
+
+def read_access(time, wl, bl, blb, q, qb, s1, s0, stored, vdd, split=0.05):
+    """Return the time (s) from WL falling through VDD/2 to the given bit-line split.
+
+    Stored 1 discharges BLB and stored 0 discharges BL, so the split is taken with that sign.
+    """
+    time, wl, bl, blb, q, qb, s1, s0 = (np.asarray(values, dtype=float)
+                                        for values in (time, wl, bl, blb, q, qb, s1, s0))
+    _check_start(q, qb, s1, s0, stored, vdd)
+    if min(bl[0], blb[0]) < vdd - split / 2:
+        raise MeasureError(f"stored {int(stored)} bit lines start below VDD: BL {bl[0]:.3f} BLB {blb[0]:.3f} V")
+
+    fall, index = _first_above(time, -wl, -vdd / 2)
+    if fall is None or index == 0:
+        raise MeasureError(f"stored {int(stored)} word line does not fall through VDD/2")
+
+    # the bit lines must not split before the word line
+    difference = bl - blb if stored else blb - bl
+    early = np.abs(difference[:index]).max()
+    if early >= split:
+        raise MeasureError(f"stored {int(stored)} bit lines split by {early * 1e3:.1f} mV before the word line")
+
+    arrival, _ = _first_above(time, difference, split, index)
+    wrong_way, _ = _first_above(time, -difference, split, index)
+    if wrong_way is not None and (arrival is None or wrong_way < arrival):
+        raise MeasureError(f"stored {int(stored)} bit lines split the wrong way")
+    if arrival is None:
+        raise MeasureError(f"stored {int(stored)} bit lines never split by {split * 1e3:.0f} mV")
+
+    # a read that upsets the cell gives no access time
+    if (q[-1] > qb[-1]) != bool(stored) or (s1[-1] > s0[-1]) != bool(stored):
+        raise MeasureError(f"stored {int(stored)} cell is upset by the read")
+    return float(arrival - fall)
+
+
+def write_access(time, wwl, q, qb, s1, s0, stored, vdd):
+    """Return the time (s) from WWL rising through VDD/2 to the Q/QB crossing."""
+    time, wwl, q, qb, s1, s0 = (np.asarray(values, dtype=float) for values in (time, wwl, q, qb, s1, s0))
+    _check_start(q, qb, s1, s0, stored, vdd)
+
+    rise, index = _first_above(time, wwl, vdd / 2)
+    if rise is None or index == 0:
+        raise MeasureError(f"stored {int(stored)} write word line does not rise through VDD/2")
+
+    flip = _first_flip(time, q - qb, stored)
+    if flip is None:
+        raise MeasureError(f"stored {int(stored)} cell is never written")
+    if flip < rise:
+        raise MeasureError(f"stored {int(stored)} cell flips before WWL reaches VDD/2")
+    sign = 1.0 if stored else -1.0
+    if sign * (q[-1] - qb[-1]) >= 0 or sign * (s1[-1] - s0[-1]) >= 0:
+        raise MeasureError(f"stored {int(stored)} cell does not keep the written value")
+    return float(flip - rise)
+
+
+def slower_ps(one, zero):
+    """Return the slower of the two stored values (ps)."""
+    return 1e12 * float(max(one, zero))

@@ -22,7 +22,22 @@ def wwtv(folder):
     return {"wwtv_one_mv": 1e3 * one, "wwtv_zero_mv": 1e3 * zero, "wwtv_mv": float(measures.wwtv_mv(one, zero))}
 
 
-BENCHES = {"rsnm": rsnm, "wwtv": wwtv}
+def rat(folder):
+    columns = measures.load_table(Path(folder) / "rat.dat", 8, least_rows=100)
+    time, vdd, wl = columns[0], columns[1], columns[2]
+    zero = measures.read_access(time, wl, *columns[3:9], stored=0, vdd=vdd[0])
+    return {"rat_zero_ps": 1e12 * zero, "rat_ps": 1e12 * zero}
+
+
+def wat(folder):
+    columns = measures.load_table(Path(folder) / "wat.dat", 10, least_rows=100)
+    time, vdd, wwl = columns[0], columns[1], columns[2]
+    one = measures.write_access(time, wwl, *columns[3:7], stored=1, vdd=vdd[0])
+    zero = measures.write_access(time, wwl, *columns[7:11], stored=0, vdd=vdd[0])
+    return {"wat_one_ps": 1e12 * one, "wat_zero_ps": 1e12 * zero, "wat_ps": measures.slower_ps(one, zero)}
+
+
+BENCHES = {"rsnm": rsnm, "wwtv": wwtv, "rat": rat, "wat": wat}
 
 
 def main(argv):
