@@ -84,8 +84,9 @@ First review
        a factor of 2.
      - medium
      - Sweep from 0 to 20 fC in 0.5 fC steps, agreement within one step.
-     - Cross-check test of ``qcrit_pair_fc`` at tt_27. Not built: pending row
-       ``acceptance:qcrit:sweep``.
+     - ``tests/test_seu.py``: the bisection of both pairs at tt_27 on the schematic against a
+       0.5 fC sweep from 0 to 20 fC in an ngspice control loop (4.30 fC held by bisection, 4.0 fC
+       by the sweep), and the sweep holds at no charge above its first upset.
    * - R10
      - The resolve bench timed a rising output, but both precharged outputs start high and only
        one falls.
@@ -123,13 +124,13 @@ simulation that the built parts allow.
        holds: at tt_27 on the schematic, the pairs nb+nd, nb+S0 and Q+nd upset the cell at 20.5,
        20.0 and 7.0 fC per node, against 4.5 fC for Q+S0 and more than 200 fC for any single node
        (``study/pair_strikes.md``).
-     - layout fixed, check not built
+     - fixed
      - Drawn Activ on Q or nb stays at least 1.62 um from Activ on S0 or nd, and QB or na from S1
        or nc. The spacing figures measure these sets.
-     - The layout places the two sets in separate halves of the cell, with nb to S0 the least
-       spacing at 1.66 um, and the layout script refuses a drawing below 1.62 um. The spacing
-       check over the sets is not written yet: pending rows ``rhsp16t:spec:q_s0_spacing`` and
-       ``rhsp16t:spec:qb_s1_spacing``.
+     - The layout places the two sets in separate halves of the cell, and the layout script
+       refuses a drawing below 1.62 um. ``layout/spacing.py`` measures both sets on the GDS for
+       the rows ``q_s0_spacing`` and ``qb_s1_spacing`` (1.660 um, set by nb to S0 and na to S1),
+       and the planted fault ``s0_near_q`` at 1.61 um is caught.
    * - C3
      - Every row runs at 1.2 V, and the study runs only the shortest bench at 1.08 V at two
        corners, so a read margin lost at sf_125 and 1.08 V, or an offset above 50 mV at 1.32 V,
@@ -137,9 +138,11 @@ simulation that the built parts allow.
      - still open
      - The study runs every binding electrical bench, Monte Carlo included, at 1.08 V and 1.32 V
        at every corner including sf and fs.
-     - Only the hold bench exists. Run at every corner at 1.08 V and 1.32 V on the schematic, it
-       first flipped the cell at fs_m55 and 1.08 V, because the ``.nodeset`` seeds sat at the
-       rails. The same seeds also flipped it at ss_m55, ss_125 and ff_125 at 1.2 V. The bench now
-       seeds Q at 0.8 VDD and S0 at 0.2 VDD and holds at all 27 points. The read, write and
-       offset benches are not built: pending rows ``study:crossings:rhsp16t``,
+     - ``study/crossings.sh`` runs the hold, RSNM, WWTV and strike benches at every corner at
+       1.08 V and 1.32 V on the schematic. The hold bench first flipped the cell at fs_m55 and
+       1.08 V, because the ``.nodeset`` seeds sat at the rails, and the same seeds also flipped it
+       at ss_m55, ss_125 and ff_125 at 1.2 V. The benches now seed Q at 0.8 VDD and S0 at 0.2 VDD.
+       RSNM misses its bound at sf_125 and 1.08 V (144.6 mV), and every single node holds at the
+       1000 fC ceiling at every point (``study/crossings.md``). The Monte Carlo RSNM and the offset
+       bench have not been run at the supply ends: pending rows ``study:crossings:rhsp16t``,
        ``study:crossings:sense_amp`` and ``study:crossings:sram8x8``.

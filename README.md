@@ -33,7 +33,7 @@ everything that failed is listed in `signoff/pending`, which `make test` prints 
 | path | contents |
 |---|---|
 | `cells/` | xschem schematics, each device with its `group` attribute |
-| `layout/` | klayout.db device primitives and cell layout scripts |
+| `layout/` | klayout.db device primitives, cell layout scripts and the spacing check |
 | `benches/` | ngspice testbenches that `signoff` runs on the extracted cells |
 | `hoist/` | the Python tool: schematic reader, deck writer, ngspice runner and measures |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
@@ -73,14 +73,22 @@ and nc, and the right half every diffusion on QB, S0, na and nd. Diffusion on Q 
 kept at least 1.62 um from diffusion on S0 or nd, and QB or na from S1 or nc, because a strike
 shared by any such pair upsets the cell at a few femtocoulombs (`study/pair_strikes.md`). The
 script refuses to write a layout that breaks this spacing. BL and BLB run vertically in Metal2 at
-the cell edges, and Q, QB, S0 and S1 are labelled in the top cell so that benches can probe them
-after extraction.
+the cell edges. Q, QB, S0 and S1 are labelled on their Metal2 tracks and na, nb, nc and nd on their
+Metal1 runs across the channel, so that benches can probe them after extraction and the spacing
+check can trace them.
+
+The spacing check, `layout/spacing.py`, reads the GDS and not the script's own data. It traces the
+nets with klayout.db from source and drain Activ (Activ not under GatPoly) through the contacts and
+vias up to Metal3, finds each net from its top-cell label, and prints the least edge-to-edge
+distance over every pair of Activ polygons as `q_s0_um` and `qb_s1_um`. It fails on a missing or
+unreadable GDS, a missing label, a labelled net without Activ, two labels on one net, and an
+extracted netlist that lacks one of the measured nets.
 
 | figure | value |
 |---|---|
 | cell size | 7.99 um x 5.66 um (45.2 um2) |
-| Q to S0, QB to S1 Activ spacing | 3.10 um |
-| least {Q, nb} to {S0, nd} and {QB, na} to {S1, nc} spacing | 1.66 um |
+| Q to S0, QB to S1 Activ spacing | 3.098 um |
+| least {Q, nb} to {S0, nd} and {QB, na} to {S1, nc} spacing (`q_s0_um`, `qb_s1_um`) | 1.660 um, set by nb to S0 and na to S1 |
 
 ## Testbenches
 
@@ -94,10 +102,33 @@ sizing search uses.
 | `benches/hold.sp` | hold, bit lines at VDD, state from a seeded operating point | `hold_power_nw`, the larger of the two stored values |
 | `benches/rsnm.sp` | read (WL low, BL and BLB at VDD), Q forced in one cell and QB in another, DC sweep in 1.2 mV steps | `rsnm_mv`, the smaller lobe by the rotated-square method |
 | `benches/wwtv.sp` | WWL rising and WL falling over 20 ns, bit lines at the new data, state from a seeded operating point | `wwtv_mv`, VDD minus WWL at the later of the Q/QB and S1/S0 crossings, lower of both directions |
+| `benches/seu.sp`, run by `python -m hoist.seu` | hold, one cell a case, double-exponential strike (50 ps rise, 200 ps fall, I0 x 150 ps of charge) at 1 ns | `qcrit_fc` for Q and S0 with 1 stored and QB and S1 with 0 stored, `qcrit_pair_fc` for Q with S0 and QB with S1 |
+| `benches/rat.sp`, written by `benches/make_rat.py` | stored 0 selected among 64 cells on one bit-line pair, bit lines precharged and released, WL falling with a 50 ps edge | `rat_ps`, WL at 50 % to a 50 mV split |
+| `benches/wat.sp` | both write directions, WWL rising and WL falling together with 50 ps edges | `wat_ps`, WWL at 50 % to the Q/QB crossing, the slower direction |
+| `layout/spacing.py` | the drawn GDS, no simulation | `q_s0_um`, `qb_s1_um` |
 
 A run fails, and gives no figure, when ngspice reports an error or a convergence failure, when a
 half cell does not invert or S1 and S0 do not follow Q at the ends of the butterfly sweep, when the
 butterfly has only one lobe, or when a write starts in the wrong state, never flips or flips back.
+A strike run also fails when a cell does not hold its value before the strike, when a pulse
+delivers a charge more than 1 % away from the one asked for, or when a cell flips with no strike.
+A read fails when the bit lines split before the word line or the wrong way, never reach 50 mV,
+or when the read upsets the cell.
+
+### Critical charge
+
+`hoist.seu` strikes each of the six cases in its own cell of one deck, so one ngspice run moves
+every open case one step. The first strike is at 100 fC. A case that holds there is struck at the
+1000 fC ceiling next, and a case that holds at the ceiling is finished after two runs. Otherwise
+the charge is bisected between the largest charge that held and the least that upset, until the
+two are within 0.5 fC. The figure printed is the largest charge that held, so `qcrit_fc` is at
+least 100 fC exactly when the cell survived the 100 fC strike. A case that holds at the ceiling
+prints 1000 fC, which this document writes as "more than 1000 fC". The bisection takes an upset
+to be monotonic in charge. The sweep of the pair strike below found no hold above the first upset.
+
+The read bench simulates the stored-0 read only, because a second column more than doubles its run
+time. A bench with both columns was run once at the nine corners on the extracted cell, outside CI,
+and the stored-0 read was the slower by 1.1 to 2.1 ps at every corner.
 
 ## hoist
 
@@ -111,6 +142,8 @@ ngspice wrote, so that the sizing search and `signoff` judge the same figure.
 | `hoist/measures.py` | RSNM (rotated square and direct search) and write-trip measures |
 | `hoist/post.py` | figures from a bench's data, for `signoff` post scripts and for hoist |
 | `hoist/benches.py` | one bench run with all of its figures |
+| `hoist/seu.py` | the strike search: critical charge of every sensitive node and pair, also run by `signoff` as the seu bench |
+| `hoist/eqm.py` | the electric quality metric from one run of every bench at one corner |
 
 Each run has its own folder, with the kit's `.spiceinit` and one ngspice thread, so several runs
 can share the cores (`ngspice.run_many`). Runs are limited by counts only: the benches set the
@@ -120,40 +153,67 @@ the kit's `mos_tt_mismatch` section with a fixed `.option seed`, as `signoff` do
 ## Results
 
 The figures below come from `signoff run signoff/rhsp16t.toml` on the extracted netlist (RC
-parasitics), run by `make test` on 2026-12-23 at the paper's ratios.
+parasitics), run on 2026-12-23 at the paper's ratios, unless a line names another run.
 
 | row | bound | result |
 |---|---|---|
+| seu_100fc, every corner | at least 100 fC | more than 1000 fC at every node and corner, met |
 | rsnm, every corner | at least 150 mV | 168.7 mV at sf_125 (worst), met |
 | rsnm_mc, 40 samples at tt_27 | mean minus 3 sigma at least 100 mV | 171.4 mV (mean 193.4 mV, sigma 7.3 mV), met |
 | wwtv, every corner | at least 250 mV | 492.4 mV at ss_m55 (worst), met |
 | hold_power at tt_27 | at most 1.0 nW | 0.677 nW, met |
+| q_s0_spacing, qb_s1_spacing | at least 1.62 um | 1.660 um, met |
+| read_access (stretch), every corner | at most 150 ps | 98.4 ps at ss_125 (worst), met |
 | hold_power_hot (stretch) at 125 C | at most 50 nW | 114.6 nW at ff_125, missed |
 | area (stretch) | at most 25 um2 | 45.2 um2, missed |
 
-| corner | RSNM (mV) | WWTV (mV) | hold power (nW) |
-|---|---|---|---|
-| tt_27 | 203.0 | 588.5 | 0.677 |
-| ss_m55 | 216.4 | 492.4 | |
-| ss_125 | 196.4 | 581.6 | 3.10 |
-| ff_m55 | 205.8 | 602.3 | |
-| ff_125 | 183.7 | 650.8 | 114.6 |
-| sf_m55 | 188.5 | 556.0 | |
-| sf_125 | 168.7 | 631.4 | 11.7 |
-| fs_m55 | 230.8 | 541.0 | |
-| fs_125 | 212.1 | 622.0 | 17.5 |
+| corner | RSNM (mV) | WWTV (mV) | hold power (nW) | RAT (ps) | WAT (ps) | pair Qcrit, 1 / 0 stored (fC) |
+|---|---|---|---|---|---|---|
+| tt_27 | 203.0 | 588.5 | 0.677 | 76.9 | 50.8 | 8.20 / 7.81 |
+| ss_m55 | 216.4 | 492.4 | | 93.8 | 55.2 | 6.64 / 6.25 |
+| ss_125 | 196.4 | 581.6 | 3.10 | 98.4 | 62.3 | 8.20 / 7.42 |
+| ff_m55 | 205.8 | 602.3 | | 59.0 | 42.8 | 8.59 / 8.20 |
+| ff_125 | 183.7 | 650.8 | 114.6 | 64.2 | 45.0 | 10.55 / 10.16 |
+| sf_m55 | 188.5 | 556.0 | | 66.6 | 51.8 | 7.03 / 6.64 |
+| sf_125 | 168.7 | 631.4 | 11.7 | 71.1 | 56.4 | 8.59 / 8.20 |
+| fs_m55 | 230.8 | 541.0 | | 81.8 | 45.9 | 9.77 / 9.77 |
+| fs_125 | 212.1 | 622.0 | 17.5 | 87.3 | 48.8 | 10.94 / 10.16 |
 
-The planted fault `wide_s_pullups` (P2 and P6 at the 0.45 um read-access width) moves WWTV by 10.7
-mV at most (ff_125) and by 2.8 mV at the worst corner (ss_m55), so the WWTV row does not catch it.
-The fault stays in the configuration and its miss is listed in `signoff/pending`.
+No row uses WAT, so `signoff run` does not run its bench. The WAT column comes from `signoff sim
+signoff/rhsp16t.toml wat` on the same extracted netlist. The pair critical charge is printed by the
+seu bench and not gated. It is the charge on each of the two nodes, and it is what the 1.62 um
+spacing guards against.
 
-Each measure is compared with a second method by `make test`, at tt_27 on the schematic netlist:
+The electric quality metric from the paper's section 3.5, Qcrit x RSNM x WWTV / (hold power x
+WAT x RAT x area), is printed by `python -m hoist.eqm`, which runs every bench once at one corner.
+At tt_27 on the extracted netlist of the run above it is 999 fC mV2 / (nW ps2 um2), with a Qcrit
+of 1000 fC, RSNM 203.0 mV, WWTV 588.5 mV, hold power 0.677 nW, WAT 50.8 ps, RAT 76.9 ps and area
+45.2 um2. Because every node holds at the 1000 fC ceiling, the metric is a lower bound. It is
+never gated.
+
+The planted fault `s0_near_q` narrows the gap between the halves from 0.35 to 0.30 um, which
+brings S0 to 1.61 um from nb, and lowers the layout script's own guard so that the cell is still
+drawn. The spacing row catches it at 1.61 um. The planted fault `wide_s_pullups` (P2 and P6 at the
+0.45 um read-access width) moves WWTV by 10.7 mV at most (ff_125) and by 2.8 mV at the worst corner
+(ss_m55), so the WWTV row does not catch it. That fault stays in the configuration and its miss is
+listed in `signoff/pending`.
+
+Each measure is compared with a second method by `make test`, at tt_27 on the schematic netlist
+unless the line says otherwise:
 
 | figure | second method | agreement | result |
 |---|---|---|---|
 | hold_power_nw | transient average from the same state | 2 % | 0.6863 against 0.6863 nW |
 | rsnm_mv | largest nested square by direct search on the unrotated curves | 2 mV | 203.27 against 203.25 mV |
 | wwtv_mv | DC sweep of the word lines, crossings found by ngspice `meas` | 20 mV | 618.9 against 695.2 mV, missed |
+| qcrit_pair_fc | sweep from 0 to 20 fC in 0.5 fC steps in an ngspice control loop | 0.5 fC | 4.30 against 4.0 fC, both stored values |
+| q_s0_um, qb_s1_um | hand value from the drawn Activ coordinates of the committed layout | 0.01 um | 1.660 against 1.66 um, and 3.098 against 3.098 um for Q alone to S0 alone |
+| rat_ps | C x 50 mV / I_read, with C from an AC run of the 64-cell bit line and I_read from a DC operating point | 20 % | 55.98 against 46.06 ps (C 50.38 fF, I_read 54.69 uA) |
+| eqm | the formula evaluated by hand on round figures | exact | 2500 |
+
+The RAT hand figure is 17.7 % lower than the bench, most likely because the access device is only
+partly on for the first 25 ps after the 50 % point of the 50 ps WL edge, which the DC current
+ignores.
 
 The WWTV comparison is a listed miss (`tests/test_benches.py`, marked xfail). The 20 ns ramp crosses
 about 1.3 ns after the DC trip point, because the write takes that long to complete near the trip, so
