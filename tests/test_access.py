@@ -163,3 +163,26 @@ def test_wat_wrong_start_fails(corners, tmp_path):
     folder = reseeded("wat", "xone", 1, tmp_path / "bench")
     with pytest.raises(measures.MeasureError, match="wrong state"):
         benches.evaluate("wat", [NETLIST], corners["tt_27"], tmp_path / "run", benches=folder)
+
+
+def test_wat_meets_ngspice_meas(corners, tmp_path):
+    # time the same run a second way, by ngspice meas on its own vectors
+    meas = "\n".join([
+        "meas tran wwl_half when v(wwl)={vdd/2} rise=1",
+        "meas tran one_cross when v(xone.q)=v(xone.qb) cross=1",
+        "meas tran zero_cross when v(xzero.q)=v(xzero.qb) cross=1",
+        "let meas_one_ps = (one_cross - wwl_half) * 1e12",
+        "let meas_zero_ps = (zero_cross - wwl_half) * 1e12",
+        'echo "meas_one_ps = $&meas_one_ps"',
+        'echo "meas_zero_ps = $&meas_zero_ps"',
+        ".endc",
+    ])
+    text = (ROOT / "benches" / "wat.sp").read_text()
+    assert text.count(".endc") == 1
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "bench" / "wat.sp").write_text(text.replace(".endc", meas))
+    figures = benches.evaluate("wat", [NETLIST], corners["tt_27"], tmp_path / "run", benches=tmp_path / "bench")
+    print(f"wat tt_27: measure {figures['wat_one_ps']:.2f} and {figures['wat_zero_ps']:.2f} ps, "
+          f"meas {figures['meas_one_ps']:.2f} and {figures['meas_zero_ps']:.2f} ps")
+    assert figures["wat_one_ps"] == pytest.approx(figures["meas_one_ps"], abs=0.5)
+    assert figures["wat_zero_ps"] == pytest.approx(figures["meas_zero_ps"], abs=0.5)

@@ -209,7 +209,8 @@ unless the line says otherwise:
 | qcrit_pair_fc | sweep from 0 to 20 fC in 0.5 fC steps in an ngspice control loop | 0.5 fC | 4.30 against 4.0 fC, both stored values |
 | q_s0_um, qb_s1_um | hand value from the drawn Activ coordinates of the committed layout | 0.01 um | 1.660 against 1.66 um, and 3.098 against 3.098 um for Q alone to S0 alone |
 | rat_ps | C x 50 mV / I_read, with C from an AC run of the 64-cell bit line and I_read from a DC operating point | 20 % | 55.98 against 46.06 ps (C 50.38 fF, I_read 54.69 uA) |
-| eqm | the formula evaluated by hand on round figures | exact | 2500 |
+| wat_ps | the same run timed by ngspice `meas` on its own vectors | 0.5 ps | 34.23 against 34.23 ps, both directions |
+| eqm | hand calculation of the formula on round figures | exact | 2500 |
 
 The RAT hand figure is 17.7 % lower than the bench, most likely because the access device is only
 partly on for the first 25 ps after the 50 % point of the 50 ps WL edge, which the DC current
