@@ -45,7 +45,7 @@ class Search:
     tried: list = field(default_factory=list)
     done: bool = False
 
-    def next_charge(self, first, ceiling, step):
+    def next_charge(self, first, ceiling):
         if not self.tried:
             return first
         if self.upset is None:
@@ -110,7 +110,7 @@ def bisect(strike, cases, first=FIRST_FC, ceiling=CEILING_FC, step=STEP_FC, repo
         charges = {case: 0.0 for case in CASES}
         for case, search in searches.items():
             if not search.done:
-                charges[case] = search.next_charge(first, ceiling, step)
+                charges[case] = search.next_charge(first, ceiling)
         flips = strike(charges)
         for case, search in searches.items():
             if not search.done:
