@@ -39,7 +39,7 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 		-o $(@D) -N $(@F) $< > $(BUILD)/netlist/$*.xschem.log 2>&1
 	grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*" >&2; rm -f $@; exit 1; }
 
-$(BUILD)/gds/%.gds: layout/%.py layout/devices.py $(BUILD)/netlist/%.spice $(VENV)/.installed
+$(BUILD)/gds/%.gds: layout/%.py layout/devices.py hoist/netlist.py $(BUILD)/netlist/%.spice $(VENV)/.installed
 	mkdir -p $(@D)
 	$(PYTHON) layout/$*.py $(BUILD)/netlist/$*.spice $@
 

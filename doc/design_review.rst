@@ -39,23 +39,27 @@ First review
        every point was infeasible.
      - high
      - Each row is screened only at the corners it names, so hold power at tt_27.
-     - Search test with a candidate at 1.04 nW that is infeasible in screening. Not built: pending
-       row ``sizing:search:rhsp16t``.
+     - ``tests/test_search.py``: hold power at 1.04 nW and at 0.91 nW is infeasible in screening,
+       and 0.89 nW is feasible. Screening runs the hold bench at tt_27 only. The issue's case of
+       0.96 nW as feasible contradicts the 0.9 nW guard, so it stays as a listed strict xfail.
    * - R4
      - A failed WWTV run added no violation, so pymoo kept a NaN point on the front as feasible.
      - high
      - A failed run, flip or wrong start adds a fixed violation of 10, with finite placeholder
        objectives.
-     - Search test with a write that never flips. Not built: pending row
-       ``sizing:search:rhsp16t``.
+     - ``tests/test_search.py``: a failed run, a write that never flips, a flip at 100 fC and a
+       refused drawing each add a violation of at least 10 and take finite placeholder objectives,
+       and a search whose writes fail at some members keeps those members off its front and out
+       of its choice.
    * - R5
      - Groups inferred from equal widths merge NMOS access, PMOS access and storage pull-down, which
        are all 0.45 um at the paper's ratios.
      - high
      - Every instance names its group in a ``group`` attribute, and groups are never inferred.
      - ``cells/rhsp16t.sch`` carries the attribute on all 16 devices and
-       ``tests/test_schematic.py`` checks the seven groups. The reader test with two groups at
-       0.15 um comes with the schematic reader: pending row ``sizing:search:rhsp16t``.
+       ``tests/test_schematic.py`` checks the seven groups, also on a copy with two groups at
+       0.15 um. ``tests/test_search.py`` checks that the same copy gives the search seven
+       variables, and that the paper's three groups at 0.45 um stay three.
    * - R6
      - ``.ic`` does not reach ``.op`` or ``.dc``, the symmetric cell can settle at its metastable
        point, and ``.ic`` at the rails reads leakage and strike margins optimistic.
@@ -85,8 +89,9 @@ First review
      - medium
      - Sweep from 0 to 20 fC in 0.5 fC steps, agreement within one step.
      - ``tests/test_seu.py``: the bisection of both pairs at tt_27 on the schematic against a
-       0.5 fC sweep from 0 to 20 fC in an ngspice control loop (4.30 fC held by bisection, 4.0 fC
-       by the sweep), and the sweep holds at no charge above its first upset.
+       0.5 fC sweep from 0 to 20 fC in an ngspice control loop (2.73 fC held by bisection, 2.5 fC
+       by the sweep at the searched sizing, 4.30 and 4.0 fC at the paper's ratios), and the sweep
+       holds at no charge above its first upset.
    * - R10
      - The resolve bench timed a rising output, but both precharged outputs start high and only
        one falls.
@@ -146,3 +151,68 @@ simulation that the built parts allow.
        1000 fC ceiling at every point (``study/crossings.md``). The Monte Carlo RSNM and the offset
        bench have not been run at the supply ends: pending rows ``study:crossings:rhsp16t``,
        ``study:crossings:sense_amp`` and ``study:crossings:sram8x8``.
+
+Review of the sizing search
+---------------------------
+
+The plan's sizing search was reviewed on its own. Each finding is kept with its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - S1
+     - The choice needed 10 % beyond every bound, spacing and ``correct`` included, so no candidate
+       qualified. Screening held RSNM at 150 mV while the choice needed 165 mV, so the least-area
+       end of the front was discarded, and only the last front was verified.
+     - high
+     - Screening holds the electrical rows at the guarded values (165 mV, 110 mV, 275 mV, 0.9 nW,
+       110 fC), spacing at exactly 1.62 um on each candidate's own drawing, and pass or fail rows
+       with no guard. The non-dominated feasible set of the whole record is verified.
+     - ``tests/test_search.py``: RSNM at 166 mV is feasible in screening and 164 mV is not, WWTV
+       at 276 mV and 274 mV likewise, a spacing of exactly 1.62 um is feasible and 1.615 um is not,
+       and a critical charge of 109.5 fC fails verification while 110 fC passes.
+   * - S2
+     - With offset only a constraint, the sense-amplifier front sat on the 8-seed limit, whose
+       fixed seeds share one draw of their spread.
+     - high
+     - Offset is a third objective, the 8-seed limit is scaled by the measured 40-to-8 ratio, and
+       the choice is confirmed by ``signoff run`` on the extracted layout.
+     - Sense-amplifier sizing record. Not built: pending row ``sizing:search:sense_amp``.
+   * - S3
+     - Uniform first draws over 0.15 to 2.0 um leak above the hold row in nearly every member.
+     - medium
+     - The first population is the paper's widths and members drawn log-uniformly between half and
+       twice them. Every generation prints its feasible count, and a first generation with fewer
+       than four feasible members stops the search.
+     - ``tests/test_search.py``: the first population starts with the paper's widths and keeps
+       every member on the grid inside the range, and a short form whose first generation has
+       two feasible members stops with that count. The search log of the full run gives the
+       feasible count of each generation.
+   * - S4
+     - Verification of a 4-member front at nine corners would take the CI short form to about
+       23 minutes on 2 cores, and the short form wrote its choice into ``cells/rhsp16t.sch``.
+     - medium
+     - The short form verifies at tt_27 and sf_125 with 8 samples and writes into a copy in its
+       run folder. ``.ci/run`` fails when a step changes a tracked file. A node that holds at
+       100 fC is tried next at the 1000 fC ceiling, so it costs two runs.
+     - ``tests/test_search.py``: the short form leaves ``cells/rhsp16t.sch`` unchanged and writes
+       the choice into its copy. ``tests/test_seu.py`` checks that a node that holds costs two
+       runs. ``.ci/run`` prints the short form as its own step.
+   * - S5
+     - A point that failed verification at fs_125 added that corner only after the budget was
+       spent, and a resume replayed whole evaluations keyed by widths, so the same failing front
+       returned.
+     - medium
+     - Verification every third generation and after the last, the population judged again at an
+       added corner, and a record keyed by widths, bench, corner and sample seed, so a resume runs
+       only the missing entries.
+     - ``tests/test_search.py``: a record missing the RSNM entries at one corner runs only those
+       on resume, a search stopped after 13 runs and resumed ends with exactly its budget and the
+       same evaluations as an uninterrupted one, and a verification failure adds its corner to
+       the screening set.

@@ -82,8 +82,11 @@ def compose(bench, netlists, corner, seed=None, params=None, head=None):
     return "\n".join([lines[0]] + body + lines[1:]) + "\n"
 
 
-def run(deck, folder):
-    """Run one deck in its own folder and return the printed figures."""
+def run(deck, folder, usage=None):
+    """Run one deck in its own folder and return the printed figures.
+
+    The CPU seconds of the ngspice process are appended to usage when it is a list.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -95,18 +98,37 @@ def run(deck, folder):
     env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
+    returncode, cpu = execute(["ngspice", "-b", "run.sp"], folder, env)
+    if usage is not None:
+        usage.append(cpu)
+    log = (folder / "run.log").read_text(errors="replace")
 
     # any error, failure or missing vector voids the run
-    if result.returncode != 0:
-        raise SpiceError(f"{folder}: ngspice exit {result.returncode}: {tail(log)}")
+    if returncode != 0:
+        raise SpiceError(f"{folder}: ngspice exit {returncode}: {tail(log)}")
     for line in log.splitlines():
         if VOID.search(line):
             raise SpiceError(f"{folder}: {line.strip()}")
     return parse(log, folder)
+
+
+def execute(command, folder, env):
+    """Run a command with its output in run.log and return its exit code and CPU seconds.
+
+    The process is reaped with wait4, because subprocess keeps no resource
+    usage of its own children.
+    """
+    with open(folder / "run.log", "wb") as log:
+        process = subprocess.Popen(command, cwd=folder, env=env, stdin=subprocess.DEVNULL,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
 
 
 def run_many(jobs, workers):

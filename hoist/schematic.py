@@ -160,3 +160,49 @@ def groups(instances):
     for instance in instances:
         found.setdefault(instance.group, []).append(instance.name)
     return found
+
+
+def write_widths(path, widths):
+    """Set the w attribute of every device to its group's width in um, in place.
+
+    Only the w values change. The file is read back, and it must give every
+    device its group's new width.
+    """
+    path = Path(path)
+    instances = read(path)
+    by_name = {instance.name: instance.group for instance in instances}
+    if missing := sorted(set(by_name.values()) - set(widths)):
+        raise SchematicError(f"{path}: no width for group {', '.join(missing)}")
+    text = path.read_text()
+
+    # rewrite the w= line of each device's attribute block
+    pieces, index, changed = [], 0, set()
+    for match in re.finditer(r"^C \{[^}\n]*\}[^{\n]*\{", text, re.M):
+        start = match.end() - 1
+        end = closing(text, start)
+        block = text[start:end + 1]
+        name = re.search(r"(?<=[\s{])name=([^\s}]+)", block)
+        if not name or name.group(1) not in by_name:
+            continue
+        width = widths[by_name[name.group(1)]]
+        block, count = re.subn(r"(?<=[\s{])w=[^\s}]+", f"w={round(width, 3):g}u", block)
+        if count != 1:
+            raise SchematicError(f"{path}: instance {name.group(1)} has {count} w attributes")
+        pieces += [text[index:start], block]
+        index = end + 1
+        changed.add(name.group(1))
+    pieces.append(text[index:])
+    if missing := sorted(set(by_name) - changed):
+        raise SchematicError(f"{path}: instance {', '.join(missing)} not rewritten")
+
+    # write beside the file, read back, then replace
+    partial = path.with_name(path.name + ".part")
+    partial.write_text("".join(pieces))
+    try:
+        for instance in read(partial):
+            if abs(instance.w_um - widths[instance.group]) > 1e-9:
+                raise SchematicError(f"{path}: {instance.name} reads back at {instance.w_um} um")
+    except SchematicError:
+        partial.unlink()
+        raise
+    partial.replace(path)

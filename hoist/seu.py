@@ -140,7 +140,7 @@ def run_folder(base):
     return base / f"strike{index:02d}"
 
 
-def striker(netlists, folder, vdd, corner=None, head=None, bench=BENCH):
+def striker(netlists, folder, vdd, corner=None, head=None, bench=BENCH, usage=None):
     """A strike function that runs the bench once per call in its own folder."""
     folder = Path(folder)
 
@@ -148,7 +148,7 @@ def striker(netlists, folder, vdd, corner=None, head=None, bench=BENCH):
         params = {f"charge_{case}": charges[case] for case in CASES}
         deck = ngspice.compose(bench, netlists, corner, params=params, head=head)
         where = run_folder(folder)
-        return outcome(ngspice.run(deck, where), charges, vdd)
+        return outcome(ngspice.run(deck, where, usage), charges, vdd)
 
     return strike
 

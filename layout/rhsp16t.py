@@ -2,20 +2,21 @@
 
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(1, str(Path(__file__).resolve().parent.parent))
 
 import devices as dev  # noqa: E402
 from devices import Diffusion, Gate  # noqa: E402
 
+from hoist import netlist  # noqa: E402
+
 CELL = "rhsp16t"
 PORTS = ["BL", "BLB", "WL", "WWL", "VDD", "VSS"]
-MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 BULKS = {"nmos": "VSS", "pmos": "VDD"}
 
 # Least Activ spacing between the sensitive nodes of one half and those of the other
@@ -54,8 +55,6 @@ GAP = 0.35
 TRACKS = ["S1", "S0", "QB", "Q"]
 TRACK_PITCH = dev.M2_A + dev.M2_B
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
 
 class LayoutError(Exception):
     pass
@@ -63,74 +62,18 @@ class LayoutError(Exception):
 
 # Netlist
 
-def spice_value(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
-    if not match:
-        raise ValueError(text)
-    return float(match[1]) * SCALE.get(match[2] or "", 1.0)
-
-
 def read_netlist(path):
     """The transistors of the cell's subcircuit: {name: dict(kind, d, g, s, b, w, l)} with sizes in um."""
-    path = Path(path)
-    if not path.is_file():
-        raise LayoutError(f"{path}: netlist not found")
     try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise LayoutError(f"{path}: netlist cannot be read ({error})")
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line.strip())
-
-    heads = [index for index, line in enumerate(lines) if re.match(rf"\.subckt\s+{CELL}\b", line, re.I)]
-    if len(heads) != 1:
-        raise LayoutError(f"{path}: expected one .subckt {CELL}, found {len(heads)}")
-    ports = lines[heads[0]].split()[2:]
-    if [port for port in ports if "=" not in port] != PORTS:
-        raise LayoutError(f"{path}: .subckt {CELL} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
-    body = []
-    for line in lines[heads[0] + 1:]:
-        if re.match(r"\.ends\b", line, re.I):
-            break
-        body.append(line)
-    else:
-        raise LayoutError(f"{path}: .subckt {CELL} has no .ends")
-
-    devices = {}
-    for line in body:
-        fields = line.split()
-        if not fields[0].upper().startswith("X") or len(fields) < 6:
-            raise LayoutError(f"{path}: cannot read line '{line}'")
-        name, nets, model = fields[0][1:], fields[1:5], fields[5]
-        if model not in MODELS or any("=" in net for net in nets):
-            raise LayoutError(f"{path}: cannot read device line '{line}'")
-        params = {}
-        for item in fields[6:]:
-            key, equals, value = item.partition("=")
-            if not equals:
-                raise LayoutError(f"{path}: cannot read parameter '{item}' of {name}")
-            try:
-                params[key.lower()] = spice_value(value)
-            except ValueError:
-                raise LayoutError(f"{path}: {name} has an unreadable {key}={value}")
-        if "w" not in params or "l" not in params:
-            raise LayoutError(f"{path}: {name} lacks w or l")
-        if params.get("ng", 1) != 1 or params.get("m", 1) != 1:
+        devices = netlist.read(path, CELL, PORTS)
+    except netlist.NetlistError as error:
+        raise LayoutError(str(error)) from None
+    for name, device in devices.items():
+        if device["ng"] != 1 or device["m"] != 1:
             raise LayoutError(f"{path}: {name} has ng or m other than 1, which this layout does not draw")
-        width, length = params["w"] * 1e6, params["l"] * 1e6
-        for key, value in (("w", width), ("l", length)):
-            if value <= 0 or not dev.on_grid(value):
-                raise LayoutError(f"{path}: {name} {key}={value:.6g}u is off the {dev.GRID * 1000:.0f} nm grid")
-        if name in devices:
-            raise LayoutError(f"{path}: device {name} appears twice")
-        devices[name] = dict(kind=MODELS[model], d=nets[0], g=nets[1], s=nets[2], b=nets[3], w=width, l=length)
+        for key in ("w", "l"):
+            if device[key] <= 0 or not dev.on_grid(device[key]):
+                raise LayoutError(f"{path}: {name} {key}={device[key]:.6g}u is off the {dev.GRID * 1000:.0f} nm grid")
     return devices
 
 

@@ -1,0 +1,7 @@
+"""hoist command line"""
+
+import sys
+
+from hoist import search
+
+sys.exit(search.main())

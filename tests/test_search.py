@@ -1,0 +1,417 @@
+"""Sizing search: constraints, failures, record, resume, choice and the short form"""
+
+import json
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hoist import measures, netlist, ngspice, search
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+SCHEMATIC = ROOT / "cells" / "rhsp16t.sch"
+NETLIST = ROOT / "build" / "netlist" / "rhsp16t.spice"
+PAPER = (0.45, 0.45, 0.45, 0.225, 0.155, 0.765, 0.765)
+CORNERS = ["tt_27", "sf_125"]
+
+
+# Stand-in benches with figures that follow the widths
+
+def stub_figures(key):
+    widths, bench, corner, seed = key
+    access_n, access_p, pulldown, pullup, internal, read_stack, read_partner = widths
+    shift = {"sf_125": -25.0, "ss_m55": 10.0}.get(corner, 0.0)
+    if bench == "rsnm":
+        return {"rsnm_mv": 160.0 + 100.0 * pulldown / (pulldown + access_n) + shift}
+    if bench == "rsnm_mc":
+        return {"rsnm_mv": 160.0 + 100.0 * pulldown / (pulldown + access_n) + 2.0 * (seed - 4.5)}
+    if bench == "wwtv":
+        return {"wwtv_mv": 450.0 + 200.0 * access_n - 100.0 * internal}
+    if bench == "hold":
+        return {"hold_power_nw": (100.0 if corner == "ff_125" else 0.5) * sum(widths) / sum(PAPER)}
+    if bench == "strike":
+        return {f"flipped_{case}": 0.0 for case in ("q", "s0", "qb", "s1")}
+    if bench == "seu":
+        return {f"qcrit_{case}_fc": 1000.0 for case in ("q", "s0", "qb", "s1")}
+    raise AssertionError(bench)
+
+
+class Stub:
+    """Counts its runs, and raises KeyboardInterrupt after stop_after of them when asked."""
+
+    def __init__(self, stop_after=None, error=None):
+        self.keys = []
+        self.stop_after = stop_after
+        self.error = error
+
+    def __call__(self, key, where, usage):
+        if self.stop_after is not None and len(self.keys) >= self.stop_after:
+            raise KeyboardInterrupt
+        self.keys.append(key)
+        usage.append(0.01)
+        if self.error and self.error[0](key):
+            raise self.error[1]
+        return stub_figures(key)
+
+
+def arguments(folder, **options):
+    argv = ["search", "rhsp16t", "--folder", str(folder), "--jobs", "2", "--screen", "tt_27,sf_125",
+            "--verify", "tt_27,sf_125", "--samples", "8", "--sizing", str(folder / "sizing.toml")]
+    for key, value in options.items():
+        argv += [f"--{key}"] if value is True else [f"--{key}", str(value)]
+    return argv
+
+
+def run(folder, runner, **options):
+    print("hoist", " ".join(arguments(folder, **options)))
+    return search.main(arguments(folder, **options), run_entry=runner)
+
+
+# Judgement of one point
+
+def drawing(spacing=1.66, area=45.0):
+    return dict(figures={"area_um2": area, "spacing_um": spacing}, error=None)
+
+
+def screened(rsnm=200.0, wwtv=500.0, hold=0.5, flips=0.0, errors=None):
+    widths = PAPER
+    entries = {
+        search.entry_key(widths, "rsnm", "sf_125"): rsnm,
+        search.entry_key(widths, "wwtv", "tt_27"): wwtv,
+        search.entry_key(widths, "hold", "tt_27"): hold,
+        search.entry_key(widths, "strike", "tt_27"): flips,
+    }
+    found = {}
+    for key, value in entries.items():
+        figure = {"rsnm": "rsnm_mv", "wwtv": "wwtv_mv", "hold": "hold_power_nw"}.get(key[1])
+        figures = {figure: value} if figure else {f"flipped_{case}": value for case in ("q", "s0", "qb", "s1")}
+        found[key] = dict(figures=figures, error=None, cpu_s=0.0, wall_s=0.0)
+    for bench, message in (errors or {}).items():
+        key = next(key for key in found if key[1] == bench)
+        found[key] = dict(figures=None, error=message, cpu_s=0.0, wall_s=0.0)
+    return found
+
+
+@pytest.mark.parametrize("hold, feasible", [(0.89, True), (0.91, False), (1.04, False)])
+def test_hold_power_against_its_guard(hold, feasible):
+    judgement = search.screen(drawing(), screened(hold=hold))
+    print(f"hold {hold} nW: violation {judgement.violation():.4f}")
+    assert judgement.feasible == feasible
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the issue asks for 0.96 nW to be feasible in screening, "
+                                       "but the same issue and the plan guard the hold row at 0.9 nW")
+def test_hold_power_just_below_the_row_is_feasible():
+    assert search.screen(drawing(), screened(hold=0.96)).feasible
+
+
+@pytest.mark.parametrize("rsnm, feasible", [(166.0, True), (164.0, False)])
+def test_rsnm_against_its_guard(rsnm, feasible):
+    judgement = search.screen(drawing(), screened(rsnm=rsnm))
+    assert judgement.feasible == feasible
+    assert judgement.constraints()[0] == pytest.approx((165.0 - rsnm) / 165.0)
+
+
+@pytest.mark.parametrize("wwtv, feasible", [(276.0, True), (274.0, False)])
+def test_wwtv_against_its_guard(wwtv, feasible):
+    assert search.screen(drawing(), screened(wwtv=wwtv)).feasible == feasible
+
+
+@pytest.mark.parametrize("spacing, feasible", [(1.62, True), (1.615, False)])
+def test_spacing_held_without_guard(spacing, feasible):
+    assert search.screen(drawing(spacing=spacing), screened()).feasible == feasible
+
+
+@pytest.mark.parametrize("case", ["failed run", "write never flips", "flip at 100 fC", "drawing refused"])
+def test_failure_adds_ten_with_finite_objectives(case):
+    if case == "failed run":
+        judgement = search.screen(drawing(), screened(errors={"rsnm": "ngspice exit 1"}))
+    elif case == "write never flips":
+        judgement = search.screen(drawing(), screened(errors={"wwtv": "stored 1: Q never crosses QB"}))
+    elif case == "flip at 100 fC":
+        judgement = search.screen(drawing(), screened(flips=1.0))
+    else:
+        refused = dict(figures=None, error="drawing refused: Activ 1.60 um apart")
+        judgement = search.screen(refused, {})
+    placeholder = [-150.0, -300.0, 2.0, 60.0]
+    print(f"{case}: {judgement.failures}")
+    assert judgement.failed and judgement.violation() >= search.FAILURE
+    assert judgement.objectives(placeholder) == placeholder
+    assert all(math.isfinite(value) for value in judgement.objectives(placeholder))
+
+
+def test_worst_corner_in_both_orders():
+    for low, high in (("sf_125", "ss_m55"), ("ss_m55", "sf_125")):
+        entries = screened()
+        entries[search.entry_key(PAPER, "rsnm", low)] = dict(figures={"rsnm_mv": 170.0}, error=None)
+        entries[search.entry_key(PAPER, "rsnm", high)] = dict(figures={"rsnm_mv": 210.0}, error=None)
+        entries[search.entry_key(PAPER, "hold", low)] = dict(figures={"hold_power_nw": 0.8}, error=None)
+        entries[search.entry_key(PAPER, "hold", high)] = dict(figures={"hold_power_nw": 0.3}, error=None)
+        del entries[search.entry_key(PAPER, "hold", "tt_27")]
+        judgement = search.screen(drawing(), entries)
+        assert judgement.figures["rsnm_mv"] == 170.0 and judgement.corners["rsnm_mv"] == low
+        assert judgement.figures["hold_power_nw"] == 0.8 and judgement.corners["hold_power_nw"] == low
+
+
+# Verification of one point
+
+def verification_entries(qcrit=1000.0, rsnm=200.0, samples=(190.0, 200.0, 210.0)):
+    entries = {}
+    for corner in CORNERS:
+        entries[search.entry_key(PAPER, "rsnm", corner)] = dict(figures={"rsnm_mv": rsnm}, error=None)
+        entries[search.entry_key(PAPER, "wwtv", corner)] = dict(figures={"wwtv_mv": 500.0}, error=None)
+        entries[search.entry_key(PAPER, "seu", corner)] = dict(
+            figures={f"qcrit_{case}_fc": 1000.0 for case in ("q", "s0", "qb", "s1")}, error=None)
+    entries[search.entry_key(PAPER, "seu", "sf_125")]["figures"]["qcrit_s0_fc"] = qcrit
+    entries[search.entry_key(PAPER, "hold", "tt_27")] = dict(figures={"hold_power_nw": 0.7}, error=None)
+    entries[search.entry_key(PAPER, "hold", "ff_125")] = dict(figures={"hold_power_nw": 110.0}, error=None)
+    for seed, value in enumerate(samples, 1):
+        entries[search.entry_key(PAPER, "rsnm_mc", "tt_27", seed)] = dict(figures={"rsnm_mv": value}, error=None)
+    return entries
+
+
+def test_monte_carlo_against_hand_calculation():
+    verdict = search.verify(drawing(), verification_entries())
+    # mean 200 mV, sample sigma 10 mV, so 170 mV at mean minus 3 sigma
+    assert verdict.figures["rsnm_mc_mv"] == pytest.approx(170.0)
+    assert verdict.passed and verdict.figures["hold_power_hot_nw"] == 110.0
+
+
+@pytest.mark.parametrize("qcrit, passes", [(109.5, False), (110.0, True)])
+def test_qcrit_against_its_guard_adds_the_corner(qcrit, passes):
+    verdict = search.verify(drawing(), verification_entries(qcrit=qcrit))
+    print(verdict.summary())
+    assert verdict.passed == passes
+    assert verdict.adds == ([] if passes else [("strike", "sf_125")])
+
+
+def test_monte_carlo_miss_adds_typical_rsnm():
+    verdict = search.verify(drawing(), verification_entries(samples=(150.0, 200.0, 250.0)))
+    assert not verdict.passed and verdict.adds == [("rsnm", "tt_27")]
+
+
+def test_failed_verification_run_adds_its_corner():
+    entries = verification_entries()
+    entries[search.entry_key(PAPER, "seu", "sf_125")] = dict(figures=None, error="cell does not hold 1")
+    verdict = search.verify(drawing(), entries)
+    assert not verdict.passed and verdict.adds == [("strike", "sf_125")]
+
+
+# Choice
+
+def verified(area, hot, passed=True):
+    verdict = search.Verdict(passed, {"area_um2": area, "hold_power_hot_nw": hot}, {}, [], [])
+    return search.Point((area, hot), 1, None, verdict=verdict)
+
+
+def test_choice_takes_smaller_area_in_both_orders():
+    small, large = verified(44.0, 200.0), verified(45.0, 100.0)
+    assert search.choose([small, large]) is small
+    assert search.choose([large, small]) is small
+
+
+def test_choice_tie_goes_to_lower_hot_hold_in_both_orders():
+    cool, hot = verified(44.0, 100.0), verified(44.0, 120.0)
+    assert search.choose([cool, hot]) is cool
+    assert search.choose([hot, cool]) is cool
+
+
+def test_choice_skips_failed_and_unverified_points():
+    failed = verified(40.0, 50.0, passed=False)
+    unverified = search.Point((1,), 1, None)
+    assert search.choose([failed, unverified]) is None
+
+
+# Variables and first population
+
+def test_two_groups_at_the_same_width_stay_two_variables():
+    cell = search.Cell.load(CASES / "schematic_two_floor_groups.sch", NETLIST)
+    assert len(cell.order) == 7
+    paper = search.Cell.load(SCHEMATIC, NETLIST)
+    assert paper.order == list(search.RATIOS)
+    widths = search.paper_widths(paper.order)
+    assert widths == PAPER and widths.count(0.45) == 3
+
+
+def test_first_population_stays_near_the_paper():
+    rng = np.random.default_rng(5)
+    members = search.first_population(rng, PAPER, 16)
+    assert members[0] == PAPER and len(set(members)) == 16
+    for member in members[1:]:
+        for width, paper in zip(member, PAPER):
+            assert search.LEAST_UM <= width <= search.MOST_UM
+            assert max(paper / 2, search.LEAST_UM) - 0.0025 <= width <= paper * 2 + 0.0025
+            assert abs(width / search.GRID_UM - round(width / search.GRID_UM)) < 1e-6
+    assert members == search.first_population(np.random.default_rng(5), PAPER, 16)
+
+
+def test_resized_netlist_reads_back():
+    cell = search.Cell.load(SCHEMATIC, NETLIST)
+    widths = (0.3, 0.5, 0.45, 0.2, 0.15, 1.0, 0.9)
+    text = netlist.resize(cell.text, cell.devices(widths), "rhsp16t", search.PORTS)
+    devices = netlist.read("resized", "rhsp16t", search.PORTS, text=text)
+    assert devices["N8"]["w"] == 0.3 and devices["P1"]["w"] == 0.5 and devices["N2"]["w"] == 0.9
+    with pytest.raises(netlist.NetlistError, match="no new width for N8"):
+        netlist.resize(cell.text, {name: 0.3 for name in devices if name != "N8"}, "rhsp16t", search.PORTS)
+    with pytest.raises(netlist.NetlistError, match="no device X9"):
+        netlist.resize(cell.text, dict(cell.devices(widths), X9=0.3), "rhsp16t", search.PORTS)
+
+
+# Record and resume
+
+def test_resume_runs_only_a_missing_corner(tmp_path):
+    first = Stub()
+    assert run(tmp_path, first, population=4, generations=2, seed=7) == 0
+    record = tmp_path / "record.jsonl"
+    lines = record.read_text().splitlines()
+    kept = [line for line in lines if '"corner": "sf_125"' not in line or '"bench": "rsnm"' not in line]
+    removed = len(lines) - len(kept)
+    record.write_text("\n".join(kept) + "\n")
+    print(f"removed {removed} rsnm entries at sf_125 of {len(lines) - 1}")
+
+    again = Stub()
+    assert run(tmp_path, again, population=4, generations=2, seed=7, resume=True) == 0
+    assert {(key[1], key[2]) for key in again.keys} == {("rsnm", "sf_125")}
+    assert len(again.keys) == removed
+    assert sorted(first.keys) == sorted(set(first.keys))
+
+
+def test_stopped_search_resumes_to_exactly_the_budget(tmp_path, capsys):
+    whole = Stub()
+    assert run(tmp_path / "whole", whole, population=4, generations=3, seed=7) == 0
+    expected = capsys.readouterr().out
+
+    stopped = Stub(stop_after=13)
+    assert run(tmp_path / "parts", stopped, population=4, generations=3, seed=7) == 130
+    assert len(stopped.keys) == 13
+    capsys.readouterr()
+
+    rest = Stub()
+    assert run(tmp_path / "parts", rest, population=4, generations=3, seed=7, resume=True) == 0
+    resumed = capsys.readouterr().out
+    print(resumed)
+    assert not set(stopped.keys) & set(rest.keys)
+    assert sorted(stopped.keys + rest.keys) == sorted(whole.keys)
+    assert "eval 12/12 " in resumed and "eval 13/" not in resumed
+    evaluations = [line for line in resumed.splitlines() if line.startswith("eval ")]
+    assert evaluations == [line for line in expected.splitlines() if line.startswith("eval ")]
+
+
+def test_resume_needs_a_record(tmp_path, capsys):
+    assert run(tmp_path, Stub(), population=4, generations=2, resume=True) == 1
+    assert "no run" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda lines: lines[:2] + ["{not json"] + lines[2:], "line 3: not a JSON record line"),
+    (lambda lines: lines + [json.dumps({"kind": "run", "widths": {}})], "widths do not name the groups"),
+    (lambda lines: [], "empty record"),
+    (lambda lines: [lines[0].replace('"digest": "', '"digest": "0')] + lines[1:], "other benches"),
+])
+def test_garbled_record_fails(tmp_path, capsys, garble, message):
+    assert run(tmp_path, Stub(), population=4, generations=2, seed=7) == 0
+    record = tmp_path / "record.jsonl"
+    record.write_text("\n".join(garble(record.read_text().splitlines())))
+    assert run(tmp_path, Stub(), population=4, generations=2, seed=7, resume=True) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert message in error
+
+
+def test_failed_runs_never_reach_the_front(tmp_path):
+    # every write at the wide-access members fails, as a write that never flips would
+    failing = Stub(error=(lambda key: key[1] == "wwtv" and key[0][0] > 0.6,
+                          measures.MeasureError("stored 1: the write never flips")))
+    assert run(tmp_path, failing, population=5, generations=2, seed=7) == 0
+    sizing = (tmp_path / "sizing.toml").read_text()
+    import tomllib
+
+    data = tomllib.loads(sizing)
+    failed = {tuple(key[0]) for key in failing.keys if key[1] == "wwtv" and key[0][0] > 0.6}
+    assert failed, "the stub never failed a run"
+    assert all(tuple(point["widths"]) not in failed for point in data["front"])
+    assert tuple(data["choice"][group] for group in data["groups"]) not in failed
+
+
+# Short form
+
+def test_short_form_leaves_cells_unchanged(tmp_path):
+    before = SCHEMATIC.read_bytes()
+    assert search.main(["search", "rhsp16t", "--short", "--seed", "7", "--jobs", "2", "--folder", str(tmp_path)],
+                       run_entry=Stub()) == 0
+    assert SCHEMATIC.read_bytes() == before
+    run_folder = tmp_path / "runs" / "nsga2-seed7-p4-g2"
+    copy = run_folder / "rhsp16t.sch"
+    chosen = search.read_choice(run_folder / "sizing.toml", list(search.RATIOS))
+    assert copy.read_bytes() != before
+    assert [search.Cell.load(copy, NETLIST).devices(chosen)[name] for name in ("N8", "P8")] == chosen[:2]
+    assert f"w={chosen[0]:g}u" in copy.read_text()
+
+
+def test_short_form_stops_on_a_thin_first_generation(tmp_path, capsys):
+    # seed 1 draws two of four first members above the hold guard at tt_27 (run of 2026-12-23)
+    def hungry(key, where, usage):
+        figures = stub_figures(key)
+        if key[1] == "hold":
+            figures = {"hold_power_nw": 0.686 * max(key[0]) / 0.765}
+        return figures
+
+    assert search.main(["search", "rhsp16t", "--short", "--seed", "1", "--jobs", "2", "--folder", str(tmp_path)],
+                       run_entry=hungry) == 3
+    out = capsys.readouterr().out
+    assert "fewer than 4; search stopped" in out
+    assert not (tmp_path / "runs" / "nsga2-seed1-p4-g2" / "sizing.toml").read_text().count("[choice]")
+
+
+# Apply
+
+def test_apply_writes_the_choice(tmp_path):
+    copy = tmp_path / "rhsp16t.sch"
+    shutil.copyfile(SCHEMATIC, copy)
+    sizing = tmp_path / "sizing.toml"
+    sizing.write_text('cell = "rhsp16t"\n[choice]\n' + "".join(
+        f"{group} = {width}\n" for group, width in zip(search.RATIOS, (0.3, 0.5, 0.45, 0.2, 0.15, 1.0, 0.9))))
+    assert search.main(["apply", "rhsp16t", "--sizing", str(sizing), "--schematic", str(copy)]) == 0
+    cell = search.Cell.load(copy, NETLIST)
+    from hoist import schematic
+
+    widths = {instance.name: instance.w_um for instance in schematic.read(copy)}
+    assert widths["N8"] == 0.3 and widths["P2"] == 0.15 and widths["N7"] == 0.9
+    assert cell.order == list(search.RATIOS)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no sizing file"),
+    ('cell = "rhsp16t"\n', "no choice"),
+    ('cell = "rhsp16t"\n[choice\n', "sizing.toml"),
+    ('cell = "nokit"\n[choice]\n', "not rhsp16t"),
+    ('cell = "rhsp16t"\n[choice]\naccess_n = 0.452\n', "not a grid width"),
+])
+def test_apply_refuses_bad_sizing(tmp_path, capsys, text, message):
+    copy = tmp_path / "rhsp16t.sch"
+    shutil.copyfile(SCHEMATIC, copy)
+    sizing = tmp_path / "sizing.toml"
+    if text is not None:
+        sizing.write_text(text)
+    assert search.main(["apply", "rhsp16t", "--sizing", str(sizing), "--schematic", str(copy)]) == 1
+    assert message in capsys.readouterr().err
+    assert copy.read_bytes() == SCHEMATIC.read_bytes()
+
+
+# CPU time of a run
+
+def test_run_cpu_against_children_usage(tmp_path):
+    import resource
+
+    deck = "* cpu\nr1 a 0 1k\nv1 a 0 1\n.control\ntran 1n 20u\nlet figure = 1\nprint figure\n.endc\n.end\n"
+    usage = []
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for index in range(2):
+        ngspice.run(deck, tmp_path / f"run{index}", usage)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    children = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    print(f"per-run CPU {usage}, children {children:.3f} s")
+    assert len(usage) == 2 and sum(usage) == pytest.approx(children, abs=0.02)
