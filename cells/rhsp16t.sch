@@ -32,7 +32,7 @@ C {lab_pin.sym} 480 130 2 1 {name=l14 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 480 100 2 1 {name=l15 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 100 0 0 {name=P8
 l=0.13u
-w=0.45u
+w=0.545u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -45,7 +45,7 @@ C {lab_pin.sym} 740 130 2 1 {name=l19 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 740 100 2 1 {name=l20 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 100 0 0 {name=P1
 l=0.13u
-w=0.45u
+w=0.545u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -58,7 +58,7 @@ C {lab_pin.sym} 1000 130 2 1 {name=l24 sig_type=std_logic lab=BLB}
 C {lab_pin.sym} 1000 100 2 1 {name=l25 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=N6
 l=0.13u
-w=0.45u
+w=0.465u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -71,7 +71,7 @@ C {lab_pin.sym} 220 330 2 1 {name=l29 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 300 2 1 {name=l30 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 300 0 0 {name=N4
 l=0.13u
-w=0.45u
+w=0.465u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -84,7 +84,7 @@ C {lab_pin.sym} 480 330 2 1 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 300 2 1 {name=l35 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 300 0 0 {name=N5
 l=0.13u
-w=0.225u
+w=0.175u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -97,7 +97,7 @@ C {lab_pin.sym} 740 330 2 1 {name=l39 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 740 300 2 1 {name=l40 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 300 0 0 {name=P5
 l=0.13u
-w=0.225u
+w=0.175u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -110,7 +110,7 @@ C {lab_pin.sym} 1000 330 2 1 {name=l44 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1000 300 2 1 {name=l45 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=N3
 l=0.13u
-w=0.225u
+w=0.175u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -123,7 +123,7 @@ C {lab_pin.sym} 220 530 2 1 {name=l49 sig_type=std_logic lab=na}
 C {lab_pin.sym} 220 500 2 1 {name=l50 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 500 0 0 {name=P4
 l=0.13u
-w=0.225u
+w=0.175u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -136,7 +136,7 @@ C {lab_pin.sym} 480 530 2 1 {name=l54 sig_type=std_logic lab=na}
 C {lab_pin.sym} 480 500 2 1 {name=l55 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 500 0 0 {name=P6
 l=0.13u
-w=0.155u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -149,7 +149,7 @@ C {lab_pin.sym} 740 530 2 1 {name=l59 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 740 500 2 1 {name=l60 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 500 0 0 {name=P2
 l=0.13u
-w=0.155u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -162,7 +162,7 @@ C {lab_pin.sym} 1000 530 2 1 {name=l64 sig_type=std_logic lab=S0}
 C {lab_pin.sym} 1000 500 2 1 {name=l65 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 700 0 0 {name=P7
 l=0.13u
-w=0.765u
+w=0.565u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -175,7 +175,7 @@ C {lab_pin.sym} 220 730 2 1 {name=l69 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 220 700 2 1 {name=l70 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 700 0 0 {name=N7
 l=0.13u
-w=0.765u
+w=0.185u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -188,7 +188,7 @@ C {lab_pin.sym} 480 730 2 1 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 700 2 1 {name=l75 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 700 0 0 {name=P3
 l=0.13u
-w=0.765u
+w=0.565u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -201,7 +201,7 @@ C {lab_pin.sym} 740 730 2 1 {name=l79 sig_type=std_logic lab=S0}
 C {lab_pin.sym} 740 700 2 1 {name=l80 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 700 0 0 {name=N2
 l=0.13u
-w=0.765u
+w=0.185u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -9,7 +9,9 @@ export PDK=ihp-sg13g2
 corners="tt_27 ss_m55 ss_125 ff_m55 ff_125 sf_m55 sf_125 fs_m55 fs_125"
 for bench in "$@"; do
     for corner in $corners; do
-        signoff sim signoff/rhsp16t.toml "$bench" --corner "$corner" --schematic --samples 0 \
-            --at vdd=1.08,1.32 | grep "^$bench $corner vdd="
+        # signoff sim exits 1 on a missed row; a run that prints no figure still stops the study
+        out=$(signoff sim signoff/rhsp16t.toml "$bench" --corner "$corner" --schematic --samples 0 \
+            --at vdd=1.08,1.32) || true
+        grep "^$bench $corner vdd=" <<< "$out"
     done
 done

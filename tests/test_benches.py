@@ -65,8 +65,8 @@ def test_wwtv_slow_ramp_meets_dc_sweep(dc_trip, corners, tmp_path):
     assert figures["wwtv_mv"] == pytest.approx(dc_trip, abs=20.0)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the 20 ns ramp reads 76 mV below the DC trip at tt_27, "
-                                       "because QB charges through N1 for about 1.3 ns near the trip point")
+@pytest.mark.xfail(strict=True, reason="listed miss: the 20 ns ramp reads 60 mV below the DC trip at tt_27, "
+                                       "because QB charges through N1 for about 1 ns near the trip point")
 def test_wwtv_meets_dc_sweep(dc_trip, corners, tmp_path):
     figures = benches.evaluate("wwtv", [NETLIST], corners["tt_27"], tmp_path)
     print(f"wwtv tt_27, 20 ns ramp: {figures['wwtv_mv']:.1f} mV against DC {dc_trip:.1f} mV")

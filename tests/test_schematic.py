@@ -8,6 +8,7 @@ import pytest
 from hoist import schematic
 
 SCHEMATIC = Path(__file__).resolve().parent.parent / "cells" / "rhsp16t.sch"
+SIZING = Path(__file__).resolve().parent.parent / "sizing" / "rhsp16t.toml"
 INSTANCE = re.compile(r"^C \{(?P<symbol>[^}]+)\} \S+ \S+ \S+ \S+ \{(?P<attributes>[^}]*)\}", re.MULTILINE)
 
 
@@ -40,14 +41,24 @@ def test_every_device_names_its_group():
     assert groups["pulldown"] == {"N4", "N6"}
 
 
-def test_paper_ratios_at_access_width():
+def test_widths_are_the_searched_choice():
+    import tomllib
+
+    with open(SIZING, "rb") as handle:
+        choice = tomllib.load(handle)["choice"]
     widths = {name: float(attributes["w"].rstrip("u")) for name, attributes in devices().items()}
-    access = widths["N8"]
-    assert access == 0.45
-    for name, ratio in {"N1": 1, "P1": 1, "P8": 1, "N6": 1, "N4": 1, "N5": 0.5, "P5": 0.5, "N3": 0.5,
-                        "P4": 0.5, "P6": 0.34, "P2": 0.34, "P7": 1.7, "N7": 1.7, "P3": 1.7, "N2": 1.7}.items():
-        assert abs(widths[name] - ratio * access) <= 0.0025 + 1e-9, name
+    for name, attributes in devices().items():
+        assert widths[name] == choice[attributes["group"]], name
     assert {attributes["l"] for attributes in devices().values()} == {"0.13u"}
+
+
+def test_paper_ratios_at_access_width():
+    from hoist import search
+
+    paper = dict(zip(search.RATIOS, search.paper_widths(list(search.RATIOS))))
+    for group, ratio in {"access_n": 1, "access_p": 1, "pulldown": 1, "pullup_stack": 0.5,
+                         "internal_pullup": 0.34, "read_stack": 1.7, "read_partner": 1.7}.items():
+        assert abs(paper[group] - ratio * 0.45) <= 0.0025 + 1e-9, group
 
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -70,7 +81,7 @@ def test_reader_gives_sixteen_devices_in_seven_groups():
     assert {device.symbol for device in instances} == {"sg13g2_pr/sg13_lv_nmos.sym", "sg13g2_pr/sg13_lv_pmos.sym"}
     by_name = {device.name: device for device in instances}
     assert by_name["N8"].w_um == 0.45 and by_name["N8"].l_um == 0.13 and by_name["N8"].fingers == 1
-    assert by_name["P3"].model == "sg13_lv_pmos" and by_name["P6"].w_um == 0.155
+    assert by_name["P3"].model == "sg13_lv_pmos" and by_name["P6"].w_um == 0.15 and by_name["N2"].w_um == 0.185
 
 
 def test_equal_floor_widths_keep_their_groups():

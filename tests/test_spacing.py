@@ -201,13 +201,13 @@ def test_bitcell_against_hand_values():
     print("sets:", figures)
     print("labelled nets alone:", alone)
 
-    # nb (3.37-3.82, 3.795-4.095) to S0 (5.48-6.08, 3.795-4.56) in the PMOS row, and the mirror image
+    # nb ends at x 3.82 and S0 starts at x 5.48 in the PMOS row, and the mirror image
     assert figures["q_s0_um"].distance == pytest.approx(1.66, abs=0.01)
     assert figures["qb_s1_um"].distance == pytest.approx(1.66, abs=0.01)
     assert (figures["q_s0_um"].one, figures["q_s0_um"].other) == ("nb", "S0")
     assert (figures["qb_s1_um"].one, figures["qb_s1_um"].other) == ("na", "S1")
 
-    # Q corner (3.24, 1.655) to S0 corner (5.48, 3.795)
+    # Q corner to S0 corner, 2.24 um across and 2.14 um up the channel between the rows
     for figure in ("q_s0_um", "qb_s1_um"):
         assert alone[figure].distance == pytest.approx(math.hypot(2.24, 2.14), abs=0.01)
 
