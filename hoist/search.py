@@ -584,10 +584,6 @@ class Point:
     verdict: Verdict = None
 
 
-def all_corners(limits=LIMITS):
-    return list(ngspice.load_corners(limits))
-
-
 def screening_set(settings, corners):
     if settings.screening is not None:
         return {bench: list(names) for bench, names in settings.screening.items()}

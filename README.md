@@ -287,7 +287,7 @@ at the searched sizing unless the line says otherwise (run of 2026-12-23):
 | q_s0_um, qb_s1_um | hand value from the drawn Activ coordinates of the committed layout | 0.01 um | 1.660 against 1.66 um, and 3.098 against 3.098 um for Q alone to S0 alone |
 | rat_ps | C x 50 mV / I_read, with C from an AC run of the 64-cell bit line and I_read from a DC operating point | 20 % | 59.39 against 68.44 ps (C 61.25 fF, I_read 44.74 uA) |
 | wat_ps | the same run timed by ngspice `meas` on its own vectors | 0.5 ps | 29.37 against 29.37 ps, both directions |
-| rsnm_mc_mv in the search | mean minus 3 sigma by hand of three samples | exact | 170 mV from 190, 200 and 210 mV |
+| rsnm_mc_mv in the search | the formula on three samples, worked out in the test | exact | 170 mV from 190, 200 and 210 mV |
 | hypervolume in the benchmark | inclusion and exclusion of two boxes, and one box against the reference point | exact | 1.5 and 35 x 225 x 0.4 x 15 |
 | ngspice CPU time of a run | the CPU time of all children of the test process, from getrusage | 0.02 s | 0.145 against 0.145 s for two runs |
 | eqm | hand calculation of the formula on round figures | exact | 2500 |
