@@ -499,11 +499,12 @@ def verify(drawing, entries):
     figures, corners, failures, adds = {}, {}, [], []
     figures.update(area_um2=drawing["figures"]["area_um2"], spacing_um=drawing["figures"]["spacing_um"])
 
-    # a run that fails adds its bench's corner
+    # a run that fails adds its bench's corner, except the hot hold run, which no row screens
     for (_, bench, corner, seed), entry in entries.items():
         if entry["error"] is not None:
             failures.append(f"{bench} at {corner}{f' seed {seed}' if seed is not None else ''}: {entry['error']}")
-            adds.append(("strike" if bench == "seu" else "rsnm" if bench == "rsnm_mc" else bench, corner))
+            if not (bench == "hold" and corner == HOT_CORNER):
+                adds.append(("strike" if bench == "seu" else "rsnm" if bench == "rsnm_mc" else bench, corner))
     if failures:
         return Verdict(False, figures, corners, failures, sorted(set(adds)))
 

@@ -193,6 +193,13 @@ def test_monte_carlo_miss_adds_typical_rsnm():
     assert not verdict.passed and verdict.adds == [("rsnm", "tt_27")]
 
 
+def test_failed_hot_hold_run_adds_no_screening_corner():
+    entries = verification_entries()
+    entries[search.entry_key(PAPER, "hold", "ff_125")] = dict(figures=None, error="timestep too small")
+    verdict = search.verify(drawing(), entries)
+    assert not verdict.passed and verdict.adds == []
+
+
 def test_failed_verification_run_adds_its_corner():
     entries = verification_entries()
     entries[search.entry_key(PAPER, "seu", "sf_125")] = dict(figures=None, error="cell does not hold 1")

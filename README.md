@@ -193,8 +193,8 @@ and after the last one, the non-dominated feasible points of the whole record ar
 nine corners: RSNM, WWTV, the critical charge by bisection (at least 110 fC at every node), hold
 power at tt_27 and at ff_125, and RSNM at mean minus 3 sigma over 40 mismatch samples at tt_27 (at
 least 110 mV). A point that fails is marked, the corner where it failed joins the screening set of
-that bench (tt_27 joins RSNM for a Monte Carlo miss), and the current population is judged again at
-that corner. The choice is the verified point with the least drawn area, ties going to the lower
+that bench (tt_27 joins RSNM for a Monte Carlo miss, and a failed hold run at ff_125 only marks the
+point), and the current population is judged again at that corner. The choice is the verified point with the least drawn area, ties going to the lower
 hold power at ff_125. It is written with the final front, the seed, the budget and the run name to
 `sizing/rhsp16t.toml`, and `hoist apply rhsp16t` writes it into the schematic.
 
