@@ -181,7 +181,9 @@ class Cell:
         if not path.exists():
             text = netlist.resize(self.text, self.devices(widths), self.name, PORTS, path=self.netlist)
             path.parent.mkdir(parents=True, exist_ok=True)
-            partial = path.with_suffix(".part")
+
+            # a partial file of each thread's own, since two workers can write the same widths
+            partial = path.with_suffix(f".{os.getpid()}.{threading.get_ident()}.part")
             partial.write_text(text)
             partial.replace(path)
         return path

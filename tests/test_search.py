@@ -232,6 +232,35 @@ def test_choice_skips_failed_and_unverified_points():
     assert search.choose([failed, unverified]) is None
 
 
+def test_front_keeps_non_dominated_rows_in_both_orders():
+    better, worse, other = (-200.0, -500.0, 0.5, 44.0), (-190.0, -500.0, 0.6, 45.0), (-210.0, -400.0, 0.7, 43.0)
+    assert search.non_dominated([better, worse, other]) == [0, 2]
+    assert search.non_dominated([other, worse, better]) == [0, 2]
+    assert search.non_dominated([better, better]) == [0, 1]
+
+
+def test_drawn_area_against_the_written_boundary(tmp_path):
+    from hoist import eqm
+
+    cell = search.Cell.load(SCHEMATIC, NETLIST)
+    figures, error = search.drawer(cell, tmp_path)(PAPER)
+    layout = search.load_layout()
+    canvas, _ = layout.build(layout.read_netlist(cell.write(PAPER, tmp_path)))
+    canvas.write(tmp_path / "rhsp16t.gds")
+    assert error is None
+    assert figures["area_um2"] == pytest.approx(eqm.drawn_area(tmp_path / "rhsp16t.gds"), abs=1e-6)
+    assert figures["area_um2"] == pytest.approx(7.99 * 5.66, abs=1e-3)
+
+
+def test_netlist_written_twice_at_once(tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+
+    cell = search.Cell.load(SCHEMATIC, NETLIST)
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        paths = list(pool.map(lambda _: cell.write(PAPER, tmp_path), range(8)))
+    assert len(set(paths)) == 1 and not list(tmp_path.glob("*.part"))
+
+
 # Variables and first population
 
 def test_two_groups_at_the_same_width_stay_two_variables():
