@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from hoist import measures
+from hoist import measures, sense
 
 
 def rsnm(folder):
@@ -37,7 +37,17 @@ def wat(folder):
     return {"wat_one_ps": 1e12 * one, "wat_zero_ps": 1e12 * zero, "wat_ps": measures.slower_ps(one, zero)}
 
 
-BENCHES = {"rsnm": rsnm, "wwtv": wwtv, "rat": rat, "wat": wat}
+def resolve(folder):
+    columns = measures.load_table(Path(folder) / "resolve.dat", 6, least_rows=100)
+    return sense.resolve(*columns)
+
+
+def offset_steps(folder):
+    columns = measures.load_table(Path(folder) / "offset_steps.dat", 5, least_rows=100)
+    return sense.stepped_offset(*columns)
+
+
+BENCHES = {"rsnm": rsnm, "wwtv": wwtv, "rat": rat, "wat": wat, "resolve": resolve, "offset_steps": offset_steps}
 
 
 def main(argv):
