@@ -5,7 +5,7 @@ SHELL := bash
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-CELLS := rhsp16t
+CELLS := rhsp16t sense_amp
 BUILD := build
 VENV := .venv
 PYTHON := $(VENV)/bin/python
