@@ -105,17 +105,17 @@ def to_widths(index):
     return tuple(round(LEAST_UM + GRID_UM * int(round(step)), 3) for step in index)
 
 
-def draw_near(rng, paper):
-    """One member drawn log-uniformly between half and twice the paper's widths."""
-    return tuple(round(snap(width * math.exp(rng.uniform(math.log(0.5), math.log(2.0)))), 3) for width in paper)
+def draw_near(rng, paper, grid=snap):
+    """One member drawn log-uniformly between half and twice the paper's widths, snapped by grid."""
+    return tuple(round(grid(width * math.exp(rng.uniform(math.log(0.5), math.log(2.0)))), 3) for width in paper)
 
 
-def first_population(rng, paper, count):
+def first_population(rng, paper, count, grid=snap):
     """The paper's widths and count - 1 distinct members drawn near them."""
     members = [tuple(paper)]
     tries = 0
     while len(members) < count:
-        member = draw_near(rng, paper)
+        member = draw_near(rng, paper, grid)
         tries += 1
         if member not in members:
             members.append(member)
@@ -138,6 +138,7 @@ class Cell:
     netlist: Path
     groups: dict
     text: str
+    ports: tuple = PORTS
 
     @classmethod
     def load(cls, schematic_path=SCHEMATIC, netlist_path=NETLIST, name=CELL, ports=PORTS):
@@ -165,7 +166,7 @@ class Cell:
         if sorted(devices) != names:
             raise SearchError(f"{netlist_path}: devices {', '.join(sorted(devices))} are not those of "
                               f"{schematic_path} ({', '.join(names)}); run 'make netlist'")
-        return cls(name, Path(schematic_path), Path(netlist_path), groups, text)
+        return cls(name, Path(schematic_path), Path(netlist_path), groups, text, tuple(ports))
 
     @property
     def order(self):
@@ -179,7 +180,7 @@ class Cell:
         digest = hashlib.sha256(label(widths).encode()).hexdigest()[:12]
         path = Path(folder) / f"{self.name}_{digest}.spice"
         if not path.exists():
-            text = netlist.resize(self.text, self.devices(widths), self.name, PORTS, path=self.netlist)
+            text = netlist.resize(self.text, self.devices(widths), self.name, self.ports, path=self.netlist)
             path.parent.mkdir(parents=True, exist_ok=True)
 
             # a partial file of each thread's own, since two workers can write the same widths
@@ -206,21 +207,24 @@ def entry_key(widths, bench, corner, seed=None):
 class Record:
     """Append-only record of every run, keyed by widths, bench, corner and sample seed."""
 
-    def __init__(self, path, groups, digest):
+    def __init__(self, path, groups, digest, cell=CELL, widths=(LEAST_UM, MOST_UM), benches=BENCHES):
         self.path = Path(path)
         self.groups = list(groups)
         self.digest = digest
+        self.cell = cell
+        self.least, self.most = widths
+        self.benches = tuple(benches)
         self.entries = {}
         self.lock = threading.Lock()
 
     @classmethod
-    def open(cls, path, groups, digest, create=False):
-        record = cls(path, groups, digest)
+    def open(cls, path, groups, digest, create=False, **cell):
+        record = cls(path, groups, digest, **cell)
         if record.path.exists():
             record.load()
         elif create:
             record.path.parent.mkdir(parents=True, exist_ok=True)
-            record.write({"kind": "header", "cell": CELL, "groups": record.groups, "digest": digest})
+            record.write({"kind": "header", "cell": record.cell, "groups": record.groups, "digest": digest})
         else:
             raise RecordError(f"{record.path}: no record to resume")
         return record
@@ -258,9 +262,9 @@ class Record:
     def check_header(self, item, where):
         if item.get("kind") != "header":
             raise RecordError(f"{where}: the record has no header")
-        if item.get("cell") != CELL or item.get("groups") != self.groups:
+        if item.get("cell") != self.cell or item.get("groups") != self.groups:
             raise RecordError(f"{where}: record of cell {item.get('cell')} with groups {item.get('groups')}, "
-                              f"not {CELL} with {self.groups}")
+                              f"not {self.cell} with {self.groups}")
         if item.get("digest") != self.digest:
             raise RecordError(f"{where}: record written with other benches, measures or drawing "
                               f"(digest {item.get('digest')}, now {self.digest}); move it away to start afresh")
@@ -272,11 +276,11 @@ class Record:
         values = []
         for group in self.groups:
             width = widths[group]
-            if not isinstance(width, (int, float)) or not LEAST_UM - 1e-9 <= width <= MOST_UM + 1e-9:
-                raise RecordError(f"{where}: width {group}={width!r} is outside {LEAST_UM} to {MOST_UM} um")
+            if not isinstance(width, (int, float)) or not self.least - 1e-9 <= width <= self.most + 1e-9:
+                raise RecordError(f"{where}: width {group}={width!r} is outside {self.least} to {self.most} um")
             values.append(float(width))
         bench, corner, seed = item.get("bench"), item.get("corner"), item.get("seed")
-        if bench not in BENCHES or not isinstance(corner, str) or not (seed is None or isinstance(seed, int)):
+        if bench not in self.benches or not isinstance(corner, str) or not (seed is None or isinstance(seed, int)):
             raise RecordError(f"{where}: bad bench, corner or seed ({bench!r}, {corner!r}, {seed!r})")
         figures, error = item.get("figures"), item.get("error")
         if (figures is None) == (error is None):
@@ -382,7 +386,7 @@ def spice_runner(cell, corners, netlists):
 
 
 def load_layout(path=LAYOUT):
-    spec = importlib.util.spec_from_file_location("rhsp16t_layout", path)
+    spec = importlib.util.spec_from_file_location(f"{Path(path).stem}_layout", path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -593,7 +597,84 @@ def screening_set(settings, corners):
     return {bench: list(corners) if names == "all" else list(names) for bench, names in SCREENING.items()}
 
 
-class Search:
+class Loop:
+    """What every cell's search shares: one drawing of each point, screening of a batch, the front, and
+    NSGA-II on grid indices. A subclass gives screening_keys, screen_point, make_point and line."""
+
+    def drawing(self, widths):
+        key = entry_key(widths, DRAWING, DRAWING)
+        entry = self.runs.record.get(key)
+        if entry is None:
+            start = time.monotonic()
+            figures, error = self.draw(widths)
+            entry = dict(figures=figures, error=error, cpu_s=0.0, wall_s=round(time.monotonic() - start, 3))
+            self.runs.record.add(key, entry)
+        return entry
+
+    def judge(self, batch, generation, count=True):
+        """Screen a batch of widths, update the placeholders and return its points in order."""
+        drawings = {widths: self.drawing(widths) for widths in batch}
+        keys = [key for widths in batch if drawings[widths]["error"] is None for key in self.screening_keys(widths)]
+        entries = self.runs.ensure(keys)
+        points = []
+        for widths in batch:
+            own = {key: entries[key] for key in self.screening_keys(widths)} if drawings[widths]["error"] is None else {}
+            judgement = self.screen_point(drawings[widths], own)
+
+            # a point seen before keeps its generation and verdict
+            point = self.points.get(widths)
+            if point is None:
+                point = self.points[widths] = self.make_point(widths, generation, judgement)
+            point.judgement = judgement
+            points.append(point)
+
+        # failed points take the worst objectives seen so far
+        good = [point.judgement.objectives(None) for point in self.points.values() if not point.judgement.failed]
+        if good:
+            self.placeholder = [float(value) for value in np.max(np.array(good), axis=0)]
+        for point in points:
+            point.objectives = point.judgement.objectives(self.placeholder)
+            if count:
+                self.evaluations += 1
+                self.evaluated.append((generation, list(point.widths)))
+                self.say(self.line(point))
+        return points
+
+    def front(self):
+        candidates = [point for point in self.points.values()
+                      if point.judgement.feasible and not (point.verdict and not point.verdict.passed)]
+        if not candidates:
+            return []
+        return [candidates[index] for index in non_dominated([point.objectives for point in candidates])]
+
+    @staticmethod
+    def nsga2(first, steps, objectives, constraints, settings):
+        """NSGA-II on the grid indices, started from the first population."""
+        from pymoo.algorithms.moo.nsga2 import NSGA2
+        from pymoo.core.problem import Problem
+        from pymoo.operators.crossover.sbx import SBX
+        from pymoo.operators.mutation.pm import PM
+        from pymoo.operators.repair.rounding import RoundingRepair
+
+        problem = Problem(n_var=len(first[0]), n_obj=objectives, n_ieq_constr=constraints, xl=0, xu=steps,
+                          vtype=int)
+        algorithm = NSGA2(pop_size=settings.population, sampling=np.array(first),
+                          crossover=SBX(prob=0.9, eta=15, vtype=float, repair=RoundingRepair()),
+                          mutation=PM(eta=20, vtype=float, repair=RoundingRepair()),
+                          eliminate_duplicates=True)
+        algorithm.setup(problem, seed=settings.seed)
+        return algorithm
+
+    @staticmethod
+    def set_values(population, points):
+        population.set("F", np.array([point.objectives for point in points], dtype=float),
+                       "G", np.array([point.judgement.constraints() for point in points], dtype=float))
+        for individual in population:
+            individual.CV = None
+            individual.evaluated = {"F", "G", "H"}
+
+
+class Search(Loop):
     """NSGA-II over the group widths, or random draws in the first population's range."""
 
     def __init__(self, cell, settings, runs, draw, corners, say=print):
@@ -615,49 +696,15 @@ class Search:
         if unknown := sorted(set(self.verification) - set(self.corners)):
             raise SearchError(f"no verification corner {', '.join(unknown)}")
 
-    # one drawing and the screening entries of each point
-    def drawing(self, widths):
-        key = entry_key(widths, DRAWING, DRAWING)
-        entry = self.runs.record.get(key)
-        if entry is None:
-            start = time.monotonic()
-            figures, error = self.draw(widths)
-            entry = dict(figures=figures, error=error, cpu_s=0.0, wall_s=round(time.monotonic() - start, 3))
-            self.runs.record.add(key, entry)
-        return entry
-
     def screening_keys(self, widths):
         return [entry_key(widths, bench, corner) for bench, names in self.screening.items() for corner in names]
 
-    def judge(self, batch, generation, count=True):
-        """Screen a batch of widths, update the placeholders and return its points in order."""
-        drawings = {widths: self.drawing(widths) for widths in batch}
-        keys = [key for widths in batch if drawings[widths]["error"] is None for key in self.screening_keys(widths)]
-        entries = self.runs.ensure(keys)
-        points = []
-        for widths in batch:
-            own = {key: entries[key] for key in self.screening_keys(widths)} if drawings[widths]["error"] is None else {}
-            judgement = screen(drawings[widths], own)
+    def screen_point(self, drawing, entries):
+        return screen(drawing, entries)
 
-            # a point seen before keeps its generation and verdict
-            point = self.points.get(widths)
-            if point is None:
-                point = self.points[widths] = Point(widths, generation, judgement)
-            point.judgement = judgement
-            points.append(point)
-
-        # failed points take the worst objectives seen so far
-        good = [[sign * point.judgement.figures[name] for name, sign in OBJECTIVES]
-                for point in self.points.values() if not point.judgement.failed]
-        if good:
-            self.placeholder = [float(value) for value in np.max(np.array(good), axis=0)]
-        for point in points:
-            point.objectives = point.judgement.objectives(self.placeholder)
-            if count:
-                self.evaluations += 1
-                self.evaluated.append((generation, list(point.widths)))
-                self.say(self.line(point))
-        return points
+    @staticmethod
+    def make_point(widths, generation, judgement):
+        return Point(widths, generation, judgement)
 
     def line(self, point):
         judgement = point.judgement
@@ -683,13 +730,6 @@ class Search:
         return len(feasible)
 
     # verification of the record's front
-    def front(self):
-        candidates = [point for point in self.points.values()
-                      if point.judgement.feasible and not (point.verdict and not point.verdict.passed)]
-        if not candidates:
-            return []
-        return [candidates[index] for index in non_dominated([point.objectives for point in candidates])]
-
     def verification_keys(self, widths):
         keys = []
         for corner in self.verification:
@@ -722,12 +762,7 @@ class Search:
 
     # the loop
     def run(self):
-        from pymoo.algorithms.moo.nsga2 import NSGA2
         from pymoo.core.population import Population
-        from pymoo.core.problem import Problem
-        from pymoo.operators.crossover.sbx import SBX
-        from pymoo.operators.mutation.pm import PM
-        from pymoo.operators.repair.rounding import RoundingRepair
 
         settings = self.settings
         rng = np.random.default_rng(settings.seed)
@@ -740,13 +775,8 @@ class Search:
 
         algorithm = None
         if settings.method == "nsga2":
-            problem = Problem(n_var=len(paper), n_obj=len(OBJECTIVES), n_ieq_constr=len(SCREENED) + 1,
-                              xl=0, xu=STEPS, vtype=int)
-            algorithm = NSGA2(pop_size=settings.population, sampling=np.array([to_index(w) for w in first]),
-                              crossover=SBX(prob=0.9, eta=15, vtype=float, repair=RoundingRepair()),
-                              mutation=PM(eta=20, vtype=float, repair=RoundingRepair()),
-                              eliminate_duplicates=True)
-            algorithm.setup(problem, seed=settings.seed)
+            algorithm = self.nsga2([to_index(w) for w in first], STEPS, len(OBJECTIVES), len(SCREENED) + 1,
+                                   settings)
 
         stopped = None
         for generation in range(1, settings.generations + 1):
@@ -780,14 +810,6 @@ class Search:
                     self.say(f"screening: the population of generation {generation} is judged at the new corners")
                     self.set_values(population, self.judge(rows, generation, count=False))
         return stopped
-
-    @staticmethod
-    def set_values(population, points):
-        population.set("F", np.array([point.objectives for point in points], dtype=float),
-                       "G", np.array([point.judgement.constraints() for point in points], dtype=float))
-        for individual in population:
-            individual.CV = None
-            individual.evaluated = {"F", "G", "H"}
 
 
 # Sizing file
@@ -892,6 +914,35 @@ def apply(sizing, schematic_path):
 
 # Command
 
+def open_run(run, name, described, args):
+    """Start a run folder, or resume one with the same settings; return it with the schematic to search.
+
+    The short form works on a copy of the schematic in its run folder.
+    """
+    if args.resume:
+        if not (run / "settings.json").is_file():
+            raise SearchError(f"{run}: no run {name} to resume")
+        try:
+            earlier = json.loads((run / "settings.json").read_text())
+        except json.JSONDecodeError:
+            raise SearchError(f"{run / 'settings.json'}: garbled run settings") from None
+        if earlier != described:
+            raise SearchError(f"{run}: run {name} was started with other settings ({earlier})")
+    else:
+        if run.exists():
+            raise SearchError(f"{run}: run {name} exists; pass --resume to continue it")
+        run.mkdir(parents=True)
+        (run / "settings.json").write_text(json.dumps(described, indent=1) + "\n")
+
+    schematic_path = Path(args.schematic)
+    if args.short:
+        copy = run / schematic_path.name
+        if not copy.exists():
+            shutil.copyfile(schematic_path, copy)
+        schematic_path = copy
+    return run, schematic_path
+
+
 def run_search(args, run_entry=None, say=print):
     settings = Settings(seed=args.seed, population=args.population, generations=args.generations,
                         method=args.method, samples=args.samples,
@@ -908,29 +959,7 @@ def run_search(args, run_entry=None, say=print):
                      samples=settings.samples, short=args.short)
     described = json.loads(json.dumps(described))
 
-    # start a run, or resume one with the same settings
-    if args.resume:
-        if not (run / "settings.json").is_file():
-            raise SearchError(f"{run}: no run {name} to resume")
-        try:
-            earlier = json.loads((run / "settings.json").read_text())
-        except json.JSONDecodeError:
-            raise SearchError(f"{run / 'settings.json'}: garbled run settings") from None
-        if earlier != described:
-            raise SearchError(f"{run}: run {name} was started with other settings ({earlier})")
-    else:
-        if run.exists():
-            raise SearchError(f"{run}: run {name} exists; pass --resume to continue it")
-        run.mkdir(parents=True)
-        (run / "settings.json").write_text(json.dumps(described, indent=1) + "\n")
-
-    # the short form works on a copy of the schematic in its run folder
-    schematic_path = Path(args.schematic)
-    if args.short:
-        copy = run / schematic_path.name
-        if not copy.exists():
-            shutil.copyfile(schematic_path, copy)
-        schematic_path = copy
+    run, schematic_path = open_run(run, name, described, args)
 
     cell = Cell.load(schematic_path, args.netlist)
     corners = ngspice.load_corners(LIMITS)
@@ -950,7 +979,7 @@ def run_search(args, run_entry=None, say=print):
         log.write(text + "\n")
         log.flush()
 
-    start, children = time.monotonic(), os.times()
+    start = time.monotonic()
     search = Search(cell, settings, runs, drawer(cell, netlists), corners, say=tell)
     try:
         stopped = search.run()
@@ -993,7 +1022,7 @@ def parser():
     commands = top.add_subparsers(dest="command", required=True)
 
     search = commands.add_parser("search", help="search the group widths of a cell with pymoo")
-    search.add_argument("cell", help="cell to size (rhsp16t)")
+    search.add_argument("cell", help="cell to size (rhsp16t or sense_amp)")
     search.add_argument("--seed", type=int, default=1)
     search.add_argument("--population", type=int, default=16, help="candidates a generation")
     search.add_argument("--generations", type=int, default=12)
@@ -1004,20 +1033,25 @@ def parser():
                         help="random draws in the first population's range, screening only, for the benchmark")
     search.add_argument("--name", help="run name (default from method, seed and budget)")
     search.add_argument("--folder", default=None, help=f"record and runs (default {FOLDER.relative_to(ROOT)})")
-    search.add_argument("--schematic", default=str(SCHEMATIC))
-    search.add_argument("--netlist", default=str(NETLIST))
-    search.add_argument("--sizing", default=str(SIZING), help="sizing file written at the end")
+    search.add_argument("--schematic", help="schematic (default cells/CELL.sch)")
+    search.add_argument("--netlist", help="xschem netlist (default build/netlist/CELL.spice)")
+    search.add_argument("--sizing", help="sizing file written at the end (default sizing/CELL.toml)")
     search.add_argument("--screen", help="screen every bench at these corners only (comma separated)")
     search.add_argument("--verify", help="verification corners (default all nine)")
-    search.add_argument("--samples", type=int, default=SAMPLES, help="Monte Carlo samples in verification")
+    search.add_argument("--samples", type=int, help=f"Monte Carlo samples in verification (default {SAMPLES})")
+    search.add_argument("--screen-seeds", type=int, default=8,
+                        help="sense_amp: stepped offset samples in screening (default 8)")
     search.add_argument("--short", action="store_true",
                         help="CI short form: 4 candidates, 2 generations, screening at tt_27, verification at "
                              "tt_27 and sf_125 with 8 samples, written into a copy of the schematic")
 
     applying = commands.add_parser("apply", help="write a sizing file's choice into the schematic")
-    applying.add_argument("cell", help="cell to size (rhsp16t)")
-    applying.add_argument("--sizing", default=str(SIZING))
-    applying.add_argument("--schematic", default=str(SCHEMATIC))
+    applying.add_argument("cell", help="cell to size (rhsp16t or sense_amp)")
+    applying.add_argument("--sizing", help="sizing file (default sizing/CELL.toml)")
+    applying.add_argument("--schematic", help="schematic (default cells/CELL.sch)")
+    applying.add_argument("--rank", type=int,
+                          help="sense_amp: apply the Nth verified point by area (default: the confirmed point, "
+                               "or the choice before one is confirmed)")
     return top
 
 
@@ -1028,9 +1062,22 @@ def main(argv=None, run_entry=None):
     import sys
 
     args = parser().parse_args(argv)
+    from hoist import sense_search
+
+    if args.cell == sense_search.CELL:
+        return sense_search.main(args, run_entry)
     if args.cell != CELL:
-        print(f"hoist: no search is defined for cell {args.cell!r} (only {CELL})", file=sys.stderr)
+        print(f"hoist: no search is defined for cell {args.cell!r} (only {CELL} and {sense_search.CELL})",
+              file=sys.stderr)
         return 2
+    if args.command == "apply" and args.rank is not None:
+        print(f"hoist apply: {CELL} has one choice, --rank applies to {sense_search.CELL} only", file=sys.stderr)
+        return 2
+    for key, value in (("schematic", SCHEMATIC), ("netlist", NETLIST), ("sizing", SIZING)):
+        if getattr(args, key, None) is None:
+            setattr(args, key, str(value))
+    if args.command == "search" and args.samples is None:
+        args.samples = SAMPLES
     try:
         if args.command == "apply":
             widths = apply(args.sizing, args.schematic)
