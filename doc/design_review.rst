@@ -81,8 +81,10 @@ First review
      - medium
      - Screening with 8 seeds and a stepped split, 40 samples with bisection only on the final
        front.
-     - Sizing record of the sense-amplifier search. Not built: pending row
-       ``sizing:search:sense_amp``.
+     - ``sizing/sense_amp.toml``, run nsga2-seed1-p16-g12: 192 evaluations screened with 8 stepped
+       seeds, and 40 bisection samples only for the 103 verified points, in 25870 CPU s. In that
+       run a stepped sample cost 11.8 CPU s and a bisection 1.63 CPU s, so the screening was not
+       the cheaper step it was meant to be. The README says so.
    * - R9
      - The pair critical charge is below 10 fC, so a 5 fC sweep passes a bisection that is off by
        a factor of 2.
@@ -97,8 +99,11 @@ First review
        one falls.
      - medium
      - ``correct`` from the final levels, delay on the falling output.
-     - Resolve bench at nine corners and a test with the falling output missing. Not built:
-       pending row ``sense_amp:spec:sa_resolve``.
+     - ``signoff run signoff/sense_amp.toml`` holds ``correct`` at 1 at all nine corners.
+       ``tests/test_sense_amp.py``: a missing falling output, an output that is not precharged and
+       two splits of one sign must fail, the wrong output high gives ``correct = 0``, final levels
+       at 0.89 and 0.91 VDD and at 0.11 and 0.09 VDD fall either side of the limits, and the slower
+       decision is picked in both orders.
 
 Second review
 -------------
@@ -183,7 +188,10 @@ The plan's sizing search was reviewed on its own. Each finding is kept with its 
      - high
      - Offset is a third objective, the 8-seed limit is scaled by the measured 40-to-8 ratio, and
        the choice is confirmed by ``signoff run`` on the extracted layout.
-     - Sense-amplifier sizing record. Not built: pending row ``sizing:search:sense_amp``.
+     - ``sizing/sense_amp.toml`` records the ratio, 0.763 (37.89 mV over 49.66 mV at the starting
+       sizing), and two confirmations: the choice missed after extraction at 51.9 mV, and the next
+       point met the row at 40.2 mV and is applied. ``tests/test_sense_search.py``: the scaled
+       figure just inside and just past 45 mV, in screening and in verification.
    * - S3
      - Uniform first draws over 0.15 to 2.0 um leak above the hold row in nearly every member.
      - medium
