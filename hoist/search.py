@@ -599,7 +599,7 @@ def screening_set(settings, corners):
 
 class Loop:
     """What every cell's search shares: one drawing of each point, screening of a batch, the front, and
-    NSGA-II on grid indices. A subclass gives screening_keys, screen_point, make_point and line."""
+    NSGA-II on grid indices. A subclass gives screening_keys, screen_point and line."""
 
     def drawing(self, widths):
         key = entry_key(widths, DRAWING, DRAWING)
@@ -624,7 +624,7 @@ class Loop:
             # a point seen before keeps its generation and verdict
             point = self.points.get(widths)
             if point is None:
-                point = self.points[widths] = self.make_point(widths, generation, judgement)
+                point = self.points[widths] = Point(widths, generation, judgement)
             point.judgement = judgement
             points.append(point)
 
@@ -701,10 +701,6 @@ class Search(Loop):
 
     def screen_point(self, drawing, entries):
         return screen(drawing, entries)
-
-    @staticmethod
-    def make_point(widths, generation, judgement):
-        return Point(widths, generation, judgement)
 
     def line(self, point):
         judgement = point.judgement

@@ -300,15 +300,6 @@ class Settings:
         return self.population * self.generations
 
 
-@dataclass
-class Point:
-    widths: tuple
-    generation: int
-    judgement: Judgement
-    objectives: list = None
-    verdict: Verdict = None
-
-
 class Search(search.Loop):
     """NSGA-II over the group widths with area, input capacitance and offset as objectives."""
 
@@ -365,10 +356,6 @@ class Search(search.Loop):
 
     def screen_point(self, drawing, entries):
         return screen(drawing, entries, self.ratio)
-
-    @staticmethod
-    def make_point(widths, generation, judgement):
-        return Point(widths, generation, judgement)
 
     def line(self, point):
         judgement = point.judgement

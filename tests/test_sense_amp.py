@@ -1,5 +1,6 @@
 """Sense amplifier measures and benches"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -177,6 +178,32 @@ def test_resolve_on_schematic(tmp_path, corners):
           f"{figures['delay_neg_ps']:.1f} ps")
     assert figures["correct"] == 1
     assert 20 < figures["delay_ps"] < 1000
+
+
+def test_resolve_delay_against_meas(tmp_path, corners):
+    # second method: ngspice meas on the same run's vectors, from SAE at VDD/2 to the falling output
+    text = (ROOT / "benches" / "resolve.sp").read_text()
+    line = "wrdata resolve.dat v(vdd) v(sae) v(bl) v(blb) v(out) v(outb)"
+    assert line in text
+    meas = ("let half = v(vdd)[0] / 2\n"
+            "meas tran meas_pos_ps trig v(sae) val=$&half rise=1 targ v(outb) val=$&half fall=1\n"
+            "meas tran meas_neg_ps trig v(sae) val=$&half rise=2 targ v(out) val=$&half fall=1\n")
+    deck = tmp_path / "resolve.sp"
+    deck.write_text(text.replace(line, line + "\n" + meas))
+    text = ngspice.compose(deck, [NETLIST], corners["tt_27"])
+    ngspice.run(text, tmp_path / "run")
+    figures = post.resolve(tmp_path / "run")
+
+    # meas prints its trig and targ times on the same line
+    log = (tmp_path / "run" / "run.log").read_text()
+    for name in ("meas_pos_ps", "meas_neg_ps"):
+        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
+        assert match, f"no {name} in the log"
+        figures[name] = float(match.group(1))
+    print(f"delay by post script {figures['delay_pos_ps']:.2f} and {figures['delay_neg_ps']:.2f} ps, by meas "
+          f"{1e12 * figures['meas_pos_ps']:.2f} and {1e12 * figures['meas_neg_ps']:.2f} ps")
+    assert figures["delay_pos_ps"] == pytest.approx(1e12 * figures["meas_pos_ps"], abs=0.5)
+    assert figures["delay_neg_ps"] == pytest.approx(1e12 * figures["meas_neg_ps"], abs=0.5)
 
 
 def test_resolve_takes_supply_from_header(tmp_path, corners):

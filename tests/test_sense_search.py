@@ -170,7 +170,7 @@ def test_verified_offset_at_the_guard(scale, passed):
 
 def point(widths, area, cin):
     verdict = sense_search.Verdict(True, {"area_um2": area, "cin_ff": cin}, {}, [])
-    return sense_search.Point(tuple(widths), 1, None, verdict=verdict)
+    return search.Point(tuple(widths), 1, None, verdict=verdict)
 
 
 @pytest.mark.parametrize("areas", [(30.0, 31.0), (31.0, 30.0)])

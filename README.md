@@ -470,10 +470,10 @@ the schematic netlist at the searched sizing (run of 2026-12-23):
 |---|---|---|---|
 | offset_mv by bisection | the stepped split on the same sample (seed 1) | 0.5 mV | 0.195 against 0.250 mV |
 | cin_ff | the charge that a 10 mV ramp of BL over 10 ns draws, against a flat copy | 5 % | 2.1334 against 2.1328 fF |
+| delay_ps | ngspice `meas` on the same resolve run, SAE at VDD/2 to the falling output at VDD/2 | 0.5 ps | 179.74 against 179.74 ps and 174.62 against 174.62 ps |
 | 3 sigma offset in the search | the formula on three and five samples, worked out in the test | exact | 50.1 mV, both signs |
 | area_um2 in the search | the area that `signoff` reports for the same drawing | 0.01 um2 | 45.22 against 45.224 um2 |
 
-The resolve delay and the offset are simulated by `signoff` itself, so they need no second method
-here. The resolve bench takes its supply from the header: at tt_27 its delay is 179.7 ps at 1.2 V
+The resolve bench takes its supply from the header: at tt_27 its delay is 179.7 ps at 1.2 V
 and 220.2 ps at 1.08 V on the schematic.
 
