@@ -32,7 +32,7 @@ C {lab_pin.sym} 480 130 2 1 {name=l14 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 480 100 2 1 {name=l15 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 100 0 0 {name=P8
 l=0.13u
-w=0.545u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -45,7 +45,7 @@ C {lab_pin.sym} 740 130 2 1 {name=l19 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 740 100 2 1 {name=l20 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 100 0 0 {name=P1
 l=0.13u
-w=0.545u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -58,7 +58,7 @@ C {lab_pin.sym} 1000 130 2 1 {name=l24 sig_type=std_logic lab=BLB}
 C {lab_pin.sym} 1000 100 2 1 {name=l25 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=N6
 l=0.13u
-w=0.465u
+w=0.395u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -71,7 +71,7 @@ C {lab_pin.sym} 220 330 2 1 {name=l29 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 300 2 1 {name=l30 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 300 0 0 {name=N4
 l=0.13u
-w=0.465u
+w=0.395u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -83,8 +83,8 @@ C {lab_pin.sym} 440 300 0 0 {name=l33 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 480 330 2 1 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 300 2 1 {name=l35 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 300 0 0 {name=N5
-l=0.13u
-w=0.175u
+l=0.29u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -96,8 +96,8 @@ C {lab_pin.sym} 700 300 0 0 {name=l38 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 740 330 2 1 {name=l39 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 740 300 2 1 {name=l40 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 300 0 0 {name=P5
-l=0.13u
-w=0.175u
+l=0.29u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -109,8 +109,8 @@ C {lab_pin.sym} 960 300 0 0 {name=l43 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 1000 330 2 1 {name=l44 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1000 300 2 1 {name=l45 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=N3
-l=0.13u
-w=0.175u
+l=0.29u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -122,8 +122,8 @@ C {lab_pin.sym} 180 500 0 0 {name=l48 sig_type=std_logic lab=S0}
 C {lab_pin.sym} 220 530 2 1 {name=l49 sig_type=std_logic lab=na}
 C {lab_pin.sym} 220 500 2 1 {name=l50 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 500 0 0 {name=P4
-l=0.13u
-w=0.175u
+l=0.29u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -161,8 +161,8 @@ C {lab_pin.sym} 960 500 0 0 {name=l63 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 1000 530 2 1 {name=l64 sig_type=std_logic lab=S0}
 C {lab_pin.sym} 1000 500 2 1 {name=l65 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 700 0 0 {name=P7
-l=0.13u
-w=0.565u
+l=0.14u
+w=0.49u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -175,7 +175,7 @@ C {lab_pin.sym} 220 730 2 1 {name=l69 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 220 700 2 1 {name=l70 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 700 0 0 {name=N7
 l=0.13u
-w=0.185u
+w=0.425u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -187,8 +187,8 @@ C {lab_pin.sym} 440 700 0 0 {name=l73 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 480 730 2 1 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 700 2 1 {name=l75 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 700 0 0 {name=P3
-l=0.13u
-w=0.565u
+l=0.14u
+w=0.49u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -201,7 +201,7 @@ C {lab_pin.sym} 740 730 2 1 {name=l79 sig_type=std_logic lab=S0}
 C {lab_pin.sym} 740 700 2 1 {name=l80 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 700 0 0 {name=N2
 l=0.13u
-w=0.185u
+w=0.425u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -139,23 +139,26 @@ simulation that the built parts allow.
        or nc. The spacing figures measure these sets.
      - The layout places the two sets in separate halves of the cell, and the layout script
        refuses a drawing below 1.62 um. ``layout/spacing.py`` measures both sets on the GDS for
-       the rows ``q_s0_spacing`` and ``qb_s1_spacing`` (1.660 um, set by nb to S0 and na to S1),
+       the rows ``q_s0_spacing`` and ``qb_s1_spacing`` (1.820 um, set by nb to S0 and na to S1),
        and the planted fault ``s0_near_q`` at 1.61 um is caught.
    * - C3
      - Every row runs at 1.2 V, and the study runs only the shortest bench at 1.08 V at two
        corners, so a read margin lost at sf_125 and 1.08 V, or an offset above 50 mV at 1.32 V,
        passes unseen.
-     - still open
+     - fixed for the bitcell
      - The study runs every binding electrical bench, Monte Carlo included, at 1.08 V and 1.32 V
        at every corner including sf and fs.
-     - ``study/crossings.sh`` runs the hold, RSNM, WWTV and strike benches at every corner at
-       1.08 V and 1.32 V on the schematic. The hold bench first flipped the cell at fs_m55 and
-       1.08 V, because the ``.nodeset`` seeds sat at the rails, and the same seeds also flipped it
-       at ss_m55, ss_125 and ff_125 at 1.2 V. The benches now seed Q at 0.8 VDD and S0 at 0.2 VDD.
-       RSNM misses its bound at sf_125 and 1.08 V (144.6 mV), and every single node holds at the
-       1000 fC ceiling at every point (``study/crossings.md``). The Monte Carlo RSNM and the offset
-       bench have not been run at the supply ends: pending rows ``study:crossings:rhsp16t``,
-       ``study:crossings:sense_amp`` and ``study:crossings:sram8x8``.
+     - ``study/crossings.py`` runs the hold, RSNM, WWTV and strike benches, and the Monte Carlo
+       RSNM, at every corner at 1.08 V and 1.32 V on the extracted cell, and at the passive
+       crossings. Its first form ran them on the schematic. The hold bench first flipped the cell
+       at fs_m55 and 1.08 V, because the ``.nodeset`` seeds sat at the rails, and the same seeds
+       also flipped it at ss_m55, ss_125 and ff_125 at 1.2 V. The benches now seed Q at 0.8 VDD
+       and S0 at 0.2 VDD. At the first search's sizing RSNM missed its bound at sf_125 and 1.08 V
+       (145.3 mV after extraction), which became the locked row ``rsnm_supply``. At the sizing of
+       the search with lengths every case is met, the least RSNM being 207.5 mV at sf_m55 and
+       1.08 V (``study/crossings.md``, run of 2026-12-23). The offset bench and the pattern have
+       not been run at the supply ends: pending rows ``study:crossings:sense_amp`` and
+       ``study:crossings:sram8x8``.
 
 Review of the sizing search
 ---------------------------
@@ -200,7 +203,7 @@ The plan's sizing search was reviewed on its own. Each finding is kept with its 
        than four feasible members stops the search.
      - ``tests/test_search.py``: the first population starts with the paper's widths and keeps
        every member on the grid inside the range, and a short form whose first generation has
-       two feasible members stops with that count. The search log of the full run gives the
+       three feasible members stops with that count. The search log of the full run gives the
        feasible count of each generation.
    * - S4
      - Verification of a 4-member front at nine corners would take the CI short form to about
@@ -224,3 +227,83 @@ The plan's sizing search was reviewed on its own. Each finding is kept with its 
        on resume, a search stopped after 13 runs and resumed ends with exactly its budget and the
        same evaluations as an uninterrupted one, and a verification failure adds its corner to
        the screening set.
+
+Review of the supply rows and channel lengths
+---------------------------------------------
+
+The plan's supply rows, the search over channel lengths and the CI budget were reviewed after the
+crossings study. Each finding is kept with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - T1
+     - A point that differed only in the access_p length, or a case that differed only in supply,
+       shared the key (widths, bench, corner) of a point already in the record, so it was scored
+       with the 0.13 um or the 1.2 V figure, and a resume took the sf_125 run at 1.08 V as done.
+       Only the widths were written back, so the signed-off cell kept L = 0.13 um.
+     - high
+     - The record, the screening set and the resume are keyed by all fourteen values, the bench,
+       the corner and the supply. W and L are both written back and read by the one netlist
+       reader. A miss at a supply end adds the corner and the supply to screening.
+     - ``tests/test_search.py``: a point that differs only in the access_p length and a case that
+       differs only in supply each run new entries, and a record read afresh runs neither again;
+       the runner puts the supply into the corner; a supply-end RSNM of 164.9 mV fails
+       verification and adds ``sf_125@1.08`` while 165.0 mV passes; a Monte Carlo miss at 1.08 V
+       adds ``tt_27@1.08``; ``hoist apply`` writes W and L and refuses 0.125, 0.505 and 0.132 um.
+       ``tests/test_layout_lengths.py``: a drawing with three groups at 0.30 um extracts at
+       l=0.3u and passes LVS with sizes. The extracted netlist of
+       ``signoff run signoff/rhsp16t.toml`` at the searched sizing (run of 2026-12-23) carries the
+       chosen lengths, the pull-up stack at l=0.29u and the read stack at l=0.14u, and passes LVS.
+   * - T2
+     - No known point reached the 165 mV guard at sf_125 and 1.08 V, so a first population without
+       lengths would stop at generation 1. In the fallback choice the spacing rows sat at zero
+       margin and the pass or fail rows had none, so every point tied at zero.
+     - high
+     - The access_p length of the best first-search point is swept first, and its best point and
+       length steps of the first front seed the population. The fallback takes the least margin
+       over the continuous electrical figures only, spacing and the critical charge are filters,
+       and ties go to the least area.
+     - ``study/length_sweep.md``: the sweep reaches 165.5 mV at L 0.50 um, and the probe of the
+       other groups finds the pull-up stack length worth 78 mV at 0.30 um. ``tests/test_search.py``:
+       the fallback with unequal margins in both orders, margins normalised to each bound, two
+       points at exactly 1.62 um that must not tie, ties to the least area in both orders, and a
+       point past a bound or filter that is never chosen. The search with lengths held the guard
+       at every point of its front (RSNM 207.6 to 230.7 mV at the supply ends on the schematic), so
+       its choice was made by the guard rule and the fallback was not needed
+       (``study/length_sweep.md``).
+   * - T3
+     - New supply rows in the project's configuration could not be listed, because
+       ``signoff/pending`` must stay within the locked list, so the first landing with them ended
+       in SIGNOFF FAIL.
+     - high
+     - The supply rows are locked in the limits file, and the key of the one that missed
+       (``rhsp16t:spec:rsnm_supply``) is on the locked pending list until a sizing meets it after
+       extraction.
+     - ``signoff lock`` and ``signoff run signoff/rhsp16t.toml`` in ``.ci/run`` on a clean clone.
+       ``tests/test_benches.py``: RSNM at sf_125 and WWTV at ss_m55 run at 1.08 V differ from the
+       1.2 V figures, so a bench with a constant supply fails. At the searched sizing the run of 2026-12-23
+       measured rsnm_supply at 207.5 mV after extraction (sf_m55, 1.08 V), so its pending row was
+       removed.
+   * - T4
+     - Sense enable timed from the cell's RAT bench leaves out the WL driver, the word-line wire
+       and the bit-line periphery, so at ss_m55 the split at sense enable fell below 50 mV.
+     - high
+     - The delay is measured on the extracted array from the WL driver's input to a 50 mV split at
+       every pattern corner, and the bench prints the least split over all reads.
+     - Not built: the array and its pattern bench belong to the array issues. Pending rows
+       ``sram8x8:spec:pattern`` and ``sram8x8:spec:pattern/schematic``.
+   * - T5
+     - The CI table already summed to the 60 minute limit, and supply rows for the strike, the
+       sense amplifier and the array would have taken CI near 95 minutes on 2 cores.
+     - medium
+     - The strike is not a supply row. The sense amplifier and the array get a supply row only for
+       a case that misses in their own study, costed first. The CI table is re-costed from
+       measured step times and keeps 10 minutes of margin.
+     - The CI table in the README, with the step times of RUN_T5.

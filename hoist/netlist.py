@@ -90,32 +90,38 @@ def read(path, cell, ports, text=None):
     return devices
 
 
-def resize(text, widths, cell, ports, path="netlist"):
-    """Return the netlist with each named device at its new width in um.
+def resize(text, widths, cell, ports, path="netlist", lengths=None):
+    """Return the netlist with each named device at its new width, and length where given, in um.
 
-    Every device of the cell must be named, so that no width is left behind,
-    and the result is read back to check it.
+    Every device of the cell must have a width, so that none is left behind.
+    lengths may name every device or none. The result is read back to check it.
     """
     devices = read(path, cell, ports, text=text)
-    if missing := sorted(set(devices) - set(widths)):
-        raise NetlistError(f"{path}: no new width for {', '.join(missing)}")
-    if unknown := sorted(set(widths) - set(devices)):
-        raise NetlistError(f"{path}: no device {', '.join(unknown)} in .subckt {cell}")
+    for sizes, kind in ((widths, "width"), (lengths, "length")):
+        if sizes is None:
+            continue
+        if missing := sorted(set(devices) - set(sizes)):
+            raise NetlistError(f"{path}: no new {kind} for {', '.join(missing)}")
+        if unknown := sorted(set(sizes) - set(devices)):
+            raise NetlistError(f"{path}: no device {', '.join(unknown)} in .subckt {cell}")
 
-    # rewrite the w= field of each device line
+    # rewrite the w= and l= fields of each device line
+    fields_to_write = [("w", widths)] + ([("l", lengths)] if lengths is not None else [])
     lines = []
     for line in text.splitlines():
         fields = line.split()
         name = fields[0][1:] if fields and fields[0][:1].upper() == "X" else None
         if name in widths:
-            line, count = re.subn(r"(?<=\s)w=\S+", f"w={widths[name]:.3f}u", line, flags=re.I)
-            if count != 1:
-                raise NetlistError(f"{path}: {name} has no w= on its own line")
+            for key, sizes in fields_to_write:
+                line, count = re.subn(rf"(?<=\s){key}=\S+", f"{key}={sizes[name]:.3f}u", line, flags=re.I)
+                if count != 1:
+                    raise NetlistError(f"{path}: {name} has no {key}= on its own line")
         lines.append(line)
     result = "\n".join(lines) + "\n"
 
     # read the new netlist back
     for name, device in read(path, cell, ports, text=result).items():
-        if abs(device["w"] - widths[name]) > 1e-6:
-            raise NetlistError(f"{path}: {name} reads back at {device['w']} um, not {widths[name]} um")
+        for key, sizes in fields_to_write:
+            if abs(device[key] - sizes[name]) > 1e-6:
+                raise NetlistError(f"{path}: {name} reads back at {key}={device[key]} um, not {sizes[name]} um")
     return result

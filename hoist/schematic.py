@@ -162,20 +162,23 @@ def groups(instances):
     return found
 
 
-def write_widths(path, widths):
-    """Set the w attribute of every device to its group's width in um, in place.
+def write_widths(path, widths, lengths=None):
+    """Set the w attribute of every device to its group's width in um, in place, and l to its group's length
+    where lengths are given.
 
-    Only the w values change. The file is read back, and it must give every
-    device its group's new width.
+    Only the w and l values change. The file is read back, and it must give every
+    device its group's new sizes.
     """
     path = Path(path)
     instances = read(path)
     by_name = {instance.name: instance.group for instance in instances}
-    if missing := sorted(set(by_name.values()) - set(widths)):
-        raise SchematicError(f"{path}: no width for group {', '.join(missing)}")
+    written = [("w", widths)] + ([("l", lengths)] if lengths is not None else [])
+    for key, sizes in written:
+        if missing := sorted(set(by_name.values()) - set(sizes)):
+            raise SchematicError(f"{path}: no {'width' if key == 'w' else 'length'} for group {', '.join(missing)}")
     text = path.read_text()
 
-    # rewrite the w= line of each device's attribute block
+    # rewrite the w= and l= lines of each device's attribute block
     pieces, index, changed = [], 0, set()
     for match in re.finditer(r"^C \{[^}\n]*\}[^{\n]*\{", text, re.M):
         start = match.end() - 1
@@ -184,10 +187,11 @@ def write_widths(path, widths):
         name = re.search(r"(?<=[\s{])name=([^\s}]+)", block)
         if not name or name.group(1) not in by_name:
             continue
-        width = widths[by_name[name.group(1)]]
-        block, count = re.subn(r"(?<=[\s{])w=[^\s}]+", f"w={round(width, 3):g}u", block)
-        if count != 1:
-            raise SchematicError(f"{path}: instance {name.group(1)} has {count} w attributes")
+        for key, sizes in written:
+            size = sizes[by_name[name.group(1)]]
+            block, count = re.subn(rf"(?<=[\s{{]){key}=[^\s}}]+", f"{key}={round(size, 3):g}u", block)
+            if count != 1:
+                raise SchematicError(f"{path}: instance {name.group(1)} has {count} {key} attributes")
         pieces += [text[index:start], block]
         index = end + 1
         changed.add(name.group(1))
@@ -200,8 +204,10 @@ def write_widths(path, widths):
     partial.write_text("".join(pieces))
     try:
         for instance in read(partial):
-            if abs(instance.w_um - widths[instance.group]) > 1e-9:
-                raise SchematicError(f"{path}: {instance.name} reads back at {instance.w_um} um")
+            for key, sizes in written:
+                found = instance.w_um if key == "w" else instance.l_um
+                if abs(found - sizes[instance.group]) > 1e-9:
+                    raise SchematicError(f"{path}: {instance.name} reads back at {key}={found} um")
     except SchematicError:
         partial.unlink()
         raise

@@ -5,18 +5,22 @@ import importlib.util
 import json
 import math
 import os
-import queue
 import re
 import shutil
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
-from dataclasses import dataclass, field
+import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from hoist import benches, measures, netlist, ngspice, schematic, seu
+from hoist import benches, netlist, ngspice, schematic, seu
+from hoist.judge import (AT_LEAST, AT_MOST, BOUNDS, DRAWING, FAILURE, GUARDS, HOLD_CORNER, HOT_CORNER,  # noqa: F401
+                         LOW_SUPPLY, MC_CORNER, OBJECTIVES, SCREENED, Judgement, Verdict, choose, least_margin,
+                         miss, non_dominated, screen, verify, worst)
+from hoist.loop import Loop, Point  # noqa: F401
+from hoist.record import RecordError, Record, Runs, SearchError, corner_label, entry_key  # noqa: F401
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "rhsp16t"
@@ -27,50 +31,40 @@ LIMITS = ROOT / "signoff" / "rhsp16t.limits.toml"
 LAYOUT = ROOT / "layout" / "rhsp16t.py"
 FOLDER = ROOT / "build" / "search" / "rhsp16t"
 SIZING = ROOT / "sizing" / "rhsp16t.toml"
+FIRST_SEARCH = ROOT / "sizing" / "rhsp16t-first-search.toml"
+SWEEP = ROOT / "study" / "length_sweep.json"
 
-# Width grid of every group, at one channel length
+# Width and length grids of every group
 GRID_UM = 0.005
 LEAST_UM = 0.15
 MOST_UM = 2.0
+SHORTEST_UM = 0.13
+LONGEST_UM = 0.50
 LENGTH_UM = 0.13
 STEPS = round((MOST_UM - LEAST_UM) / GRID_UM)
+LENGTH_STEPS = round((LONGEST_UM - SHORTEST_UM) / GRID_UM)
 
-# Paper's widths, as ratios to an access width of 0.45 um
+# Paper's widths, as ratios to an access width of 0.45 um, at the least length
 ACCESS_UM = 0.45
 RATIOS = {"access_n": 1.0, "access_p": 1.0, "pulldown": 1.0, "pullup_stack": 0.5,
           "internal_pullup": 0.34, "read_stack": 1.7, "read_partner": 1.7}
 
-# Bounds that the search holds: the electrical rows 10 % beyond their locked bounds, spacing as locked
-AT_LEAST, AT_MOST = "at least", "at most"
-GUARDS = {
-    "rsnm_mv": (AT_LEAST, 165.0),
-    "rsnm_mc_mv": (AT_LEAST, 110.0),
-    "wwtv_mv": (AT_LEAST, 275.0),
-    "hold_power_nw": (AT_MOST, 0.9),
-    "qcrit_fc": (AT_LEAST, 110.0),
-    "spacing_um": (AT_LEAST, 1.62),
-}
-SCREENED = ("rsnm_mv", "wwtv_mv", "hold_power_nw", "spacing_um")
-FAILURE = 10.0
-
-# Objectives, each turned into a least value for pymoo
-OBJECTIVES = (("rsnm_mv", -1.0), ("wwtv_mv", -1.0), ("hold_power_nw", 1.0), ("area_um2", 1.0))
 # Used as placeholders only until a first point has been drawn and run
 FALLBACK = (0.0, 0.0, 1e3, 1e3)
 
-# Corners of each screening bench, and of verification
-SCREENING = {"rsnm": ("sf_125", "ss_m55"), "wwtv": "all", "hold": ("tt_27",), "strike": ("tt_27", "ss_m55", "ff_125")}
-HOLD_CORNER = "tt_27"
-HOT_CORNER = "ff_125"
-MC_CORNER = "tt_27"
+# Corners of each screening bench, and of verification; corner@supply runs the corner at that supply
+SCREENING = {"rsnm": ("sf_125", "ss_m55", f"sf_125@{LOW_SUPPLY:g}"), "wwtv": "all", "hold": ("tt_27",),
+             "strike": ("tt_27", "ss_m55", "ff_125")}
+SUPPLIES = (1.08, 1.32)
 SAMPLES = 40
 VERIFY_EVERY = 3
 LEAST_FEASIBLE = 4
 
-DRAWING = "layout"
+# Length steps given to the first front's points in the first population, from the length sweep and its
+# probe of the other groups
+LENGTH_STEPS_UM = (("access_p", 0.50), ("pullup_stack", 0.30), ("pullup_stack", 0.50))
+
 BENCHES = ("layout", "rsnm", "wwtv", "hold", "strike", "seu", "rsnm_mc")
-# Bench whose screening corner a failed verification row adds
-SCREENS = {"rsnm_mv": "rsnm", "rsnm_mc_mv": "rsnm", "wwtv_mv": "wwtv", "hold_power_nw": "hold", "qcrit_fc": "strike"}
 
 # Files whose change makes the figures of an old record stale
 SOURCES = ["benches/hold.sp", "benches/rsnm.sp", "benches/wwtv.sp", "benches/seu.sp", "hoist/measures.py",
@@ -78,36 +72,56 @@ SOURCES = ["benches/hold.sp", "benches/rsnm.sp", "benches/wwtv.sp", "benches/seu
            "layout/devices.py", "signoff/rhsp16t.limits.toml"]
 
 
-class SearchError(RuntimeError):
-    """A search that cannot go on."""
-
-
-class RecordError(SearchError):
-    """A record that cannot be read or does not belong to this search."""
-
-
-# Widths
+# Widths and lengths
 
 def snap(width):
     """The nearest grid width inside the range, in um."""
     return round(min(max(width, LEAST_UM), MOST_UM) / GRID_UM) * GRID_UM
 
 
+def snap_length(length):
+    """The nearest grid length inside the range, in um."""
+    return round(min(max(length, SHORTEST_UM), LONGEST_UM) / GRID_UM) * GRID_UM
+
+
+def snap_values(values):
+    """Widths, then lengths, each snapped to its own range."""
+    half = len(values) // 2
+    return tuple(round((snap if index < half else snap_length)(value), 3) for index, value in enumerate(values))
+
+
 def paper_widths(groups):
     return tuple(round(snap(RATIOS[group] * ACCESS_UM), 3) for group in groups)
 
 
-def to_index(widths):
-    return [round((width - LEAST_UM) / GRID_UM) for width in widths]
+def paper_values(groups):
+    return paper_widths(groups) + tuple(LENGTH_UM for _ in groups)
 
 
-def to_widths(index):
-    return tuple(round(LEAST_UM + GRID_UM * int(round(step)), 3) for step in index)
+def to_index(values):
+    half = len(values) // 2
+    return [round((value - (LEAST_UM if index < half else SHORTEST_UM)) / GRID_UM)
+            for index, value in enumerate(values)]
+
+
+def to_values(index):
+    half = len(index) // 2
+    return tuple(round((LEAST_UM if position < half else SHORTEST_UM) + GRID_UM * int(round(step)), 3)
+                 for position, step in enumerate(index))
+
+
+def top_index(count):
+    return [STEPS] * count + [LENGTH_STEPS] * count
 
 
 def draw_near(rng, paper, grid=snap):
     """One member drawn log-uniformly between half and twice the paper's widths, snapped by grid."""
     return tuple(round(grid(width * math.exp(rng.uniform(math.log(0.5), math.log(2.0)))), 3) for width in paper)
+
+
+def draw_point(rng, start):
+    """One point drawn log-uniformly between half and twice each width and length of start."""
+    return snap_values(tuple(value * math.exp(rng.uniform(math.log(0.5), math.log(2.0))) for value in start))
 
 
 def first_population(rng, paper, count, grid=snap):
@@ -124,21 +138,93 @@ def first_population(rng, paper, count, grid=snap):
     return members
 
 
-def label(widths):
-    return " ".join(f"{width:.3f}" for width in widths)
+def fill_population(rng, seeds, count):
+    """The distinct seeds, first count of them, then points drawn near the first seed."""
+    members = list(dict.fromkeys(tuple(seed) for seed in seeds))[:count]
+    tries = 0
+    while len(members) < count:
+        member = draw_point(rng, members[0])
+        tries += 1
+        if member not in members:
+            members.append(member)
+        elif tries > 100 * count:
+            raise SearchError(f"cannot draw {count} distinct first members")
+    return members
+
+
+def label(values):
+    return " ".join(f"{value:.3f}" for value in values)
+
+
+def sizes(values):
+    """Widths, then lengths after an L, for the log."""
+    half = len(values) // 2
+    return f"W {label(values[:half])} L {label(values[half:])}"
+
+
+# First population from the first search and the length sweep
+
+def read_toml(path, what):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise SearchError(f"{path}: no {what}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SearchError(f"{path}: {error}") from None
+
+
+def seeded_members(groups, count, first_search=FIRST_SEARCH, sweep=SWEEP):
+    """The sweep's best point, then count - 1 of the first front's verified points spread over their area,
+    each with one length step of LENGTH_STEPS_UM in turn."""
+    data = read_toml(first_search, "first search")
+    try:
+        swept = json.loads(Path(sweep).read_text())
+    except FileNotFoundError:
+        raise SearchError(f"{sweep}: no length sweep") from None
+    except json.JSONDecodeError:
+        raise SearchError(f"{sweep}: garbled length sweep") from None
+    try:
+        group, best, widths = swept["swept"], float(swept["best_length"]), swept["widths"]
+        start = tuple(snap(widths[name]) for name in groups)
+    except (KeyError, TypeError, ValueError):
+        raise SearchError(f"{sweep}: no swept group, best length or widths of every group") from None
+    if group not in groups or data.get("groups") != list(groups):
+        raise SearchError(f"{first_search} and {sweep} do not name the groups {', '.join(groups)}")
+
+    def at(widths, stepped, length):
+        return snap_values(tuple(widths) + tuple(length if name == stepped else LENGTH_UM for name in groups))
+
+    front = sorted((point for point in data.get("front", []) if point.get("verified") == "passed"
+                    and tuple(point.get("widths", ())) != start),
+                   key=lambda point: (point["area_um2"], point["widths"]))
+    if not front:
+        raise SearchError(f"{first_search}: no verified point on the first front")
+    if any(len(point["widths"]) != len(groups) for point in front):
+        raise SearchError(f"{first_search}: a front point does not have {len(groups)} widths")
+    picks = np.linspace(0, len(front) - 1, max(count - 1, 0)).round().astype(int).tolist()
+    members = [at(start, group, best)]
+    for turn, index in enumerate(dict.fromkeys(picks)):
+        stepped, length = LENGTH_STEPS_UM[turn % len(LENGTH_STEPS_UM)]
+        members.append(at(front[index]["widths"], stepped, length))
+    return members[:count]
 
 
 # Cell
 
 @dataclass
 class Cell:
-    """The searched cell: its groups in schematic order and the netlist that hoist resizes."""
+    """The searched cell: its groups in schematic order and the netlist that hoist resizes.
+
+    With searched lengths, a point holds every group's width and then every group's length.
+    """
     name: str
     schematic: Path
     netlist: Path
     groups: dict
     text: str
     ports: tuple = PORTS
+    searched_lengths: bool = False
 
     @classmethod
     def load(cls, schematic_path=SCHEMATIC, netlist_path=NETLIST, name=CELL, ports=PORTS):
@@ -147,14 +233,21 @@ class Cell:
         except schematic.SchematicError as error:
             raise SearchError(str(error)) from None
         groups = schematic.groups(instances)
-        lengths = sorted({instance.l_um for instance in instances if abs(instance.l_um - LENGTH_UM) > 1e-9})
-        if lengths:
-            raise SearchError(f"{schematic_path}: lengths {lengths} um, the search holds L at {LENGTH_UM} um")
         unknown = sorted(set(groups) - set(RATIOS))
         if unknown or len(groups) != len(RATIOS):
             raise SearchError(f"{schematic_path}: groups {', '.join(groups)} are not the bitcell's seven")
+        outside = sorted({instance.l_um for instance in instances
+                          if not SHORTEST_UM - 1e-9 <= instance.l_um <= LONGEST_UM + 1e-9
+                          or abs(snap_length(instance.l_um) - instance.l_um) > 1e-9})
+        if outside:
+            raise SearchError(f"{schematic_path}: lengths {outside} um are not on the {GRID_UM * 1000:g} nm grid "
+                              f"from {SHORTEST_UM} to {LONGEST_UM} um")
+        lengths = {}
+        for instance in instances:
+            if abs(lengths.setdefault(instance.group, instance.l_um) - instance.l_um) > 1e-9:
+                raise SearchError(f"{schematic_path}: group {instance.group} has more than one length")
 
-        # the netlist must hold exactly the schematic's devices
+        # the netlist must hold exactly the schematic's devices at its lengths
         try:
             text = Path(netlist_path).read_text()
             devices = netlist.read(netlist_path, name, ports, text=text)
@@ -166,24 +259,34 @@ class Cell:
         if sorted(devices) != names:
             raise SearchError(f"{netlist_path}: devices {', '.join(sorted(devices))} are not those of "
                               f"{schematic_path} ({', '.join(names)}); run 'make netlist'")
-        return cls(name, Path(schematic_path), Path(netlist_path), groups, text, tuple(ports))
+        return cls(name, Path(schematic_path), Path(netlist_path), groups, text, tuple(ports), True)
 
     @property
     def order(self):
         return list(self.groups)
 
-    def devices(self, widths):
-        return {device: width for group, width in zip(self.order, widths) for device in self.groups[group]}
+    def devices(self, values):
+        """Width of every device, from the first len(groups) values."""
+        return {device: width for group, width in zip(self.order, values) for device in self.groups[group]}
 
-    def write(self, widths, folder):
-        """Write the netlist of one set of widths, once, and return its path."""
-        digest = hashlib.sha256(label(widths).encode()).hexdigest()[:12]
+    def lengths(self, values):
+        """Length of every device, from the values after the widths."""
+        count = len(self.order)
+        if len(values) != 2 * count:
+            raise SearchError(f"{len(values)} values, {2 * count} are needed for the widths and lengths")
+        return {device: length for group, length in zip(self.order, values[count:]) for device in self.groups[group]}
+
+    def write(self, values, folder):
+        """Write the netlist of one point, once, and return its path."""
+        digest = hashlib.sha256(label(values).encode()).hexdigest()[:12]
         path = Path(folder) / f"{self.name}_{digest}.spice"
         if not path.exists():
-            text = netlist.resize(self.text, self.devices(widths), self.name, self.ports, path=self.netlist)
+            lengths = self.lengths(values) if self.searched_lengths else None
+            text = netlist.resize(self.text, self.devices(values), self.name, self.ports, path=self.netlist,
+                                  lengths=lengths)
             path.parent.mkdir(parents=True, exist_ok=True)
 
-            # a partial file of each thread's own, since two workers can write the same widths
+            # a partial file of each thread's own, since two workers can write the same point
             partial = path.with_suffix(f".{os.getpid()}.{threading.get_ident()}.part")
             partial.write_text(text)
             partial.replace(path)
@@ -194,181 +297,24 @@ class Cell:
         hasher = hashlib.sha256()
         for source in SOURCES:
             hasher.update((ROOT / source).read_bytes())
-        hasher.update(re.sub(r"(?<=\s)w=\S+", "w=", self.text).encode())
+        hasher.update(re.sub(r"(?<=\s)([wl])=\S+", r"\1=", self.text).encode())
         return hasher.hexdigest()[:16]
 
 
-# Record
-
-def entry_key(widths, bench, corner, seed=None):
-    return (tuple(round(width, 3) for width in widths), bench, corner, seed)
-
-
-class Record:
-    """Append-only record of every run, keyed by widths, bench, corner and sample seed."""
-
-    def __init__(self, path, groups, digest, cell=CELL, widths=(LEAST_UM, MOST_UM), benches=BENCHES):
-        self.path = Path(path)
-        self.groups = list(groups)
-        self.digest = digest
-        self.cell = cell
-        self.least, self.most = widths
-        self.benches = tuple(benches)
-        self.entries = {}
-        self.lock = threading.Lock()
-
-    @classmethod
-    def open(cls, path, groups, digest, create=False, **cell):
-        record = cls(path, groups, digest, **cell)
-        if record.path.exists():
-            record.load()
-        elif create:
-            record.path.parent.mkdir(parents=True, exist_ok=True)
-            record.write({"kind": "header", "cell": record.cell, "groups": record.groups, "digest": digest})
-        else:
-            raise RecordError(f"{record.path}: no record to resume")
-        return record
-
-    def write(self, item):
-        line = json.dumps(item, sort_keys=True) + "\n"
-        with self.lock, open(self.path, "a") as handle:
-            handle.write(line)
-            handle.flush()
-            os.fsync(handle.fileno())
-
-    def load(self):
-        try:
-            lines = self.path.read_text().splitlines()
-        except (OSError, UnicodeDecodeError) as error:
-            raise RecordError(f"{self.path}: cannot read ({error})") from None
-        if not lines:
-            raise RecordError(f"{self.path}: empty record, no header")
-        for number, line in enumerate(lines, 1):
-            where = f"{self.path}: line {number}"
-            try:
-                item = json.loads(line)
-            except json.JSONDecodeError:
-                raise RecordError(f"{where}: not a JSON record line") from None
-            if not isinstance(item, dict):
-                raise RecordError(f"{where}: not a record entry")
-            if number == 1:
-                self.check_header(item, where)
-            elif item.get("kind") == "run":
-                key, entry = self.parse_run(item, where)
-                self.entries.setdefault(key, entry)
-            else:
-                raise RecordError(f"{where}: unknown kind {item.get('kind')!r}")
-
-    def check_header(self, item, where):
-        if item.get("kind") != "header":
-            raise RecordError(f"{where}: the record has no header")
-        if item.get("cell") != self.cell or item.get("groups") != self.groups:
-            raise RecordError(f"{where}: record of cell {item.get('cell')} with groups {item.get('groups')}, "
-                              f"not {self.cell} with {self.groups}")
-        if item.get("digest") != self.digest:
-            raise RecordError(f"{where}: record written with other benches, measures or drawing "
-                              f"(digest {item.get('digest')}, now {self.digest}); move it away to start afresh")
-
-    def parse_run(self, item, where):
-        widths = item.get("widths")
-        if not isinstance(widths, dict) or sorted(widths) != sorted(self.groups):
-            raise RecordError(f"{where}: widths do not name the groups {', '.join(self.groups)}")
-        values = []
-        for group in self.groups:
-            width = widths[group]
-            if not isinstance(width, (int, float)) or not self.least - 1e-9 <= width <= self.most + 1e-9:
-                raise RecordError(f"{where}: width {group}={width!r} is outside {self.least} to {self.most} um")
-            values.append(float(width))
-        bench, corner, seed = item.get("bench"), item.get("corner"), item.get("seed")
-        if bench not in self.benches or not isinstance(corner, str) or not (seed is None or isinstance(seed, int)):
-            raise RecordError(f"{where}: bad bench, corner or seed ({bench!r}, {corner!r}, {seed!r})")
-        figures, error = item.get("figures"), item.get("error")
-        if (figures is None) == (error is None):
-            raise RecordError(f"{where}: an entry holds either figures or an error")
-        if figures is not None and (not isinstance(figures, dict) or not all(
-                isinstance(value, (int, float)) and math.isfinite(value) for value in figures.values())):
-            raise RecordError(f"{where}: figures are not finite numbers")
-        if error is not None and not isinstance(error, str):
-            raise RecordError(f"{where}: error is not a message")
-        cpu, wall = item.get("cpu_s"), item.get("wall_s")
-        if not isinstance(cpu, (int, float)) or not isinstance(wall, (int, float)):
-            raise RecordError(f"{where}: no cpu_s or wall_s")
-        return entry_key(values, bench, corner, seed), dict(figures=figures, error=error, cpu_s=cpu, wall_s=wall)
-
-    def add(self, key, entry):
-        widths, bench, corner, seed = key
-        self.write(dict(kind="run", widths=dict(zip(self.groups, widths)), bench=bench, corner=corner, seed=seed,
-                        **entry))
-        with self.lock:
-            self.entries.setdefault(key, entry)
-
-    def get(self, key):
-        return self.entries.get(key)
-
-
-# Runs
-
-class Runs:
-    """Runs the record's missing entries on a pool of workers, one folder a worker."""
-
-    def __init__(self, record, folder, jobs, run_entry):
-        if jobs < 1:
-            raise SearchError(f"jobs must be at least 1, not {jobs}")
-        self.record = record
-        self.jobs = jobs
-        self.run_entry = run_entry
-        self.free = queue.Queue()
-        for index in range(jobs):
-            self.free.put(Path(folder) / "work" / f"w{index:02d}")
-        self.done = 0
-        self.cpu_s = 0.0
-
-    def work(self, key):
-        where = self.free.get()
-        try:
-            shutil.rmtree(where, ignore_errors=True)
-            where.mkdir(parents=True)
-            usage = []
-            start = time.monotonic()
-            try:
-                figures, error = self.run_entry(key, where, usage), None
-                figures = {name: float(value) for name, value in figures.items()}
-            except (ngspice.SpiceError, measures.MeasureError) as failure:
-                figures, error = None, str(failure).replace(str(where), "<run>")
-            entry = dict(figures=figures, error=error, cpu_s=round(sum(usage), 3),
-                         wall_s=round(time.monotonic() - start, 3))
-            self.record.add(key, entry)
-            return key, entry
-        finally:
-            self.free.put(where)
-
-    def ensure(self, keys):
-        """Return the entry of every key, running those that the record lacks."""
-        found = {key: self.record.get(key) for key in keys}
-        missing = list(dict.fromkeys(key for key, entry in found.items() if entry is None))
-        if not missing:
-            return found
-        pool = ThreadPoolExecutor(max_workers=self.jobs)
-        try:
-            futures = [pool.submit(self.work, key) for key in missing]
-            for future in as_completed(futures):
-                key, entry = future.result()
-                found[key] = entry
-                self.done += 1
-                self.cpu_s += entry["cpu_s"]
-        finally:
-            # let the running entries finish and reach the record; drop the queued ones
-            pool.shutdown(wait=True, cancel_futures=True)
-        return found
+def open_record(path, cell, create=False):
+    return Record.open(path, cell.order, cell.digest(), create=create, cell=CELL, widths=(LEAST_UM, MOST_UM),
+                       lengths=(SHORTEST_UM, LONGEST_UM), benches=BENCHES)
 
 
 def spice_runner(cell, corners, netlists):
-    """The real run of one entry: ngspice on the netlist of its widths."""
+    """The real run of one entry: ngspice on the netlist of its point, at its corner and supply."""
 
     def run_entry(key, where, usage):
-        widths, bench, corner_name, seed = key
-        path = [cell.write(widths, netlists)]
-        corner = corners[corner_name]
+        values, bench, corner_name, supply, seed = key
+        path = [cell.write(values, netlists)]
+        corner = dict(corners[corner_name])
+        if supply is not None:
+            corner["vdd"] = supply
         if bench in ("rsnm", "wwtv", "hold"):
             return benches.evaluate(bench, path, corner, where, usage=usage)
         if bench == "rsnm_mc":
@@ -393,12 +339,12 @@ def load_layout(path=LAYOUT):
 
 
 def drawer(cell, netlists, layout=None):
-    """Area and least hardened spacing of the drawing at one set of widths, or the script's refusal."""
+    """Area and least hardened spacing of the drawing of one point, or the script's refusal."""
     layout = layout or load_layout()
 
-    def draw(widths):
+    def draw(values):
         try:
-            devices = layout.read_netlist(cell.write(widths, netlists))
+            devices = layout.read_netlist(cell.write(values, netlists))
             _, figures = layout.build(devices)
         except (layout.LayoutError, ValueError) as error:
             return None, f"drawing refused: {error}"
@@ -406,163 +352,6 @@ def drawer(cell, netlists, layout=None):
                 "height_um": figures["height"], "spacing_um": min(figures["spacing"].values())}, None
 
     return draw
-
-
-# Judgement
-
-def miss(name, value):
-    """The miss of one figure, normalised to its guarded bound; zero or less is met."""
-    sense, bound = GUARDS[name]
-    gap = bound - value if sense == AT_LEAST else value - bound
-    return round(gap / bound, 9)
-
-
-@dataclass
-class Judgement:
-    figures: dict
-    failures: list
-    corners: dict = field(default_factory=dict)
-
-    @property
-    def failed(self):
-        return bool(self.failures)
-
-    def constraints(self):
-        """The pymoo constraints: one normalised miss a screened row, and the failure violation."""
-        misses = [miss(name, self.figures[name]) if name in self.figures and not self.failed else 0.0
-                  for name in SCREENED]
-        return misses + [FAILURE if self.failed else 0.0]
-
-    def violation(self):
-        return sum(max(0.0, value) for value in self.constraints())
-
-    @property
-    def feasible(self):
-        return self.violation() <= 0.0
-
-    def objectives(self, placeholder):
-        if self.failed:
-            return list(placeholder)
-        return [sign * self.figures[name] for name, sign in OBJECTIVES]
-
-    def misses(self):
-        return [f"{name} {self.figures[name]:.4g} {GUARDS[name][0]} {GUARDS[name][1]:g}"
-                for name in SCREENED if name in self.figures and miss(name, self.figures[name]) > 0]
-
-
-def worst(entries, bench, figure, pick):
-    """The worst value of one figure over a bench's corners, and the corner that gave it."""
-    values = [(entry["figures"][figure], corner) for (_, name, corner, _), entry in entries.items()
-              if name == bench and entry["figures"] is not None]
-    if not values:
-        raise SearchError(f"no {bench} figures to judge")
-    return pick(values, key=lambda item: item[0])
-
-
-def failures_of(entries):
-    found = []
-    for (_, bench, corner, seed), entry in entries.items():
-        where = f"{bench} at {corner}" + (f" seed {seed}" if seed is not None else "")
-        if entry["error"] is not None:
-            found.append(f"{where}: {entry['error']}")
-        elif bench == "strike":
-            flipped = [case for case in seu.SINGLES if entry["figures"].get(f"flipped_{case}")]
-            if flipped:
-                found.append(f"{where}: {', '.join(flipped)} flips at {seu.FIRST_FC:g} fC")
-    return found
-
-
-def screen(drawing, entries):
-    """Judge one set of widths from its drawing and its screening entries."""
-    figures, failures = {}, []
-    if drawing["error"] is not None:
-        return Judgement(figures, [f"{DRAWING}: {drawing['error']}"])
-    figures.update(area_um2=drawing["figures"]["area_um2"], spacing_um=drawing["figures"]["spacing_um"])
-    failures = failures_of(entries)
-    if failures:
-        return Judgement(figures, failures)
-    judgement = Judgement(figures, [])
-    for name, bench, figure, pick in (("rsnm_mv", "rsnm", "rsnm_mv", min), ("wwtv_mv", "wwtv", "wwtv_mv", min),
-                                      ("hold_power_nw", "hold", "hold_power_nw", max)):
-        figures[name], judgement.corners[name] = worst(entries, bench, figure, pick)
-    return judgement
-
-
-@dataclass
-class Verdict:
-    passed: bool
-    figures: dict
-    corners: dict
-    failures: list
-    adds: list
-
-    def summary(self):
-        return "passed" if self.passed else "failed: " + "; ".join(self.failures)
-
-
-def verify(drawing, entries):
-    """Judge a screened point from its verification entries at every corner and sample."""
-    figures, corners, failures, adds = {}, {}, [], []
-    figures.update(area_um2=drawing["figures"]["area_um2"], spacing_um=drawing["figures"]["spacing_um"])
-
-    # a run that fails adds its bench's corner, except the hot hold run, which no row screens
-    for (_, bench, corner, seed), entry in entries.items():
-        if entry["error"] is not None:
-            failures.append(f"{bench} at {corner}{f' seed {seed}' if seed is not None else ''}: {entry['error']}")
-            if not (bench == "hold" and corner == HOT_CORNER):
-                adds.append(("strike" if bench == "seu" else "rsnm" if bench == "rsnm_mc" else bench, corner))
-    if failures:
-        return Verdict(False, figures, corners, failures, sorted(set(adds)))
-
-    # worst of each row over its corners
-    corner_entries = {key: entry for key, entry in entries.items() if key[1] != "rsnm_mc"}
-    hold = {key: entry for key, entry in corner_entries.items() if key[1] == "hold" and key[2] == HOLD_CORNER}
-    hot = {key: entry for key, entry in corner_entries.items() if key[1] == "hold" and key[2] == HOT_CORNER}
-    figures["rsnm_mv"], corners["rsnm_mv"] = worst(corner_entries, "rsnm", "rsnm_mv", min)
-    figures["wwtv_mv"], corners["wwtv_mv"] = worst(corner_entries, "wwtv", "wwtv_mv", min)
-    figures["hold_power_nw"], corners["hold_power_nw"] = worst(hold, "hold", "hold_power_nw", max)
-    figures["hold_power_hot_nw"], corners["hold_power_hot_nw"] = worst(hot, "hold", "hold_power_nw", max)
-    charges = [(entry["figures"][f"qcrit_{case}_fc"], corner) for (_, bench, corner, _), entry in entries.items()
-               if bench == "seu" for case in seu.SINGLES]
-    if not charges:
-        raise SearchError("no critical charges to judge")
-    figures["qcrit_fc"], corners["qcrit_fc"] = min(charges, key=lambda item: item[0])
-
-    # mean minus 3 sigma over the samples
-    samples = [entry["figures"]["rsnm_mv"] for key, entry in entries.items() if key[1] == "rsnm_mc"]
-    if len(samples) < 2:
-        raise SearchError(f"{len(samples)} Monte Carlo samples, at least 2 are needed for a sigma")
-    mean, sigma = float(np.mean(samples)), float(np.std(samples, ddof=1))
-    figures.update(rsnm_mc_mean_mv=mean, rsnm_mc_sigma_mv=sigma, rsnm_mc_mv=mean - 3 * sigma)
-    corners["rsnm_mc_mv"] = MC_CORNER
-
-    for name in GUARDS:
-        if miss(name, figures[name]) > 0:
-            failures.append(f"{name} {figures[name]:.4g} at {corners.get(name, 'layout')}, "
-                            f"{GUARDS[name][0]} {GUARDS[name][1]:g}")
-            if name in SCREENS:
-                adds.append((SCREENS[name], corners[name]))
-    return Verdict(not failures, figures, corners, failures, sorted(set(adds)))
-
-
-def choose(points):
-    """The verified point with the least drawn area, ties going to the lower hot hold power."""
-    passed = [point for point in points if point.verdict is not None and point.verdict.passed]
-    if not passed:
-        return None
-    return min(passed, key=lambda point: (round(point.verdict.figures["area_um2"], 6),
-                                          point.verdict.figures["hold_power_hot_nw"]))
-
-
-def non_dominated(rows):
-    """Indices of the rows that no other row dominates, all objectives least."""
-    rows = np.asarray(rows, dtype=float)
-    keep = []
-    for index, row in enumerate(rows):
-        dominated = np.any(np.all(rows <= row, axis=1) & np.any(rows < row, axis=1))
-        if not dominated:
-            keep.append(index)
-    return keep
 
 
 # Search
@@ -576,19 +365,22 @@ class Settings:
     screening: dict = None
     verification: tuple = None
     samples: int = SAMPLES
+    seeds: list = None
 
     @property
     def budget(self):
         return self.population * self.generations
 
 
-@dataclass
-class Point:
-    widths: tuple
-    generation: int
-    judgement: Judgement
-    objectives: list = None
-    verdict: Verdict = None
+def parse_spec(spec):
+    """The corner and supply of a screening entry, 'sf_125' or 'sf_125@1.08'."""
+    corner, _, supply = spec.partition("@")
+    if not supply:
+        return corner, None
+    try:
+        return corner, float(supply)
+    except ValueError:
+        raise SearchError(f"screening entry {spec!r}: the supply after @ is not a number") from None
 
 
 def screening_set(settings, corners):
@@ -597,85 +389,8 @@ def screening_set(settings, corners):
     return {bench: list(corners) if names == "all" else list(names) for bench, names in SCREENING.items()}
 
 
-class Loop:
-    """What every cell's search shares: one drawing of each point, screening of a batch, the front, and
-    NSGA-II on grid indices. A subclass gives screening_keys, screen_point and line."""
-
-    def drawing(self, widths):
-        key = entry_key(widths, DRAWING, DRAWING)
-        entry = self.runs.record.get(key)
-        if entry is None:
-            start = time.monotonic()
-            figures, error = self.draw(widths)
-            entry = dict(figures=figures, error=error, cpu_s=0.0, wall_s=round(time.monotonic() - start, 3))
-            self.runs.record.add(key, entry)
-        return entry
-
-    def judge(self, batch, generation, count=True):
-        """Screen a batch of widths, update the placeholders and return its points in order."""
-        drawings = {widths: self.drawing(widths) for widths in batch}
-        keys = [key for widths in batch if drawings[widths]["error"] is None for key in self.screening_keys(widths)]
-        entries = self.runs.ensure(keys)
-        points = []
-        for widths in batch:
-            own = {key: entries[key] for key in self.screening_keys(widths)} if drawings[widths]["error"] is None else {}
-            judgement = self.screen_point(drawings[widths], own)
-
-            # a point seen before keeps its generation and verdict
-            point = self.points.get(widths)
-            if point is None:
-                point = self.points[widths] = Point(widths, generation, judgement)
-            point.judgement = judgement
-            points.append(point)
-
-        # failed points take the worst objectives seen so far
-        good = [point.judgement.objectives(None) for point in self.points.values() if not point.judgement.failed]
-        if good:
-            self.placeholder = [float(value) for value in np.max(np.array(good), axis=0)]
-        for point in points:
-            point.objectives = point.judgement.objectives(self.placeholder)
-            if count:
-                self.evaluations += 1
-                self.evaluated.append((generation, list(point.widths)))
-                self.say(self.line(point))
-        return points
-
-    def front(self):
-        candidates = [point for point in self.points.values()
-                      if point.judgement.feasible and not (point.verdict and not point.verdict.passed)]
-        if not candidates:
-            return []
-        return [candidates[index] for index in non_dominated([point.objectives for point in candidates])]
-
-    @staticmethod
-    def nsga2(first, steps, objectives, constraints, settings):
-        """NSGA-II on the grid indices, started from the first population."""
-        from pymoo.algorithms.moo.nsga2 import NSGA2
-        from pymoo.core.problem import Problem
-        from pymoo.operators.crossover.sbx import SBX
-        from pymoo.operators.mutation.pm import PM
-        from pymoo.operators.repair.rounding import RoundingRepair
-
-        problem = Problem(n_var=len(first[0]), n_obj=objectives, n_ieq_constr=constraints, xl=0, xu=steps,
-                          vtype=int)
-        algorithm = NSGA2(pop_size=settings.population, sampling=np.array(first),
-                          crossover=SBX(prob=0.9, eta=15, vtype=float, repair=RoundingRepair()),
-                          mutation=PM(eta=20, vtype=float, repair=RoundingRepair()),
-                          eliminate_duplicates=True)
-        algorithm.setup(problem, seed=settings.seed)
-        return algorithm
-
-    @staticmethod
-    def set_values(population, points):
-        population.set("F", np.array([point.objectives for point in points], dtype=float),
-                       "G", np.array([point.judgement.constraints() for point in points], dtype=float))
-        for individual in population:
-            individual.CV = None
-            individual.evaluated = {"F", "G", "H"}
-
-
 class Search(Loop):
-    """NSGA-II over the group widths, or random draws in the first population's range."""
+    """NSGA-II over the group widths and lengths, or random draws around the first point."""
 
     def __init__(self, cell, settings, runs, draw, corners, say=print):
         self.cell = cell
@@ -691,20 +406,25 @@ class Search(Loop):
         self.evaluated = []
         self.placeholder = list(FALLBACK)
         for bench, names in self.screening.items():
-            if unknown := sorted(set(names) - set(self.corners)):
+            if unknown := sorted({parse_spec(name)[0] for name in names} - set(self.corners)):
                 raise SearchError(f"no corner {', '.join(unknown)} for {bench} screening")
         if unknown := sorted(set(self.verification) - set(self.corners)):
             raise SearchError(f"no verification corner {', '.join(unknown)}")
 
-    def screening_keys(self, widths):
-        return [entry_key(widths, bench, corner) for bench, names in self.screening.items() for corner in names]
+    def screening_keys(self, values):
+        keys = []
+        for bench, names in self.screening.items():
+            for name in names:
+                corner, supply = parse_spec(name)
+                keys.append(entry_key(values, bench, corner, supply=supply))
+        return keys
 
     def screen_point(self, drawing, entries):
         return screen(drawing, entries)
 
     def line(self, point):
         judgement = point.judgement
-        head = f"eval {self.evaluations}/{self.settings.budget} gen {point.generation} [{label(point.widths)}]"
+        head = f"eval {self.evaluations}/{self.settings.budget} gen {point.generation} [{sizes(point.values)}]"
         if judgement.failed:
             return f"{head} failed: {'; '.join(judgement.failures)}"
         figures = judgement.figures
@@ -726,34 +446,37 @@ class Search(Loop):
         return len(feasible)
 
     # verification of the record's front
-    def verification_keys(self, widths):
+    def verification_keys(self, values):
         keys = []
         for corner in self.verification:
-            keys += [entry_key(widths, "rsnm", corner), entry_key(widths, "wwtv", corner),
-                     entry_key(widths, "seu", corner)]
-        keys += [entry_key(widths, "hold", HOLD_CORNER), entry_key(widths, "hold", HOT_CORNER)]
-        keys += [entry_key(widths, "rsnm_mc", MC_CORNER, seed) for seed in range(1, self.settings.samples + 1)]
+            keys += [entry_key(values, "rsnm", corner), entry_key(values, "wwtv", corner),
+                     entry_key(values, "seu", corner)]
+            keys += [entry_key(values, bench, corner, supply=supply)
+                     for supply in SUPPLIES for bench in ("rsnm", "wwtv")]
+        keys += [entry_key(values, "hold", HOLD_CORNER), entry_key(values, "hold", HOT_CORNER)]
+        keys += [entry_key(values, "rsnm_mc", MC_CORNER, seed, supply)
+                 for supply in (None, LOW_SUPPLY) for seed in range(1, self.settings.samples + 1)]
         return keys
 
     def verify_front(self):
-        """Verify the front's new points; return the screening corners that their failures add."""
+        """Verify the front's new points; return the screening entries that their failures add."""
         front = self.front()
         fresh = [point for point in front if point.verdict is None]
         self.say(f"verify: {len(front)} points on the front, {len(fresh)} not verified yet")
         if not fresh:
             return []
-        keys = [key for point in fresh for key in self.verification_keys(point.widths)]
+        keys = [key for point in fresh for key in self.verification_keys(point.values)]
         entries = self.runs.ensure(keys)
         added = []
         for point in fresh:
-            own = {key: entries[key] for key in self.verification_keys(point.widths)}
-            point.verdict = verify(self.drawing(point.widths), own)
-            self.say(f"verify [{label(point.widths)}] {point.verdict.summary()}")
-            for bench, corner in point.verdict.adds:
-                if corner not in self.screening[bench]:
-                    self.screening[bench].append(corner)
-                    added.append((bench, corner))
-                    self.say(f"screening: {corner} joins the {bench} corners")
+            own = {key: entries[key] for key in self.verification_keys(point.values)}
+            point.verdict = verify(self.drawing(point.values), own)
+            self.say(f"verify [{sizes(point.values)}] {point.verdict.summary()}")
+            for bench, name in point.verdict.adds:
+                if name not in self.screening[bench]:
+                    self.screening[bench].append(name)
+                    added.append((bench, name))
+                    self.say(f"screening: {name} joins the {bench} corners")
         return added
 
     # the loop
@@ -762,29 +485,35 @@ class Search(Loop):
 
         settings = self.settings
         rng = np.random.default_rng(settings.seed)
-        paper = paper_widths(self.cell.order)
-        first = first_population(rng, paper, settings.population)
+        order = self.cell.order
+        if settings.seeds:
+            first = fill_population(rng, settings.seeds, settings.population)
+            origin = f"{len(settings.seeds)} seeded members"
+        else:
+            first = fill_population(rng, [paper_values(order)], settings.population)
+            origin = "the paper's ratios"
+        start = first[0]
         self.say(f"search {self.cell.name}: {settings.method}, seed {settings.seed}, {settings.population} "
-                 f"candidates for {settings.generations} generations, {len(paper)} groups "
-                 f"({', '.join(self.cell.order)})")
+                 f"candidates for {settings.generations} generations, {len(order)} groups "
+                 f"({', '.join(order)}) with their widths and lengths, first population from {origin}")
         self.say("screening: " + ", ".join(f"{bench} at {' '.join(names)}" for bench, names in self.screening.items()))
 
         algorithm = None
         if settings.method == "nsga2":
-            algorithm = self.nsga2([to_index(w) for w in first], STEPS, len(OBJECTIVES), len(SCREENED) + 1,
-                                   settings)
+            algorithm = self.nsga2([to_index(values) for values in first], top_index(len(order)),
+                                   len(OBJECTIVES), len(SCREENED) + 1, settings)
 
         stopped = None
         for generation in range(1, settings.generations + 1):
-            # ask for the next widths
+            # ask for the next points
             if algorithm is not None:
                 infills = algorithm.ask()
-                rows = [to_widths(index) for index in infills.get("X")]
+                rows = [to_values(index) for index in infills.get("X")]
                 while len(rows) < settings.population:
-                    rows.append(draw_near(rng, paper))
+                    rows.append(draw_point(rng, start))
                     infills = Population.merge(infills, Population.new(X=np.array([to_index(rows[-1])])))
             else:
-                rows = first if generation == 1 else [draw_near(rng, paper) for _ in range(settings.population)]
+                rows = first if generation == 1 else [draw_point(rng, start) for _ in range(settings.population)]
 
             # screen them and tell pymoo
             points = self.judge(rows, generation)
@@ -802,12 +531,10 @@ class Search(Loop):
             if algorithm is not None and (generation % VERIFY_EVERY == 0 or generation == settings.generations):
                 if self.verify_front() and generation < settings.generations:
                     population = algorithm.pop
-                    rows = [to_widths(index) for index in population.get("X")]
+                    rows = [to_values(index) for index in population.get("X")]
                     self.say(f"screening: the population of generation {generation} is judged at the new corners")
                     self.set_values(population, self.judge(rows, generation, count=False))
         return stopped
-
-
 # Sizing file
 
 def toml_value(value):
@@ -828,34 +555,47 @@ def table(name, values):
     return [f"[{name}]"] + [f"{key} = {toml_value(value)}" for key, value in values.items()] + [""]
 
 
-def sizing_text(search, run, stopped, choice, timing):
+RULES = {"guard": "the least area among the verified points that hold every guard",
+         "margin": "no verified point holds every guard; the largest least margin to the locked bounds"}
+
+
+def sizing_text(search, run, stopped, choice, rule, timing):
     settings = search.settings
     order = search.cell.order
+    count = len(order)
     lines = [f"# {search.cell.name} sizing from the pymoo search",
-             f"# Written by hoist search (hoist/search.py); 'hoist apply {search.cell.name}' writes the choice "
-             f"into the schematic.", ""]
+             f"# Written by hoist search (hoist/search.py); 'hoist apply {search.cell.name}' writes the choice's "
+             f"widths and lengths into the schematic.", ""]
     head = dict(cell=search.cell.name, run=run, method=settings.method, seed=settings.seed,
                 population=settings.population, generations=settings.generations, budget=settings.budget,
                 evaluations=search.evaluations, groups=order, verification_corners=search.verification,
-                samples=settings.samples, **timing)
+                supplies=list(SUPPLIES), samples=settings.samples, **timing)
     lines += [f"{key} = {toml_value(value)}" for key, value in head.items()] + [""]
     if stopped:
         lines += [f"stopped = {toml_value(stopped)}", ""]
     lines += table("screening", search.screening)
     lines += table("paper", dict(zip(order, paper_widths(order))))
+    if settings.seeds:
+        lines += [f"[[seeded]]\nwidths = {toml_value(list(seed[:count]))}\nlengths = "
+                  f"{toml_value(list(seed[count:]))}\n" for seed in settings.seeds]
     if choice is not None:
-        lines += table("choice", dict(zip(order, choice.widths)))
-        lines += table("choice.figures", {key: round(value, 6) for key, value in choice.verdict.figures.items()})
-        lines += table("choice.corners", choice.verdict.corners)
+        lines += [f"# Chosen as {RULES[rule]}.", ""]
+        lines += table("choice", dict(zip(order, choice.values[:count])))
+        lines += table("choice.lengths", dict(zip(order, choice.values[count:])))
+        margin, row = least_margin(choice.verdict.figures)
+        lines += table("choice.figures", dict({key: round(value, 6) for key, value in choice.verdict.figures.items()},
+                                              least_margin=round(margin, 6)))
+        lines += table("choice.corners", dict(choice.verdict.corners, least_margin=row, rule=rule))
     else:
-        lines += ["# No verified point qualifies, so there is no choice.", ""]
+        lines += ["# No verified point meets the bounds, so there is no choice.", ""]
 
     # the final front, then the points that failed verification
     rejected = [point for point in search.points.values() if point.verdict and not point.verdict.passed]
     for title, points in (("front", search.front()), ("rejected", rejected)):
         for point in points:
             figures = point.verdict.figures if point.verdict else point.judgement.figures
-            entry = dict(widths=list(point.widths), generation=point.generation,
+            entry = dict(widths=list(point.values[:count]), lengths=list(point.values[count:]),
+                         generation=point.generation,
                          verified=("passed" if point.verdict.passed else "failed") if point.verdict else "no")
             entry.update({key: round(value, 6) for key, value in figures.items()})
             if point.verdict and point.verdict.failures:
@@ -865,17 +605,9 @@ def sizing_text(search, run, stopped, choice, timing):
 
 
 def read_choice(path, groups):
-    """The chosen widths of a sizing file, in group order."""
-    import tomllib
-
+    """The chosen widths and lengths of a sizing file, each in group order."""
     path = Path(path)
-    try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise SearchError(f"{path}: no sizing file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SearchError(f"{path}: {error}") from None
+    data = read_toml(path, "sizing file")
     if data.get("cell") != CELL:
         raise SearchError(f"{path}: sizing of cell {data.get('cell')!r}, not {CELL}")
     choice = data.get("choice")
@@ -890,22 +622,36 @@ def read_choice(path, groups):
     extra = sorted(key for key, value in choice.items() if not isinstance(value, dict) and key not in groups)
     if extra:
         raise SearchError(f"{path}: choice names groups {', '.join(extra)} that the schematic lacks")
-    return widths
+    chosen = choice.get("lengths")
+    if not isinstance(chosen, dict):
+        raise SearchError(f"{path}: no [choice.lengths], the choice must give every group's length")
+    lengths = []
+    for group in groups:
+        length = chosen.get(group)
+        if (not isinstance(length, (int, float)) or not SHORTEST_UM - 1e-9 <= length <= LONGEST_UM + 1e-9
+                or abs(snap_length(length) - length) > 1e-9):
+            raise SearchError(f"{path}: choice length {group}={length!r} is not a grid length from {SHORTEST_UM} "
+                              f"to {LONGEST_UM} um")
+        lengths.append(float(length))
+    if extra := sorted(set(chosen) - set(groups)):
+        raise SearchError(f"{path}: choice lengths name groups {', '.join(extra)} that the schematic lacks")
+    return widths, lengths
 
 
 def apply(sizing, schematic_path):
-    """Write the chosen widths into the schematic and return them by group."""
+    """Write the chosen widths and lengths into the schematic and return them by group."""
     try:
         instances = schematic.read(schematic_path)
     except schematic.SchematicError as error:
         raise SearchError(str(error)) from None
     groups = list(schematic.groups(instances))
-    widths = dict(zip(groups, read_choice(sizing, groups)))
+    chosen_widths, chosen_lengths = read_choice(sizing, groups)
+    widths, lengths = dict(zip(groups, chosen_widths)), dict(zip(groups, chosen_lengths))
     try:
-        schematic.write_widths(schematic_path, widths)
+        schematic.write_widths(schematic_path, widths, lengths)
     except schematic.SchematicError as error:
         raise SearchError(str(error)) from None
-    return widths
+    return widths, lengths
 
 
 # Command
@@ -952,14 +698,17 @@ def run_search(args, run_entry=None, say=print):
     run = folder / "runs" / name
     described = dict(seed=settings.seed, population=settings.population, generations=settings.generations,
                      method=settings.method, screening=settings.screening, verification=settings.verification,
-                     samples=settings.samples, short=args.short)
+                     samples=settings.samples, short=args.short, paper_start=args.paper_start,
+                     first_search=str(args.first_search), sweep=str(args.sweep))
     described = json.loads(json.dumps(described))
 
     run, schematic_path = open_run(run, name, described, args)
 
     cell = Cell.load(schematic_path, args.netlist)
+    if settings.method == "nsga2" and not args.paper_start:
+        settings.seeds = seeded_members(cell.order, settings.population, args.first_search, args.sweep)
     corners = ngspice.load_corners(LIMITS)
-    record = Record.open(folder / "record.jsonl", cell.order, cell.digest(), create=True)
+    record = open_record(folder / "record.jsonl", cell, create=True)
     netlists = folder / "netlists"
     if run_entry is None:
         ngspice.kit_root()
@@ -990,21 +739,26 @@ def run_search(args, run_entry=None, say=print):
                                                      evaluated=search.evaluated)) + "\n")
 
     # choose, record and apply
-    choice = None if stopped else choose(search.points.values())
+    choice, rule = (None, "none") if stopped else choose(search.points.values())
     sizing = Path(args.sizing) if args.sizing and not args.short else run / "sizing.toml"
     if settings.method == "nsga2":
         sizing.parent.mkdir(parents=True, exist_ok=True)
-        sizing.write_text(sizing_text(search, name, stopped, choice, timing))
+        sizing.write_text(sizing_text(search, name, stopped, choice, rule, timing))
     say(f"search: {runs.done} runs, ngspice {runs.cpu_s:.0f} CPU s in {wall:.0f} s wall "
         f"({runs.cpu_s / max(wall, 1e-9):.2f} CPU/wall on {args.jobs} jobs)")
     if stopped or settings.method != "nsga2":
         return search, None, stopped
     if choice is None:
-        say(f"search: no verified point qualifies, {schematic_path} is left unchanged; front in {sizing}")
+        say(f"search: no verified point meets the bounds, {schematic_path} is left unchanged; front in {sizing}")
         return search, None, stopped
     figures = choice.verdict.figures
-    say(f"choice [{label(choice.widths)}]: area {figures['area_um2']:.2f} um2, hot hold "
-        f"{figures['hold_power_hot_nw']:.3g} nW, written to {sizing}")
+    margin, row = least_margin(figures)
+    if rule == "margin":
+        say(f"search: the guard was not reached; the choice has the largest least margin, {margin:.4f} of the "
+            f"{row} bound")
+    say(f"choice [{sizes(choice.values)}]: area {figures['area_um2']:.2f} um2, RSNM {figures['rsnm_mv']:.1f} mV, "
+        f"{figures['rsnm_supply_mv']:.1f} mV at the supply ends, hot hold {figures['hold_power_hot_nw']:.3g} nW, "
+        f"written to {sizing}")
     if args.short:
         apply(sizing, schematic_path)
         say(f"search: the choice is written into the copy {schematic_path}")
@@ -1035,6 +789,12 @@ def parser():
     search.add_argument("--screen", help="screen every bench at these corners only (comma separated)")
     search.add_argument("--verify", help="verification corners (default all nine)")
     search.add_argument("--samples", type=int, help=f"Monte Carlo samples in verification (default {SAMPLES})")
+    search.add_argument("--paper-start", action="store_true",
+                        help="rhsp16t: start from the paper's ratios, not from the first search and the sweep")
+    search.add_argument("--first-search", default=str(FIRST_SEARCH),
+                        help=f"rhsp16t: sizing file of the first search (default {FIRST_SEARCH.relative_to(ROOT)})")
+    search.add_argument("--sweep", default=str(SWEEP),
+                        help=f"rhsp16t: length sweep (default {SWEEP.relative_to(ROOT)})")
     search.add_argument("--screen-seeds", type=int, default=8,
                         help="sense_amp: stepped offset samples in screening (default 8)")
     search.add_argument("--short", action="store_true",
@@ -1076,8 +836,9 @@ def main(argv=None, run_entry=None):
         args.samples = SAMPLES
     try:
         if args.command == "apply":
-            widths = apply(args.sizing, args.schematic)
-            print(f"hoist apply: {args.schematic} now has " + ", ".join(f"{g} {w:.3f} um" for g, w in widths.items()))
+            widths, lengths = apply(args.sizing, args.schematic)
+            print(f"hoist apply: {args.schematic} now has " + ", ".join(
+                f"{group} {widths[group]:.3f}/{lengths[group]:.3f} um" for group in widths) + " (W/L)")
             print("hoist apply: run 'make' to netlist, redraw and sign off the cell")
             return 0
         if args.short:

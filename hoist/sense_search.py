@@ -156,7 +156,7 @@ def spice_runner(cell, corners, netlists):
     """The real run of one entry: ngspice on the netlist of its widths."""
 
     def run_entry(key, where, usage):
-        widths, bench, corner_name, seed = key
+        widths, bench, corner_name, _, seed = key
         path = [cell.write(widths, netlists)]
         corner = corners[corner_name]
         deck = {"cin": "input_cap", "steps": "offset_steps", "offset": "offset", "resolve": "resolve"}.get(bench)
@@ -215,7 +215,7 @@ class Judgement:
 def failures_of(entries):
     """A failed run, or a resolve run that decided wrongly, at any corner."""
     found = []
-    for (_, bench, corner, seed), entry in entries.items():
+    for (_, bench, corner, _, seed), entry in entries.items():
         where = f"{bench} at {corner}" + (f" seed {seed}" if seed is not None else "")
         if entry["error"] is not None:
             found.append(f"{where}: {entry['error']}")
@@ -225,7 +225,7 @@ def failures_of(entries):
 
 
 def slowest(entries):
-    delays = [(entry["figures"]["delay_ps"], corner) for (_, bench, corner, _), entry in entries.items()
+    delays = [(entry["figures"]["delay_ps"], corner) for (_, bench, corner, _, _), entry in entries.items()
               if bench == "resolve"]
     if not delays:
         raise SearchError("no resolve figures to judge")
@@ -280,7 +280,7 @@ def ranked(points):
     """Verified points that passed, least area first, ties going to the lower input capacitance."""
     passed = [point for point in points if point.verdict is not None and point.verdict.passed]
     return sorted(passed, key=lambda point: (round(point.verdict.figures["area_um2"], 6),
-                                             point.verdict.figures["cin_ff"], point.widths))
+                                             point.verdict.figures["cin_ff"], point.values))
 
 
 # Search
@@ -338,7 +338,7 @@ class Search(search.Loop):
         keys = [entry_key(start, "offset", MC_CORNER, seed) for seed in range(1, self.settings.samples + 1)]
         keys += [entry_key(start, "steps", MC_CORNER, seed) for seed in range(1, self.settings.screen_seeds + 1)]
         entries = self.runs.ensure(keys)
-        failed = [f"{bench} seed {seed}: {entry['error']}" for (_, bench, _, seed), entry in entries.items()
+        failed = [f"{bench} seed {seed}: {entry['error']}" for (_, bench, _, _, seed), entry in entries.items()
                   if entry["error"] is not None]
         if failed:
             raise SearchError("the starting sizing cannot give the offset ratio: " + "; ".join(failed))
@@ -359,7 +359,7 @@ class Search(search.Loop):
 
     def line(self, point):
         judgement = point.judgement
-        head = f"eval {self.evaluations}/{self.settings.budget} gen {point.generation} [{label(point.widths)}]"
+        head = f"eval {self.evaluations}/{self.settings.budget} gen {point.generation} [{label(point.values)}]"
         if judgement.failed:
             return f"{head} failed: {'; '.join(judgement.failures)}"
         figures = judgement.figures
@@ -385,12 +385,12 @@ class Search(search.Loop):
         self.say(f"verify: {len(front)} points on the front, {len(fresh)} not verified yet")
         if not fresh:
             return
-        keys = [key for point in fresh for key in self.verification_keys(point.widths)]
+        keys = [key for point in fresh for key in self.verification_keys(point.values)]
         entries = self.runs.ensure(keys)
         for point in fresh:
-            own = {key: entries[key] for key in self.verification_keys(point.widths)}
-            point.verdict = verify(self.drawing(point.widths), point.judgement, own)
-            self.say(f"verify [{label(point.widths)}] {point.verdict.summary()}")
+            own = {key: entries[key] for key in self.verification_keys(point.values)}
+            point.verdict = verify(self.drawing(point.values), point.judgement, own)
+            self.say(f"verify [{label(point.values)}] {point.verdict.summary()}")
 
     def run(self):
         from pymoo.core.population import Population
@@ -458,7 +458,7 @@ def sizing_text(found, run, stopped, timing, lengths):
                                                if key != "widths"}))
     order_points = ranked(found.points.values())
     if order_points:
-        lines += search.table("choice", dict(zip(order, order_points[0].widths)))
+        lines += search.table("choice", dict(zip(order, order_points[0].values)))
         lines += search.table("choice.figures", {key: round(value, 6)
                                                  for key, value in order_points[0].verdict.figures.items()})
     else:
@@ -469,7 +469,7 @@ def sizing_text(found, run, stopped, timing, lengths):
     for title, points in (("ranked", order_points), ("front", found.front()), ("rejected", rejected)):
         for point in points:
             figures = point.verdict.figures if point.verdict else point.judgement.figures
-            entry = dict(widths=list(point.widths), generation=point.generation,
+            entry = dict(widths=list(point.values), generation=point.generation,
                          verified=("passed" if point.verdict.passed else "failed") if point.verdict else "no")
             entry.update({key: round(value, 6) for key, value in figures.items()})
             if point.verdict and point.verdict.failures:
@@ -594,7 +594,7 @@ def run_search(args, run_entry=None, draw=None, say=print):
             f"front in {sizing}")
         return found, None, stopped
     figures = order[0].verdict.figures
-    say(f"choice [{label(order[0].widths)}]: area {figures['area_um2']:.2f} um2, cin {figures['cin_ff']:.3f} fF, "
+    say(f"choice [{label(order[0].values)}]: area {figures['area_um2']:.2f} um2, cin {figures['cin_ff']:.3f} fF, "
         f"3 sigma offset {figures['offset_3sigma_mv']:.2f} mV over {settings.samples} samples, written to {sizing}")
     if args.short:
         apply(sizing, schematic_path)

@@ -83,6 +83,10 @@ MN_B = 0.21
 MN_C = 0.005
 MN_C1 = 0.05
 
+# Drawn channel lengths. Gat.a sets the least, and the longest is the project's own bound on the search.
+LEAST_LENGTH = GAT_A
+MOST_LENGTH = 0.50
+
 # Derived sizes
 CONTACTED = CNT_A + 2 * CNT_C       # least Activ or GatPoly across a contact
 POLY_PAD = CNT_A + 2 * CNT_D
@@ -107,6 +111,18 @@ def units(value):
 def on_grid(value):
     steps = value / GRID
     return abs(steps - round(steps)) <= 1e-6
+
+
+def snap_down(value):
+    return math.floor(value / GRID + 1e-6) * GRID
+
+
+def check_length(name, length):
+    """Refuse a channel length that is off the grid or outside the drawn range."""
+    if not on_grid(length):
+        raise ValueError(f"{name} has l={length:.6g}u, off the {GRID * 1000:.0f} nm grid")
+    if not LEAST_LENGTH - 1e-9 <= length <= MOST_LENGTH + 1e-9:
+        raise ValueError(f"{name} has l={length:.6g}u, outside the drawn range {LEAST_LENGTH:g} to {MOST_LENGTH:g} um")
 
 
 class Canvas:
@@ -222,6 +238,12 @@ class Gate:
     def centre(self):
         return self.left + self.length / 2
 
+    @property
+    def pad(self):
+        """Centre of a gate contact column, on the grid. An odd length puts the channel's centre between grid points,
+        and the column then sits 2.5 nm to its left."""
+        return snap_down(self.centre)
+
 
 @dataclass
 class Diffusion:
@@ -267,6 +289,12 @@ class Strip:
     def gate_band(self, gate):
         return self.band(gate.width)
 
+    @property
+    def implant(self):
+        """The pSD box of a PMOS strip, enclosing P+ Activ (pSD.c) and each gate (pSD.i)."""
+        low, high = self.band(max(diffusion.height for diffusion in self.diffusions))
+        return self.left - PSD_C, low - PSD_I, self.right + PSD_C, high + PSD_I
+
 
 def _stepped(diffusion, gate):
     return gate is not None and diffusion.height > gate.width + 1e-9
@@ -293,6 +321,8 @@ def strip(canvas, kind, left, edge, align, items):
     if len(items) % 2 == 0 or not all(isinstance(item, Diffusion if index % 2 == 0 else Gate)
                                       for index, item in enumerate(items)):
         raise ValueError("a strip alternates diffusions and gates, starting and ending with a diffusion")
+    for gate in items[1::2]:
+        check_length(gate.name or "gate", gate.length)
     result = Strip(kind, items, edge, align)
 
     # Size each diffusion
@@ -348,10 +378,9 @@ def strip(canvas, kind, left, edge, align, items):
             canvas.box(METAL1, diffusion.centre - CNT_A / 2, diffusion.contact_ys[0] - CNT_A / 2 - M1_C1,
                        diffusion.centre + CNT_A / 2, diffusion.contact_ys[-1] + CNT_A / 2 + M1_C1)
 
-    # pSD over a PMOS strip, enclosing P+ Activ (pSD.c) and each gate (pSD.i)
+    # pSD over a PMOS strip
     if kind == "pmos":
-        low, high = result.band(max(diffusion.height for diffusion in result.diffusions))
-        canvas.box(PSD, result.left - PSD_C, low - PSD_I, result.right + PSD_C, high + PSD_I)
+        canvas.box(PSD, *result.implant)
     return result
 
 

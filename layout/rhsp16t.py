@@ -71,9 +71,12 @@ def read_netlist(path):
     for name, device in devices.items():
         if device["ng"] != 1 or device["m"] != 1:
             raise LayoutError(f"{path}: {name} has ng or m other than 1, which this layout does not draw")
-        for key in ("w", "l"):
-            if device[key] <= 0 or not dev.on_grid(device[key]):
-                raise LayoutError(f"{path}: {name} {key}={device[key]:.6g}u is off the {dev.GRID * 1000:.0f} nm grid")
+        if device["w"] <= 0 or not dev.on_grid(device["w"]):
+            raise LayoutError(f"{path}: {name} w={device['w']:.6g}u is off the {dev.GRID * 1000:.0f} nm grid")
+        try:
+            dev.check_length(name, device["l"])
+        except ValueError as error:
+            raise LayoutError(f"{path}: {error}") from None
     return devices
 
 
@@ -126,7 +129,36 @@ def size_halves(devices):
             p_main=items_for(P_MAIN, names, devices, used, "pmos", MAIN_CLEARANCE, "p_main")))
     if unused := sorted(set(devices) - used):
         raise LayoutError(f"netlist devices with no place in the layout: {', '.join(unused)}")
+
+    # Refuse halves of unequal lengths, which the mirrored drawing cannot give
+    for key in ("n_access", "n_main", "p_access", "p_main"):
+        for one, other in zip(halves[0][key][1::2], halves[1][key][1::2]):
+            if abs(one.length - other.length) > 1e-9:
+                raise LayoutError(f"{one.name} and {other.name} differ in length ({one.length:g} and {other.length:g} um), "
+                                  f"so the halves cannot be drawn mirrored")
+
+    for half in halves:
+        align_columns(half["n_main"], half["p_main"])
     return halves
+
+
+def align_columns(n_items, p_items):
+    """Give each main column the longer of its two gates, and centre the shorter gate in it with more room on
+    each side. The diffusions then line up across the rows, so the nc and nb wires stay straight."""
+    for index in range(1, len(n_items), 2):
+        n_gate, p_gate = n_items[index], p_items[index]
+        longest = max(n_gate.length, p_gate.length)
+        for gate, items in ((n_gate, n_items), (p_gate, p_items)):
+            extra = round(longest - gate.length, 6)
+            before = dev.snap_down(extra / 2)
+            items[index - 1].after += before
+            items[index + 1].before += extra - before
+
+
+def column_offset(half):
+    """Distance from the VSS contact, under the bar pad, to the gate pad of the PMOS in the next column."""
+    main_s1, p6 = half["p_main"][2], half["p_main"][3]
+    return dev.snap_down(dev.CNT_A / 2 + main_s1.after + p6.length / 2)
 
 
 def stack_rows(halves):
@@ -157,11 +189,12 @@ def stack_rows(halves):
     rows["bar_contact"] = rows["n_top"] + dev.CNT_E + dev.CNT_A / 2
     bar_pad_top = rows["bar_contact"] + dev.POLY_PAD / 2
 
-    # Lift the lowest track until its gate pad, one column from a bar pad, clears that pad diagonally
-    length = max(item.length for half in halves for item in half["n_main"] if isinstance(item, Gate))
-    beside = max(MAIN_CLEARANCE + dev.CNT_A / 2 + length / 2 - dev.POLY_PAD, 0)
+    # Lift the lowest track until its gate pad, one column from a bar pad, clears that pad diagonally. A long gate
+    # moves the pad aside, and then the bar under the pad sets the height.
+    beside = max(min(column_offset(half) for half in halves) - dev.POLY_PAD, 0)
     rise = snap(math.sqrt(max(dev.GAT_B ** 2 - beside ** 2, 0)))
-    rows["tracks"] = {net: bar_pad_top + rise + dev.POLY_PAD / 2 + index * TRACK_PITCH for index, net in enumerate(TRACKS)}
+    lowest = max(bar_pad_top + rise + dev.POLY_PAD / 2, rows["bar_bottom"] + dev.GAT_A + dev.GAT_B + dev.POLY_PAD / 2)
+    rows["tracks"] = {net: lowest + index * TRACK_PITCH for index, net in enumerate(TRACKS)}
 
     rows["p_bottom"] = rows["tracks"][TRACKS[-1]] + dev.CNT_A / 2 + dev.CNT_E
     p_top = rows["p_bottom"] + tallest_activ("p")
@@ -245,12 +278,12 @@ def draw_half(view, half, rows, margin, vias):
             view.box(dev.GATPOLY, gate.left, n_top, gate.right, y)
         else:
             view.box(dev.GATPOLY, gate.left, y, gate.right, p_bottom)
-        dev.poly_contact(view, gate.centre, y, via_above=True)
+        dev.poly_contact(view, gate.pad, y, via_above=True)
         if names(net) == TRACKS[-1]:
-            dev.wire(view, 1, gate.centre, y - VIA_REACH, gate.centre, y - VIA_REACH + pad_length, pad_width)
+            dev.wire(view, 1, gate.pad, y - VIA_REACH, gate.pad, y - VIA_REACH + pad_length, pad_width)
         else:
-            dev.wire(view, 1, gate.centre, y + VIA_REACH, gate.centre, y + VIA_REACH - pad_length, pad_width)
-        vias[names(net)].append(view.x(gate.centre))
+            dev.wire(view, 1, gate.pad, y + VIA_REACH, gate.pad, y + VIA_REACH - pad_length, pad_width)
+        vias[names(net)].append(view.x(gate.pad))
 
     # Join both S1 nodes above the PMOS row, then take the access one down to its track
     link = rows["s1_link"]
@@ -258,6 +291,13 @@ def draw_half(view, half, rows, margin, vias):
     track_via(names("S1"), access_s1.centre)
     dev.wire(view, 1, main_s1.centre, main_s1.contact_ys[-1], main_s1.centre, link)
     dev.wire(view, 1, access_s1.centre - dev.M1_A / 2, link, main_s1.centre + dev.M1_A / 2, link)
+
+    # Fill the pSD gap between the PMOS strips. A longer NMOS access gate pushes the main strips right, and
+    # would otherwise leave two pieces closer than pSD.b.
+    access_implant, main_implant = p_access.implant, p_main.implant
+    if main_implant[0] > access_implant[2]:
+        view.box(dev.PSD, access_implant[2], min(access_implant[1], main_implant[1]),
+                 main_implant[0], max(access_implant[3], main_implant[3]))
 
     # Extend the access gates to the word-line poly
     view.box(dev.GATPOLY, wwl_gate.left, rows["wwl_bottom"], wwl_gate.right, n_top)

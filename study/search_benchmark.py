@@ -94,7 +94,7 @@ def main(argv=None):
 
         cell = search.Cell.load()
         corners = list(ngspice.load_corners(search.LIMITS))
-        record = search.Record.open(folder / "record.jsonl", cell.order, cell.digest())
+        record = search.open_record(folder / "record.jsonl", cell)
         results = {}
         for method in ("nsga2", "random"):
             data = load_points(folder / "runs" / f"{method}-{budget}" / "points.json")

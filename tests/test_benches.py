@@ -48,6 +48,22 @@ def test_rsnm_direct_search_agrees(corners, tmp_path):
     assert direct == pytest.approx(figures["rsnm_mv"], abs=2.0)
 
 
+def test_rsnm_takes_its_supply_from_the_header(corners, tmp_path):
+    # the supply rows run the benches at 1.08 V, so a constant 1.2 V in a bench would pass them unseen
+    nominal = benches.evaluate("rsnm", [NETLIST], corners["sf_125"], tmp_path / "nominal")
+    low = benches.evaluate("rsnm", [NETLIST], dict(corners["sf_125"], vdd=1.08), tmp_path / "low")
+    print(f"rsnm sf_125: {nominal['rsnm_mv']:.2f} mV at 1.2 V, {low['rsnm_mv']:.2f} mV at 1.08 V")
+    assert ".param vdd=1.08" in (tmp_path / "low" / "run.sp").read_text()
+    assert nominal["rsnm_mv"] - low["rsnm_mv"] > 10.0
+
+
+def test_wwtv_takes_its_supply_from_the_header(corners, tmp_path):
+    nominal = benches.evaluate("wwtv", [NETLIST], corners["ss_m55"], tmp_path / "nominal")
+    low = benches.evaluate("wwtv", [NETLIST], dict(corners["ss_m55"], vdd=1.08), tmp_path / "low")
+    print(f"wwtv ss_m55: {nominal['wwtv_mv']:.1f} mV at 1.2 V, {low['wwtv_mv']:.1f} mV at 1.08 V")
+    assert abs(nominal["wwtv_mv"] - low["wwtv_mv"]) > 10.0
+
+
 def test_rsnm_sample_differs_from_nominal(corners, tmp_path):
     nominal = benches.evaluate("rsnm", [NETLIST], corners["tt_27"], tmp_path / "nominal")
     sample = benches.evaluate("rsnm", [NETLIST], corners["tt_27"], tmp_path / "sample", seed=3)

@@ -51,8 +51,8 @@ def test_non_positive_figure_fails(value):
 
 
 def test_area_from_drawn_boundary():
-    # the placement boundary of the committed sizing is 7.99 um by 5.16 um
-    assert eqm.drawn_area(GDS) == pytest.approx(7.99 * 5.16, abs=1e-3)
+    # the placement boundary of the committed sizing is 8.33 um by 5.07 um
+    assert eqm.drawn_area(GDS) == pytest.approx(8.33 * 5.07, abs=1e-3)
 
 
 def test_missing_layout_fails(tmp_path):

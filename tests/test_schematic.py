@@ -46,10 +46,9 @@ def test_widths_are_the_searched_choice():
 
     with open(SIZING, "rb") as handle:
         choice = tomllib.load(handle)["choice"]
-    widths = {name: float(attributes["w"].rstrip("u")) for name, attributes in devices().items()}
     for name, attributes in devices().items():
-        assert widths[name] == choice[attributes["group"]], name
-    assert {attributes["l"] for attributes in devices().values()} == {"0.13u"}
+        assert float(attributes["w"].rstrip("u")) == choice[attributes["group"]], name
+        assert float(attributes["l"].rstrip("u")) == choice["lengths"][attributes["group"]], name
 
 
 def test_paper_ratios_at_access_width():
@@ -81,7 +80,8 @@ def test_reader_gives_sixteen_devices_in_seven_groups():
     assert {device.symbol for device in instances} == {"sg13g2_pr/sg13_lv_nmos.sym", "sg13g2_pr/sg13_lv_pmos.sym"}
     by_name = {device.name: device for device in instances}
     assert by_name["N8"].w_um == 0.45 and by_name["N8"].l_um == 0.13 and by_name["N8"].fingers == 1
-    assert by_name["P3"].model == "sg13_lv_pmos" and by_name["P6"].w_um == 0.15 and by_name["N2"].w_um == 0.185
+    assert by_name["P3"].model == "sg13_lv_pmos" and by_name["P6"].w_um == 0.15 and by_name["N2"].w_um == 0.425
+    assert by_name["P4"].l_um == 0.29 and by_name["P3"].l_um == 0.14
 
 
 def test_equal_floor_widths_keep_their_groups():

@@ -14,16 +14,19 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 SCHEMATIC = ROOT / "cells" / "rhsp16t.sch"
 NETLIST = ROOT / "build" / "netlist" / "rhsp16t.spice"
-PAPER = (0.45, 0.45, 0.45, 0.225, 0.155, 0.765, 0.765)
+WIDTHS = (0.45, 0.45, 0.45, 0.225, 0.155, 0.765, 0.765)
+PAPER = WIDTHS + (0.13,) * 7
 CORNERS = ["tt_27", "sf_125"]
+SUPPLIES = (1.08, 1.32)
 
 
 # Stand-in benches with figures that follow the widths
 
 def stub_figures(key):
-    widths, bench, corner, seed = key
+    values, bench, corner, supply, seed = key
+    widths = values[:7]
     access_n, access_p, pulldown, pullup, internal, read_stack, read_partner = widths
-    shift = {"sf_125": -25.0, "ss_m55": 10.0}.get(corner, 0.0)
+    shift = {"sf_125": -25.0, "ss_m55": 10.0}.get(corner, 0.0) - (0.0 if supply is None else 50.0 * (1.2 - supply))
     if bench == "rsnm":
         return {"rsnm_mv": 160.0 + 100.0 * pulldown / (pulldown + access_n) + shift}
     if bench == "rsnm_mc":
@@ -31,7 +34,7 @@ def stub_figures(key):
     if bench == "wwtv":
         return {"wwtv_mv": 450.0 + 200.0 * access_n - 100.0 * internal}
     if bench == "hold":
-        return {"hold_power_nw": (100.0 if corner == "ff_125" else 0.5) * sum(widths) / sum(PAPER)}
+        return {"hold_power_nw": (100.0 if corner == "ff_125" else 0.5) * sum(widths) / sum(WIDTHS)}
     if bench == "strike":
         return {f"flipped_{case}": 0.0 for case in ("q", "s0", "qb", "s1")}
     if bench == "seu":
@@ -158,11 +161,17 @@ def test_worst_corner_in_both_orders():
 
 # Verification of one point
 
-def verification_entries(qcrit=1000.0, rsnm=200.0, samples=(190.0, 200.0, 210.0)):
+def verification_entries(qcrit=1000.0, rsnm=200.0, samples=(190.0, 200.0, 210.0), low=(180.0, 190.0, 200.0),
+                         ends=180.0):
     entries = {}
     for corner in CORNERS:
         entries[search.entry_key(PAPER, "rsnm", corner)] = dict(figures={"rsnm_mv": rsnm}, error=None)
         entries[search.entry_key(PAPER, "wwtv", corner)] = dict(figures={"wwtv_mv": 500.0}, error=None)
+        for supply in SUPPLIES:
+            entries[search.entry_key(PAPER, "rsnm", corner, supply=supply)] = dict(figures={"rsnm_mv": ends},
+                                                                                 error=None)
+            entries[search.entry_key(PAPER, "wwtv", corner, supply=supply)] = dict(figures={"wwtv_mv": 450.0},
+                                                                                 error=None)
         entries[search.entry_key(PAPER, "seu", corner)] = dict(
             figures={f"qcrit_{case}_fc": 1000.0 for case in ("q", "s0", "qb", "s1")}, error=None)
     entries[search.entry_key(PAPER, "seu", "sf_125")]["figures"]["qcrit_s0_fc"] = qcrit
@@ -170,13 +179,18 @@ def verification_entries(qcrit=1000.0, rsnm=200.0, samples=(190.0, 200.0, 210.0)
     entries[search.entry_key(PAPER, "hold", "ff_125")] = dict(figures={"hold_power_nw": 110.0}, error=None)
     for seed, value in enumerate(samples, 1):
         entries[search.entry_key(PAPER, "rsnm_mc", "tt_27", seed)] = dict(figures={"rsnm_mv": value}, error=None)
+    for seed, value in enumerate(low, 1):
+        entries[search.entry_key(PAPER, "rsnm_mc", "tt_27", seed, 1.08)] = dict(figures={"rsnm_mv": value},
+                                                                              error=None)
     return entries
 
 
 def test_monte_carlo_against_hand_calculation():
     verdict = search.verify(drawing(), verification_entries())
-    # mean 200 mV, sample sigma 10 mV, so 170 mV at mean minus 3 sigma
+    # mean 200 mV, sample sigma 10 mV, so 170 mV at mean minus 3 sigma; 160 mV at 1.08 V
     assert verdict.figures["rsnm_mc_mv"] == pytest.approx(170.0)
+    assert verdict.figures["rsnm_mc_supply_mv"] == pytest.approx(160.0)
+    assert verdict.corners["rsnm_mc_supply_mv"] == "tt_27@1.08"
     assert verdict.passed and verdict.figures["hold_power_hot_nw"] == 110.0
 
 
@@ -191,6 +205,24 @@ def test_qcrit_against_its_guard_adds_the_corner(qcrit, passes):
 def test_monte_carlo_miss_adds_typical_rsnm():
     verdict = search.verify(drawing(), verification_entries(samples=(150.0, 200.0, 250.0)))
     assert not verdict.passed and verdict.adds == [("rsnm", "tt_27")]
+
+
+def test_low_supply_monte_carlo_miss_adds_corner_and_supply():
+    verdict = search.verify(drawing(), verification_entries(low=(150.0, 200.0, 250.0)))
+    print(verdict.summary())
+    assert not verdict.passed and verdict.adds == [("rsnm", "tt_27@1.08")]
+
+
+@pytest.mark.parametrize("ends, passes", [(164.9, False), (165.0, True)])
+def test_supply_end_rsnm_against_its_guard_adds_corner_and_supply(ends, passes):
+    entries = verification_entries()
+    entries[search.entry_key(PAPER, "rsnm", "sf_125", supply=1.08)] = dict(figures={"rsnm_mv": ends}, error=None)
+    verdict = search.verify(drawing(), entries)
+    print(verdict.summary())
+    assert verdict.figures["rsnm_supply_mv"] == ends and verdict.corners["rsnm_supply_mv"] == "sf_125@1.08"
+    assert verdict.figures["rsnm_mv"] == 200.0
+    assert verdict.passed == passes
+    assert verdict.adds == ([] if passes else [("rsnm", "sf_125@1.08")])
 
 
 def test_failed_hot_hold_run_adds_no_screening_corner():
@@ -209,27 +241,69 @@ def test_failed_verification_run_adds_its_corner():
 
 # Choice
 
-def verified(area, hot, passed=True):
-    verdict = search.Verdict(passed, {"area_um2": area, "hold_power_hot_nw": hot}, {}, [], [])
-    return search.Point((area, hot), 1, None, verdict=verdict)
+def verified(area, hot, passed=True, **figures):
+    values = {"area_um2": area, "hold_power_hot_nw": hot, "rsnm_mv": 180.0, "rsnm_supply_mv": 170.0,
+              "rsnm_mc_mv": 130.0, "rsnm_mc_supply_mv": 120.0, "wwtv_mv": 400.0, "wwtv_supply_mv": 350.0,
+              "hold_power_nw": 0.6, "qcrit_fc": 1000.0, "spacing_um": 1.62}
+    values.update(figures)
+    verdict = search.Verdict(passed, values, {}, [], [])
+    return search.Point((area, hot) + tuple(figures.values()), 1, None, verdict=verdict)
 
 
 def test_choice_takes_smaller_area_in_both_orders():
     small, large = verified(44.0, 200.0), verified(45.0, 100.0)
-    assert search.choose([small, large]) is small
-    assert search.choose([large, small]) is small
+    assert search.choose([small, large]) == (small, "guard")
+    assert search.choose([large, small]) == (small, "guard")
 
 
 def test_choice_tie_goes_to_lower_hot_hold_in_both_orders():
     cool, hot = verified(44.0, 100.0), verified(44.0, 120.0)
-    assert search.choose([cool, hot]) is cool
-    assert search.choose([hot, cool]) is cool
+    assert search.choose([cool, hot])[0] is cool
+    assert search.choose([hot, cool])[0] is cool
 
 
 def test_choice_skips_failed_and_unverified_points():
-    failed = verified(40.0, 50.0, passed=False)
+    failed = verified(40.0, 50.0, passed=False, rsnm_supply_mv=140.0)
     unverified = search.Point((1,), 1, None)
-    assert search.choose([failed, unverified]) is None
+    assert search.choose([failed, unverified]) == (None, "none")
+
+
+def test_fallback_takes_the_larger_least_margin_in_both_orders():
+    # 155 mV at the supply ends is 3.3 % over its 150 mV bound, 160 mV is 6.7 %, the least margin of each
+    thin = verified(41.0, 100.0, passed=False, rsnm_supply_mv=155.0)
+    wide = verified(45.0, 100.0, passed=False, rsnm_supply_mv=160.0)
+    for points in ([thin, wide], [wide, thin]):
+        choice, rule = search.choose(points)
+        assert choice is wide and rule == "margin"
+    assert search.least_margin(wide.verdict.figures) == (pytest.approx(10.0 / 150.0), "rsnm_supply_mv")
+
+
+def test_fallback_margin_is_normalised_to_each_bound():
+    # both have 8 mV to spare: 8 % of the 100 mV Monte Carlo bound, 5.3 % of the 150 mV supply bound
+    monte_carlo = verified(45.0, 100.0, passed=False, rsnm_mc_mv=108.0)
+    supply = verified(41.0, 100.0, passed=False, rsnm_supply_mv=158.0)
+    for points in ([monte_carlo, supply], [supply, monte_carlo]):
+        assert search.choose(points)[0] is monte_carlo
+
+
+def test_fallback_ignores_the_zero_spacing_margin():
+    # every drawing sits at exactly 1.62 um, which must not tie both points at zero
+    thin = verified(41.0, 100.0, passed=False, rsnm_supply_mv=151.0, spacing_um=1.62)
+    wide = verified(45.0, 100.0, passed=False, rsnm_supply_mv=165.0, spacing_um=1.62)
+    for points in ([thin, wide], [wide, thin]):
+        assert search.choose(points)[0] is wide
+
+
+def test_fallback_ties_go_to_the_least_area_in_both_orders():
+    small, large = verified(41.0, 100.0, passed=False), verified(45.0, 100.0, passed=False)
+    assert search.choose([small, large])[0] is small
+    assert search.choose([large, small])[0] is small
+
+
+@pytest.mark.parametrize("figures", [dict(spacing_um=1.615), dict(qcrit_fc=99.0), dict(rsnm_supply_mv=149.9),
+                                     dict(hold_power_nw=1.01)])
+def test_fallback_refuses_a_point_past_a_bound_or_filter(figures):
+    assert search.choose([verified(41.0, 100.0, passed=False, **figures)]) == (None, "none")
 
 
 def test_front_keeps_non_dominated_rows_in_both_orders():
@@ -269,19 +343,20 @@ def test_two_groups_at_the_same_width_stay_two_variables():
     paper = search.Cell.load(SCHEMATIC, NETLIST)
     assert paper.order == list(search.RATIOS)
     widths = search.paper_widths(paper.order)
-    assert widths == PAPER and widths.count(0.45) == 3
+    assert widths == WIDTHS and widths.count(0.45) == 3
+    assert search.paper_values(paper.order) == PAPER
 
 
 def test_first_population_stays_near_the_paper():
     rng = np.random.default_rng(5)
-    members = search.first_population(rng, PAPER, 16)
-    assert members[0] == PAPER and len(set(members)) == 16
+    members = search.first_population(rng, WIDTHS, 16)
+    assert members[0] == WIDTHS and len(set(members)) == 16
     for member in members[1:]:
-        for width, paper in zip(member, PAPER):
+        for width, paper in zip(member, WIDTHS):
             assert search.LEAST_UM <= width <= search.MOST_UM
             assert max(paper / 2, search.LEAST_UM) - 0.0025 <= width <= paper * 2 + 0.0025
             assert abs(width / search.GRID_UM - round(width / search.GRID_UM)) < 1e-6
-    assert members == search.first_population(np.random.default_rng(5), PAPER, 16)
+    assert members == search.first_population(np.random.default_rng(5), WIDTHS, 16)
 
 
 def test_resized_netlist_reads_back():
@@ -295,6 +370,22 @@ def test_resized_netlist_reads_back():
     with pytest.raises(netlist.NetlistError, match="no device X9"):
         netlist.resize(cell.text, dict(cell.devices(widths), X9=0.3), "rhsp16t", search.PORTS)
 
+
+def test_resized_lengths_read_back():
+    cell = search.Cell.load(SCHEMATIC, NETLIST)
+    values = (0.3, 0.5, 0.45, 0.2, 0.15, 1.0, 0.9, 0.13, 0.3, 0.13, 0.5, 0.13, 0.13, 0.2)
+    devices = netlist.read("resized", "rhsp16t", search.PORTS, text=cell.write(values, Path(
+        __import__("tempfile").mkdtemp())).read_text())
+    print({name: (device["w"], device["l"]) for name, device in devices.items()})
+    assert (devices["P1"]["w"], devices["P1"]["l"]) == (0.5, 0.3)
+    assert (devices["N8"]["w"], devices["N8"]["l"]) == (0.3, 0.13)
+    assert devices["N2"]["l"] == 0.2
+    lengths = cell.lengths(values)
+    with pytest.raises(netlist.NetlistError, match="no new length for N8"):
+        netlist.resize(cell.text, cell.devices(values), "rhsp16t", search.PORTS,
+                       lengths={name: length for name, length in lengths.items() if name != "N8"})
+    with pytest.raises(search.SearchError, match="14 are needed"):
+        cell.lengths(values[:7])
 
 # Record and resume
 
@@ -312,7 +403,7 @@ def test_resume_runs_only_a_missing_corner(tmp_path):
     assert run(tmp_path, again, population=4, generations=2, seed=7, resume=True) == 0
     assert {(key[1], key[2]) for key in again.keys} == {("rsnm", "sf_125")}
     assert len(again.keys) == removed
-    assert sorted(first.keys) == sorted(set(first.keys))
+    assert len(first.keys) == len(set(first.keys))
 
 
 def test_stopped_search_resumes_to_exactly_the_budget(tmp_path, capsys):
@@ -330,10 +421,58 @@ def test_stopped_search_resumes_to_exactly_the_budget(tmp_path, capsys):
     resumed = capsys.readouterr().out
     print(resumed)
     assert not set(stopped.keys) & set(rest.keys)
-    assert sorted(stopped.keys + rest.keys) == sorted(whole.keys)
+    assert sorted(stopped.keys + rest.keys, key=repr) == sorted(whole.keys, key=repr)
     assert "eval 12/12 " in resumed and "eval 13/" not in resumed
     evaluations = [line for line in resumed.splitlines() if line.startswith("eval ")]
     assert evaluations == [line for line in expected.splitlines() if line.startswith("eval ")]
+
+
+def one_record(folder, cell=None):
+    cell = cell or search.Cell.load(SCHEMATIC, NETLIST)
+    return search.open_record(folder / "record.jsonl", cell, create=True)
+
+
+def test_point_differing_in_one_length_runs_new_entries(tmp_path):
+    stub = Stub()
+    record = one_record(tmp_path)
+    runs = search.Runs(record, tmp_path, 2, stub)
+    longer = PAPER[:8] + (0.3,) + PAPER[9:]
+    keys = [search.entry_key(values, "rsnm", "sf_125") for values in (PAPER, longer)]
+    runs.ensure(keys[:1])
+    runs.ensure(keys)
+    print(f"{len(stub.keys)} runs: {[key[0][8] for key in stub.keys]}")
+    assert sorted(stub.keys, key=repr) == sorted(keys, key=repr)
+
+    # the record read afresh holds both, so a resume runs neither
+    again = Stub()
+    search.Runs(one_record(tmp_path), tmp_path, 2, again).ensure(keys)
+    assert again.keys == []
+
+
+def test_case_differing_only_in_supply_runs_new_entries(tmp_path):
+    stub = Stub()
+    runs = search.Runs(one_record(tmp_path), tmp_path, 2, stub)
+    keys = [search.entry_key(PAPER, "rsnm", "sf_125", supply=supply) for supply in (None, 1.08, 1.32)]
+    found = runs.ensure(keys)
+    figures = [found[key]["figures"]["rsnm_mv"] for key in keys]
+    print(f"rsnm at sf_125: {figures} mV at the corner's supply, 1.08 V and 1.32 V")
+    assert sorted(stub.keys, key=repr) == sorted(keys, key=repr) and len(set(figures)) == 3
+
+    again = Stub()
+    resumed = search.Runs(one_record(tmp_path), tmp_path, 2, again).ensure(keys)
+    assert again.keys == [] and [resumed[key]["figures"]["rsnm_mv"] for key in keys] == figures
+
+
+def test_runner_takes_the_supply_into_the_corner(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(search.benches, "evaluate",
+                        lambda bench, paths, corner, where, seed=None, usage=None: seen.append(corner) or {})
+    corners = ngspice.load_corners(search.LIMITS)
+    runner = search.spice_runner(search.Cell.load(SCHEMATIC, NETLIST), corners, tmp_path)
+    runner(search.entry_key(PAPER, "rsnm", "sf_125", supply=1.08), tmp_path, [])
+    runner(search.entry_key(PAPER, "rsnm", "sf_125"), tmp_path, [])
+    assert [corner["vdd"] for corner in seen] == [1.08, corners["sf_125"]["vdd"]]
+    assert corners["sf_125"]["vdd"] == 1.2
 
 
 def test_resume_needs_a_record(tmp_path, capsys):
@@ -346,6 +485,13 @@ def test_resume_needs_a_record(tmp_path, capsys):
     (lambda lines: lines + [json.dumps({"kind": "run", "widths": {}})], "widths do not name the groups"),
     (lambda lines: [], "empty record"),
     (lambda lines: [lines[0].replace('"digest": "', '"digest": "0')] + lines[1:], "other benches"),
+    (lambda lines: lines[:1] + [lines[1].replace('"lengths": {"access_n"', '"lengths": {"access"')] + lines[2:],
+     "line 2: lengths do not name the groups"),
+    (lambda lines: lines[:1] + [lines[1].replace('"lengths": {"access_n": 0.13', '"lengths": {"access_n": 0.6')]
+     + lines[2:], "line 2: length access_n=0.6 is outside 0.13 to 0.5 um"),
+    (lambda lines: lines[:1] + [lines[1].replace('"supply": null', '"supply": "1.08"')] + lines[2:],
+     "line 2: supply '1.08' is not a voltage"),
+    (lambda lines: [lines[0].replace(', "lengths": true', '')] + lines[1:], "record without searched lengths"),
 ])
 def test_garbled_record_fails(tmp_path, capsys, garble, message):
     assert run(tmp_path, Stub(), population=4, generations=2, seed=7) == 0
@@ -358,18 +504,19 @@ def test_garbled_record_fails(tmp_path, capsys, garble, message):
 
 
 def test_failed_runs_never_reach_the_front(tmp_path):
-    # every write at the wide-access members fails, as a write that never flips would
-    failing = Stub(error=(lambda key: key[1] == "wwtv" and key[0][0] > 0.6,
+    # every write at the members with a pull-up stack longer than 0.4 um fails, as a write that never flips would
+    failing = Stub(error=(lambda key: key[1] == "wwtv" and key[0][10] > 0.4,
                           measures.MeasureError("stored 1: the write never flips")))
     assert run(tmp_path, failing, population=5, generations=2, seed=7) == 0
     sizing = (tmp_path / "sizing.toml").read_text()
     import tomllib
 
     data = tomllib.loads(sizing)
-    failed = {tuple(key[0]) for key in failing.keys if key[1] == "wwtv" and key[0][0] > 0.6}
+    failed = {tuple(key[0]) for key in failing.keys if key[1] == "wwtv" and key[0][10] > 0.4}
     assert failed, "the stub never failed a run"
-    assert all(tuple(point["widths"]) not in failed for point in data["front"])
-    assert tuple(data["choice"][group] for group in data["groups"]) not in failed
+    assert all(tuple(point["widths"] + point["lengths"]) not in failed for point in data["front"])
+    chosen = tuple(data["choice"][group] for group in data["groups"])
+    assert chosen + tuple(data["choice"]["lengths"][group] for group in data["groups"]) not in failed
 
 
 # Short form
@@ -381,14 +528,19 @@ def test_short_form_leaves_cells_unchanged(tmp_path):
     assert SCHEMATIC.read_bytes() == before
     run_folder = tmp_path / "runs" / "nsga2-seed7-p4-g2"
     copy = run_folder / "rhsp16t.sch"
-    chosen = search.read_choice(run_folder / "sizing.toml", list(search.RATIOS))
+    widths, lengths = search.read_choice(run_folder / "sizing.toml", list(search.RATIOS))
+    print(f"short form choice W {widths} L {lengths}")
     assert copy.read_bytes() != before
-    assert [search.Cell.load(copy, NETLIST).devices(chosen)[name] for name in ("N8", "P8")] == chosen[:2]
-    assert f"w={chosen[0]:g}u" in copy.read_text()
+    assert [search.Cell.load(copy, NETLIST).devices(widths)[name] for name in ("N8", "P8")] == widths[:2]
+    assert f"w={widths[0]:g}u" in copy.read_text()
+    from hoist import schematic
+
+    written = {instance.group: instance.l_um for instance in schematic.read(copy)}
+    assert [written[group] for group in search.RATIOS] == lengths
 
 
 def test_short_form_stops_on_a_thin_first_generation(tmp_path, capsys):
-    # seed 1 draws two of four first members above the hold guard at tt_27 (run of 2026-12-23)
+    # under this stub the sweep's best point, the first of the four seeded members, leaks 0.97 nW at tt_27
     def hungry(key, where, usage):
         figures = stub_figures(key)
         if key[1] == "hold":
@@ -398,24 +550,34 @@ def test_short_form_stops_on_a_thin_first_generation(tmp_path, capsys):
     assert search.main(["search", "rhsp16t", "--short", "--seed", "1", "--jobs", "2", "--folder", str(tmp_path)],
                        run_entry=hungry) == 3
     out = capsys.readouterr().out
-    assert "fewer than 4; search stopped" in out
+    assert "has 3 feasible members, fewer than 4; search stopped" in out
     assert not (tmp_path / "runs" / "nsga2-seed1-p4-g2" / "sizing.toml").read_text().count("[choice]")
 
 
 # Apply
 
+CHOSEN_LENGTHS = (0.13, 0.3, 0.13, 0.5, 0.13, 0.13, 0.2)
+
+
+def sizing_file(widths=(0.3, 0.5, 0.45, 0.2, 0.15, 1.0, 0.9), lengths=CHOSEN_LENGTHS):
+    text = 'cell = "rhsp16t"\n[choice]\n' + "".join(f"{group} = {width}\n" for group, width in zip(search.RATIOS, widths))
+    if lengths is not None:
+        text += "[choice.lengths]\n" + "".join(f"{group} = {length}\n" for group, length in zip(search.RATIOS, lengths))
+    return text
+
+
 def test_apply_writes_the_choice(tmp_path):
     copy = tmp_path / "rhsp16t.sch"
     shutil.copyfile(SCHEMATIC, copy)
     sizing = tmp_path / "sizing.toml"
-    sizing.write_text('cell = "rhsp16t"\n[choice]\n' + "".join(
-        f"{group} = {width}\n" for group, width in zip(search.RATIOS, (0.3, 0.5, 0.45, 0.2, 0.15, 1.0, 0.9))))
+    sizing.write_text(sizing_file())
     assert search.main(["apply", "rhsp16t", "--sizing", str(sizing), "--schematic", str(copy)]) == 0
     cell = search.Cell.load(copy, NETLIST)
     from hoist import schematic
 
-    widths = {instance.name: instance.w_um for instance in schematic.read(copy)}
-    assert widths["N8"] == 0.3 and widths["P2"] == 0.15 and widths["N7"] == 0.9
+    instances = {instance.name: instance for instance in schematic.read(copy)}
+    assert instances["N8"].w_um == 0.3 and instances["P2"].w_um == 0.15 and instances["N7"].w_um == 0.9
+    assert instances["P1"].l_um == 0.3 and instances["N8"].l_um == 0.13 and instances["N7"].l_um == 0.2
     assert cell.order == list(search.RATIOS)
 
 
@@ -425,6 +587,10 @@ def test_apply_writes_the_choice(tmp_path):
     ('cell = "rhsp16t"\n[choice\n', "sizing.toml"),
     ('cell = "nokit"\n[choice]\n', "not rhsp16t"),
     ('cell = "rhsp16t"\n[choice]\naccess_n = 0.452\n', "not a grid width"),
+    (sizing_file(lengths=None), "no [choice.lengths]"),
+    (sizing_file(lengths=(0.125,) + CHOSEN_LENGTHS[1:]), "access_n=0.125 is not a grid length"),
+    (sizing_file(lengths=(0.505,) + CHOSEN_LENGTHS[1:]), "access_n=0.505 is not a grid length"),
+    (sizing_file(lengths=(0.132,) + CHOSEN_LENGTHS[1:]), "access_n=0.132 is not a grid length"),
 ])
 def test_apply_refuses_bad_sizing(tmp_path, capsys, text, message):
     copy = tmp_path / "rhsp16t.sch"

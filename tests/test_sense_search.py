@@ -26,7 +26,7 @@ def sigma_of(widths):
 
 
 def stub_figures(key):
-    widths, bench, corner, seed = key
+    widths, bench, corner, _, seed = key
     if bench == "cin":
         return {"cin_ff": 1.1 * widths[1]}
     if bench == "steps":
@@ -203,7 +203,7 @@ def test_search_chooses_and_applies(tmp_path, copy):
     assert found.ratio == pytest.approx(found.start["bisection_3sigma_mv"] / found.start["steps_3sigma_mv"])
     sizing = (tmp_path / "run" / "sizing.toml").read_text()
     assert "[ratio]" in sizing and "[choice]" in sizing and "[[ranked]]" in sizing
-    print(f"ratio {found.ratio:.4f}, choice {choice.widths}, {len(stub.keys)} runs")
+    print(f"ratio {found.ratio:.4f}, choice {choice.values}, {len(stub.keys)} runs")
 
     # every ranked point passed verification with 8 samples at both corners
     for ranked in sense_search.ranked(found.points.values()):
@@ -211,7 +211,7 @@ def test_search_chooses_and_applies(tmp_path, copy):
 
     # apply the first and the second point
     widths = sense_search.apply(tmp_path / "run" / "sizing.toml", copy)
-    assert tuple(widths.values()) == choice.widths
+    assert tuple(widths.values()) == choice.values
     devices = {instance.name: instance for instance in schematic.read(copy)}
     assert devices["NI1"].w_um == devices["NI2"].w_um == widths["input_pair"]
     assert devices["NL1"].l_um == 0.5

@@ -201,15 +201,15 @@ def test_bitcell_against_hand_values():
     print("sets:", figures)
     print("labelled nets alone:", alone)
 
-    # nb ends at x 3.82 and S0 starts at x 5.48 in the PMOS row, and the mirror image
-    assert figures["q_s0_um"].distance == pytest.approx(1.66, abs=0.01)
-    assert figures["qb_s1_um"].distance == pytest.approx(1.66, abs=0.01)
+    # nb ends at x 3.99 and S0 starts at x 5.81 in the PMOS row, and the mirror image
+    assert figures["q_s0_um"].distance == pytest.approx(1.82, abs=0.01)
+    assert figures["qb_s1_um"].distance == pytest.approx(1.82, abs=0.01)
     assert (figures["q_s0_um"].one, figures["q_s0_um"].other) == ("nb", "S0")
     assert (figures["qb_s1_um"].one, figures["qb_s1_um"].other) == ("na", "S1")
 
-    # Q corner to S0 corner, 2.24 um across and 2.14 um up the channel between the rows
+    # Q corner (3.25, 1.34) to S0 corner (5.81, 3.48), across the channel between the rows
     for figure in ("q_s0_um", "qb_s1_um"):
-        assert alone[figure].distance == pytest.approx(math.hypot(2.24, 2.14), abs=0.01)
+        assert alone[figure].distance == pytest.approx(math.hypot(2.56, 2.14), abs=0.01)
 
 
 def test_bitcell_against_layout_guard(tmp_path):

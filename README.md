@@ -54,28 +54,32 @@ Built files (netlists, GDS, sign-off reports) go to `build/` and are never commi
 | WWL | write word line, active high (NMOS access) |
 | VDD, VSS | supply and ground; VSS taps the substrate |
 
-The widths are those that the sizing search chose (run nsga2-seed1-p16-g12, `sizing/rhsp16t.toml`),
-at L = 0.13 um. The paper's ratios at an access width of 0.45 um, where the search started, are
+The widths and lengths are those that the search with lengths chose (run nsga2-seed1-p16-g12,
+`sizing/rhsp16t.toml`). The first search, which held every length at 0.13 um
+(`sizing/rhsp16t-first-search.toml`), and the paper's ratios at an access width of 0.45 um are
 given beside them:
 
-| group | devices | searched width (um) | paper's ratio | paper width (um) |
-|---|---|---|---|---|
-| access_n | N8, N1 | 0.45 | 1 | 0.45 |
-| access_p | P8, P1 | 0.545 | 1 | 0.45 |
-| pulldown | N6, N4 | 0.465 | 1 | 0.45 |
-| pullup_stack | N5, P5, N3, P4 | 0.175 | 0.5 | 0.225 |
-| internal_pullup | P6, P2 | 0.15 | 0.34 | 0.155 |
-| read_stack | P7, P3 | 0.565 | 1.7 | 0.765 |
-| read_partner | N7, N2 | 0.185 | 1.7 | 0.765 |
+| group | devices | W / L (um) | first search W (um), L 0.13 um | paper's ratio | paper W (um) |
+|---|---|---|---|---|---|
+| access_n | N8, N1 | 0.45 / 0.13 | 0.45 | 1 | 0.45 |
+| access_p | P8, P1 | 0.45 / 0.13 | 0.545 | 1 | 0.45 |
+| pulldown | N6, N4 | 0.395 / 0.13 | 0.465 | 1 | 0.45 |
+| pullup_stack | N5, P5, N3, P4 | 0.15 / 0.29 | 0.175 | 0.5 | 0.225 |
+| internal_pullup | P6, P2 | 0.15 / 0.13 | 0.15 | 0.34 | 0.155 |
+| read_stack | P7, P3 | 0.49 / 0.14 | 0.565 | 1.7 | 0.765 |
+| read_partner | N7, N2 | 0.425 / 0.13 | 0.185 | 1.7 | 0.765 |
 
-The search narrowed the NMOS partners N7 and N2 of the read stack the most, from 0.765 um, the
-widest NMOS width at the paper's ratios, to 0.185 um. The NMOS row, and with it the cell, is
-0.5 um lower.
+The pull-up stack at 0.29 um is what holds the read margin at the low supply. The longer channel
+weakens the stack, which raises RSNM by tens of millivolts and lowers the hot leakage, at no cost in
+read access time (`study/length_sweep.md`).
 
 ## Layout
 
-The layout is drawn by `layout/rhsp16t.py` from the widths in the netlist, so a new sizing needs
-only `make`. The NMOS devices lie in the lower row and the PMOS devices in one NWell in the upper
+The layout is drawn by `layout/rhsp16t.py` from the widths and lengths in the netlist, so a new
+sizing needs only `make`. Every channel length on the 5 nm grid from 0.13 um to 0.50 um can be
+drawn, and the script refuses any other length, and mirrored devices of unequal length, with a
+one-line error. A column takes the longer of its NMOS and PMOS gates, with the shorter centred in
+it, so the contacts stay in line across the rows. The NMOS devices lie in the lower row and the PMOS devices in one NWell in the upper
 row. The cell is split into two mirrored halves. The left half holds every diffusion on Q, S1, nb
 and nc, and the right half every diffusion on QB, S0, na and nd. Diffusion on Q or nb is therefore
 kept at least 1.62 um from diffusion on S0 or nd, and QB or na from S1 or nc, because a strike
@@ -94,9 +98,9 @@ extracted netlist that lacks one of the measured nets.
 
 | figure | value |
 |---|---|
-| cell size | 7.99 um x 5.16 um (41.2 um2), against 7.99 um x 5.66 um (45.2 um2) at the paper's ratios |
-| Q to S0, QB to S1 Activ spacing | 3.098 um |
-| least {Q, nb} to {S0, nd} and {QB, na} to {S1, nc} spacing (`q_s0_um`, `qb_s1_um`) | 1.660 um, set by nb to S0 and na to S1 |
+| cell size | 8.33 um x 5.07 um (42.2 um2), against 7.99 um x 5.16 um (41.2 um2) at the first search's sizing and 7.99 um x 5.66 um (45.2 um2) at the paper's ratios |
+| Q to S0, QB to S1 Activ spacing | 3.337 um |
+| least {Q, nb} to {S0, nd} and {QB, na} to {S1, nc} spacing (`q_s0_um`, `qb_s1_um`) | 1.820 um, set by nb to S0 and na to S1 |
 
 ## Testbenches
 
@@ -154,7 +158,10 @@ ngspice wrote, so that the sizing search and `signoff` judge the same figure.
 | `hoist/seu.py` | the strike search: critical charge of every sensitive node and pair, also run by `signoff` as the seu bench |
 | `hoist/eqm.py` | the electric quality metric from one run of every bench at one corner |
 | `hoist/netlist.py` | reads and resizes the cell's subcircuit; the layout script reads its netlist with it too |
-| `hoist/search.py` | the bitcell's sizing search, its record and the `hoist search` and `hoist apply` commands |
+| `hoist/record.py` | the search record, keyed by every searched value, bench, corner, supply and seed, and the pool of runs |
+| `hoist/judge.py` | screening, verification and the choice of a bitcell point against the guards and the locked bounds |
+| `hoist/loop.py` | the NSGA-II loop that both searches share |
+| `hoist/search.py` | the bitcell's sizing search and the `hoist search` and `hoist apply` commands |
 | `hoist/sense_search.py` | the sense amplifier's sizing search, on the same record and runner |
 
 Each run has its own folder, with the kit's `.spiceinit` and one ngspice thread, so several runs
@@ -164,25 +171,32 @@ the kit's `mos_tt_mismatch` section with a fixed `.option seed`, as `signoff` do
 
 ## Sizing search
 
-`bin/hoist search rhsp16t` searches the widths of the seven groups of `cells/rhsp16t.sch` with
-pymoo's NSGA-II (pymoo 0.6.2 from PyPI), on the 5 nm grid from 0.15 um to 2.0 um at L = 0.13 um.
-You need `make netlist` first, because hoist resizes the netlist that xschem wrote.
+`bin/hoist search rhsp16t` searches the width and the channel length of the seven groups of
+`cells/rhsp16t.sch` with pymoo's NSGA-II (pymoo 0.6.2 from PyPI), fourteen variables on the 5 nm
+grid: widths from 0.15 um to 2.0 um and lengths from 0.13 um to 0.50 um. You need `make netlist`
+first, because hoist resizes the netlist that xschem wrote.
 
-    bin/hoist search rhsp16t --seed 1 --population 16 --generations 12 --jobs 8
+    bin/hoist search rhsp16t --seed 1 --population 16 --generations 12 --jobs 6
     bin/hoist apply rhsp16t
     make test
 
 The objectives are the worst-corner RSNM and WWTV (both as large as possible), hold power at tt_27
 and the cell area, all four taken from runs of the sign-off benches and from the drawing that
-`layout/rhsp16t.py` makes at those widths. The drawing also gives both spacing figures. The first
-generation is the paper's widths and members drawn log-uniformly between half and twice them. A
-first generation with fewer than four feasible members stops the search.
+`layout/rhsp16t.py` makes of each point. The drawing also gives both spacing figures.
+
+The first generation is seeded from two committed files. `study/length_sweep.json` gives the best
+point of the length sweep (`study/length_sweep.md`), and `sizing/rhsp16t-first-search.toml`, the
+sizing file of the first search, which held every length at 0.13 um, gives its verified front.
+Front points spread over their area follow the sweep's point, each with one length step in turn
+(access_p at 0.50 um, pullup_stack at 0.30 um, pullup_stack at 0.50 um). `--paper-start` starts from
+the paper's ratios instead. A first generation with fewer than four feasible members stops the
+search.
 
 The search holds each electrical row 10 % beyond its locked bound, as its own target:
 
 | row | held at | screening corners |
 |---|---|---|
-| rsnm | at least 165 mV | sf_125, ss_m55 |
+| rsnm, rsnm_supply | at least 165 mV | sf_125, ss_m55, sf_125 at 1.08 V |
 | wwtv | at least 275 mV | all nine |
 | hold_power | at most 0.9 nW | tt_27 |
 | seu_100fc | no flip at 100 fC at any single node | tt_27, ss_m55, ff_125 |
@@ -190,30 +204,45 @@ The search holds each electrical row 10 % beyond its locked bound, as its own ta
 
 Each miss is normalised to its guarded bound. A run that fails, a wrong start, a write that never
 flips, a flip at 100 fC or a drawing that the layout script refuses adds a violation of 10, and the
-point takes the worst objectives seen so far, so it never reaches the front. Every third generation
-and after the last one, the non-dominated feasible points of the whole record are verified at all
-nine corners: RSNM, WWTV, the critical charge by bisection (at least 110 fC at every node), hold
-power at tt_27 and at ff_125, and RSNM at mean minus 3 sigma over 40 mismatch samples at tt_27 (at
-least 110 mV). A point that fails is marked, the corner where it failed joins the screening set of
-that bench (tt_27 joins RSNM for a Monte Carlo miss, and a failed hold run at ff_125 only marks the
-point), and the current population is judged again at that corner. The choice is the verified point with the least drawn area, ties going to the lower
-hold power at ff_125. It is written with the final front, the seed, the budget and the run name to
-`sizing/rhsp16t.toml`, and `hoist apply rhsp16t` writes it into the schematic.
+point takes the worst objectives seen so far, so it never reaches the front.
+
+Every third generation and after the last one, the non-dominated feasible points of the whole
+record are verified at all nine corners: RSNM and WWTV at the corner's own supply and at 1.08 V and
+1.32 V, the critical charge by bisection (at least 110 fC at every node), hold power at tt_27 and at
+ff_125, and RSNM at mean minus 3 sigma over 40 mismatch samples at tt_27, at 1.2 V and at 1.08 V
+(at least 110 mV each). RSNM and WWTV at the supply ends are held at 165 mV and 275 mV like the 1.2 V
+rows. A point that fails is marked, the corner and supply where it failed join the screening set of
+that bench (written `sf_125@1.08` in the sizing file), and the current population is judged again
+there. A failed hold run at ff_125 only marks the point.
+
+The choice is the verified point with the least drawn area among those that hold every guard,
+ties going to the lower hold power at ff_125. When no verified point holds every guard, the search
+says so and takes the point with the largest least margin to the locked bounds over the continuous
+electrical figures (RSNM, RSNM at mean minus 3 sigma and WWTV, each at 1.2 V and at the supply ends,
+and hold power), each normalised to its bound, ties going to the least area. Spacing and the
+critical charge are filters there, never margins, because every drawing sits at 1.62 um or more and
+a zero margin would tie every point. A point that misses a locked bound is never chosen, and with
+no such point the schematic is left unchanged. The choice is written with the final front, the
+seed, the budget and the run name to `sizing/rhsp16t.toml`, and `hoist apply rhsp16t` writes its
+widths and lengths into the schematic.
 
 Every run is appended to `build/search/rhsp16t/record.jsonl` as it finishes, one entry for each
-set of widths, bench, corner and sample seed. The search looks each entry up there first, so a
-stopped search continued with `--resume` replays the same steps and runs only the missing entries.
-The record's header keeps a digest of the benches, measures and layout script, and a record written
-with other ones is refused. Each run of the search has a folder under `build/search/rhsp16t/runs/`
-with its settings, its log and the widths it evaluated.
+point (all fourteen values), bench, corner, supply and sample seed. The search looks each entry up
+there first, so a stopped search continued with `--resume` replays the same steps and runs only the
+missing entries, and a point that differs in one length, or a case that differs only in supply,
+runs afresh. The record's header keeps a digest of the benches, measures and layout script, and a
+record written with other ones is refused. Each run of the search has a folder under
+`build/search/rhsp16t/runs/` with its settings, its log and the points it evaluated. The record is
+read and written by `hoist/record.py`, the judgement of a point is `hoist/judge.py`, and the loop
+shared with the sense amplifier's search is `hoist/loop.py`.
 
 CI runs the short form, `bin/hoist search rhsp16t --short --seed 7`: 4 candidates for 2
-generations, screening at tt_27, verification at tt_27 and sf_125 with 8 samples. It works in
-`build/search-short/` and writes its choice into a copy of the schematic there, never into
-`cells/`. With 4 candidates the stop rule needs every first member feasible. Seeds 1 to 6 and 8
-stopped after the first generation with 2 or 3 feasible members (runs of 2026-12-23 on this
-machine), and seed 7 is the first that runs through, so CI uses it. `.ci/run` fails when any step
-changes a tracked file.
+generations, screening at tt_27, verification at tt_27 and sf_125 (each also at 1.08 V and 1.32 V)
+with 8 samples. It works in `build/search-short/` and writes its choice into a copy of the
+schematic there, never into `cells/`. Its first generation is the four seeded members, so the seed
+changes only the later generations. With 4 candidates the stop rule needs every first member
+feasible, and all four were in the run of 2026-12-23 (235 runs, 143 s wall on 2 jobs while the
+machine ran other work). `.ci/run` fails when any step changes a tracked file.
 
 `study/search_benchmark.py` compares NSGA-II with random draws from the first population's range
 at the same seed and budget (`study/search_benchmark.md`).
@@ -221,98 +250,109 @@ at the same seed and budget (`study/search_benchmark.md`).
 ## Results
 
 The figures below come from `signoff run signoff/rhsp16t.toml` on the extracted netlist (RC
-parasitics) at the searched sizing, run on 2026-12-23, unless a line names another run. The last
-column gives the same run at the paper's ratios, made earlier the same day.
+parasitics) at the sizing of the search with lengths, run on 2026-12-23 after `hoist apply`, unless a
+line names another run. It ends in SIGNOFF OPEN, with only the fault `wide_s_pullups` open. The
+last columns give the same rows at the first search's sizing and at the paper's ratios, both from
+runs made earlier the same day.
 
-| row | bound | searched sizing | paper's ratios |
-|---|---|---|---|
-| seu_100fc, every corner | at least 100 fC | more than 1000 fC at every node and corner, met | more than 1000 fC |
-| rsnm, every corner | at least 150 mV | 170.6 mV at sf_125 (worst), met | 168.7 mV at sf_125 |
-| rsnm_mc, 40 samples at tt_27 | mean minus 3 sigma at least 100 mV | 161.9 mV (mean 192.8 mV, sigma 10.3 mV), met | 171.4 mV |
-| wwtv, every corner | at least 250 mV | 519.3 mV at ss_m55 (worst), met | 492.4 mV at ss_m55 |
-| hold_power at tt_27 | at most 1.0 nW | 0.639 nW, met | 0.677 nW |
-| q_s0_spacing, qb_s1_spacing | at least 1.62 um | 1.660 um, met | 1.660 um |
-| read_access (stretch), every corner | at most 150 ps | 91.5 ps at ss_125 (worst), met | 98.4 ps at ss_125 |
-| hold_power_hot (stretch) at 125 C | at most 50 nW | 123.7 nW at ff_125, missed | 114.6 nW at ff_125 |
-| area (stretch) | at most 25 um2 | 41.2 um2, missed | 45.2 um2 |
+| row | bound | search with lengths | first search | paper's ratios |
+|---|---|---|---|---|
+| seu_100fc, every corner | at least 100 fC | more than 1000 fC at every node and corner, met | more than 1000 fC | more than 1000 fC |
+| rsnm, every corner | at least 150 mV | 237.5 mV at sf_m55 (worst), met | 170.6 mV at sf_125 | 168.7 mV at sf_125 |
+| rsnm_supply, every corner at 1.08 V and 1.32 V | at least 150 mV | 207.5 mV at sf_m55 and 1.08 V (worst), met | 145.3 mV at sf_125 and 1.08 V, missed | |
+| rsnm at sf_125 and 1.08 V | | 224.9 mV | 145.3 mV | |
+| rsnm_mc, 40 samples at tt_27 | mean minus 3 sigma at least 100 mV | 240.8 mV (mean 265.8 mV, sigma 8.3 mV), met | 161.9 mV | 171.4 mV |
+| rsnm_mc_supply, 40 samples at tt_27 and 1.08 V | mean minus 3 sigma at least 100 mV | 208.9 mV (mean 234.3 mV, sigma 8.5 mV), met | 137.2 mV | |
+| wwtv, every corner | at least 250 mV | 507.3 mV at ss_m55 (worst), met | 519.3 mV at ss_m55 | 492.4 mV at ss_m55 |
+| wwtv_supply, every corner at 1.08 V and 1.32 V | at least 250 mV | 399.8 mV at ss_m55 and 1.08 V (worst), met | 408.4 mV | |
+| hold_power at tt_27 | at most 1.0 nW | 0.172 nW, met | 0.639 nW | 0.677 nW |
+| q_s0_spacing, qb_s1_spacing | at least 1.62 um | 1.820 um, met | 1.660 um | 1.660 um |
+| read_access (stretch), every corner | at most 150 ps | 96.9 ps at ss_125 (worst), met | 91.5 ps at ss_125 | 98.4 ps at ss_125 |
+| hold_power_hot (stretch) at 125 C | at most 50 nW | 27.9 nW at ff_125, met | 123.7 nW at ff_125, missed | 114.6 nW at ff_125 |
+| area (stretch) | at most 25 um2 | 42.2 um2 (8.33 x 5.07 um), missed | 41.2 um2 | 45.2 um2 |
 
-Every binding row of the cell passes after extraction at the searched sizing. The search chose the
-least area among its verified points, and area and hot hold power are the two figures that the
-paper's ratios do not reach either. The hot hold power rose by 8 % for 9 % less area.
+Every binding row of the cell passes after extraction, the supply rows included, and two of the
+three stretch rows are now met. The cell is 1.0 um2 larger than at the first search, because the
+longer pull-up stack and read stack widen their columns. The area row is the one stretch row that
+no searched point reaches.
 
 | corner | RSNM (mV) | WWTV (mV) | hold power (nW) | RAT (ps) | WAT (ps) | pair Qcrit, 1 / 0 stored (fC) |
 |---|---|---|---|---|---|---|
-| tt_27 | 204.5 | 621.2 | 0.639 | 70.8 | 46.6 | 7.81 / 7.42 |
-| ss_m55 | 216.0 | 519.3 | | 87.6 | 51.3 | 5.86 / 5.86 |
-| ss_125 | 198.7 | 620.1 | 2.74 | 91.5 | 56.4 | 7.42 / 7.42 |
-| ff_m55 | 205.9 | 629.5 | | 54.5 | 39.9 | 7.81 / 7.03 |
-| ff_125 | 190.0 | 689.3 | 123.7 | 60.0 | 40.9 | 9.38 / 8.98 |
-| sf_m55 | 185.7 | 572.6 | | 61.6 | 48.1 | 5.86 / 5.47 |
-| sf_125 | 170.6 | 671.9 | 13.3 | 66.8 | 50.9 | 6.64 / 6.25 |
-| fs_m55 | 233.0 | 563.0 | | 75.3 | 42.9 | 8.98 / 9.38 |
-| fs_125 | 218.9 | 643.6 | 12.3 | 81.0 | 44.6 | 10.16 / 10.16 |
+| tt_27 | 273.3 | 590.9 | 0.172 | 75.3 | 51.0 | 9.77 / 10.16 |
+| ss_m55 | 252.5 | 507.3 | | 91.4 | 55.3 | 8.20 / 8.98 |
+| ss_125 | 267.2 | 591.1 | 0.930 | 96.9 | 63.3 | 8.98 / 9.77 |
+| ff_m55 | 278.9 | 594.4 | | 57.6 | 43.2 | 10.55 / 10.94 |
+| ff_125 | 275.9 | 657.6 | 27.9 | 63.8 | 46.3 | 10.94 / 11.33 |
+| sf_m55 | 237.5 | 555.5 | | 65.7 | 51.8 | 7.42 / 7.42 |
+| sf_125 | 255.9 | 631.6 | 9.90 | 70.7 | 57.6 | 9.38 / 9.77 |
+| fs_m55 | 287.8 | 545.3 | | 79.8 | 46.0 | 9.77 / 10.55 |
+| fs_125 | 291.0 | 623.0 | 5.64 | 86.1 | 49.8 | 10.16 / 10.94 |
 
 No row uses WAT, so `signoff run` does not run its bench. The WAT column comes from `signoff sim
 signoff/rhsp16t.toml wat` on the same extracted netlist. The pair critical charge is printed by the
 seu bench and not gated. It is the charge on each of the two nodes, and it is what the 1.62 um
-spacing guards against.
+spacing guards against. The supply ends of every bench, and the passive crossings, are tabled in
+`study/crossings.md`.
 
-The search's own figures on the schematic for the chosen point (run nsga2-seed1-p16-g12) were RSNM
-170.7 mV at sf_125, WWTV 567.9 mV at ss_m55, hold power 0.647 nW, RSNM 158.2 mV at mean minus
-3 sigma over its own 40 samples, and 123.8 nW at ff_125. The search ran 192 evaluations and
-9492 bench runs, 11309 ngspice CPU s in 1929 s on 6 jobs of this 8-core machine. Every point of the front
-that it verified passed at all nine corners, so no corner joined the screening set.
+The search's own figures on the schematic for the chosen point were RSNM 237.5 mV at sf_m55, 207.6
+mV at the supply ends, WWTV 555.5 mV at ss_m55, hold power 0.176 nW, RSNM 237.1 mV at mean minus 3
+sigma over its own 40 samples (205.0 mV at 1.08 V), and 27.9 nW at ff_125. The search ran 192
+evaluations and 14952 bench runs, 18216 ngspice CPU s in 3136 s wall on 6 jobs of this 8-core
+machine (5.81 CPU/wall). All 53 points of its final front were verified and passed at all nine
+corners and both supply ends, so no corner joined the screening set. The first search ran 192
+evaluations and 9492 bench runs, 11309 ngspice CPU s in 1929 s on 6 jobs.
 
 The electric quality metric from the paper's section 3.5, Qcrit x RSNM x WWTV / (hold power x
 WAT x RAT x area), is printed by `python -m hoist.eqm`, which runs every bench once at one corner.
-At tt_27 on the extracted netlist of the run above it is 1464 fC mV2 / (nW ps2 um2), with a Qcrit
-of 1000 fC, RSNM 204.5 mV, WWTV 621.2 mV, hold power 0.639 nW, WAT 46.6 ps, RAT 70.8 ps and area
-41.2 um2 (999 at the paper's ratios). Because every node holds at the 1000 fC ceiling, the metric is
-a lower bound. It is never gated.
+At tt_27 on the extracted netlist of the run above it is 5780 fC mV2 / (nW ps2 um2), with a Qcrit
+of 1000 fC, RSNM 273.3 mV, WWTV 590.9 mV, hold power 0.172 nW, WAT 51.0 ps, RAT 75.3 ps and area
+42.2 um2 (1464 at the first search's sizing and 999 at the paper's ratios). Because every node holds
+at the 1000 fC ceiling, the metric is a lower bound. It is never gated.
 
-The planted fault `s0_near_q` narrows the gap between the halves from 0.35 to 0.30 um, which
-brings S0 to 1.61 um from nb, and lowers the layout script's own guard so that the cell is still
-drawn. The spacing row catches it at 1.61 um. The planted fault `wide_s_pullups` (P2 and P6 at the
-0.545 um read-access width of the searched sizing) moves WWTV by 11.2 mV at most (fs_125) and by
-3.5 mV at the worst corner (ss_m55), so the WWTV row does not catch it. That fault stays in the configuration and its miss is
-listed in `signoff/pending`.
+The planted fault `s0_near_q` narrows the gap between the halves from 0.35 to 0.14 um, which
+brings S0 to 1.61 um from nb at this sizing, and lowers the layout script's own guard so that the
+cell is still drawn. The spacing row catches it. The planted fault `wide_s_pullups` (P2 and P6 at
+the 0.45 um read-access width) moves WWTV by 3.0 mV at the worst corner (ss_m55, 507.3 to 504.3 mV)
+and the highest corner figure from 657.6 to 651.0 mV, so the WWTV row does not catch it. That
+fault stays in the configuration and its miss is listed in `signoff/pending`.
 
 Each measure is compared with a second method by `make test`, at tt_27 on the schematic netlist
 at the searched sizing unless the line says otherwise (run of 2026-12-23):
 
 | figure | second method | agreement | result |
 |---|---|---|---|
-| hold_power_nw | transient average from the same state | 2 % | 0.6474 against 0.6474 nW |
-| rsnm_mv | largest nested square by direct search on the unrotated curves | 2 mV | 204.60 against 204.50 mV |
-| wwtv_mv | DC sweep of the word lines, crossings found by ngspice `meas` | 20 mV | 657.8 against 717.4 mV, missed |
-| qcrit_pair_fc | sweep from 0 to 20 fC in 0.5 fC steps in an ngspice control loop | 0.5 fC | 2.73 against 2.5 fC, both stored values |
-| q_s0_um, qb_s1_um | hand value from the drawn Activ coordinates of the committed layout | 0.01 um | 1.660 against 1.66 um, and 3.098 against 3.098 um for Q alone to S0 alone |
-| rat_ps | C x 50 mV / I_read, with C from an AC run of the 64-cell bit line and I_read from a DC operating point | 20 % | 59.39 against 68.44 ps (C 61.25 fF, I_read 44.74 uA) |
-| wat_ps | the same run timed by ngspice `meas` on its own vectors | 0.5 ps | 29.37 against 29.37 ps, both directions |
-| rsnm_mc_mv in the search | the formula on three samples, worked out in the test | exact | 170 mV from 190, 200 and 210 mV |
+| hold_power_nw | transient average from the same state | 2 % | 0.1761 against 0.1761 nW |
+| rsnm_mv | largest nested square by direct search on the unrotated curves | 2 mV | 273.25 against 273.39 mV |
+| wwtv_mv | DC sweep of the word lines, crossings found by ngspice `meas` | 20 mV | 623.8 against 681.4 mV, missed |
+| qcrit_pair_fc | sweep from 0 to 20 fC in 0.5 fC steps in an ngspice control loop | 0.5 fC | 4.30 against 4.5 fC, both stored values |
+| q_s0_um, qb_s1_um | hand value from the drawn Activ coordinates of the committed layout | 0.01 um | 1.820 against 1.82 um, and 3.337 against 3.337 um for Q alone to S0 alone |
+| rat_ps | C x 50 mV / I_read, with C from an AC run of the 64-cell bit line and I_read from a DC operating point | 20 % | 60.84 against 57.67 ps (C 50.63 fF, I_read 43.90 uA) |
+| wat_ps | the same run timed by ngspice `meas` on its own vectors | 0.5 ps | 31.86 against 31.86 ps, both directions |
+| rsnm_mc_mv in the search | the formula on three samples, worked out in the test | exact | 170 mV from 190, 200 and 210 mV, and 160 mV at 1.08 V |
+| least margin of the choice | the normalised margins worked out in the test | exact | 10 over 150 mV at the supply ends, 8 over 100 mV against 8 over 150 mV |
 | hypervolume in the benchmark | inclusion and exclusion of two boxes, and one box against the reference point | exact | 1.5 and 35 x 225 x 0.4 x 15 |
-| ngspice CPU time of a run | the CPU time of all children of the test process, from getrusage | 0.02 s | 0.145 against 0.145 s for two runs |
+| ngspice CPU time of a run | the CPU time of all children of the test process, from getrusage | 0.02 s | 0.203 against 0.203 s for two runs |
 | eqm | hand calculation of the formula on round figures | exact | 2500 |
 
-The RAT hand figure is 15.2 % above the bench at the searched sizing, and was 17.7 % below it at
-the paper's ratios. The hand figure takes the read current at one DC bias point, while in the bench
+The RAT hand figure is 5.2 % below the bench at the sizing of the search with lengths, was 15.2 %
+above it at the first search's sizing and 17.7 % below it at the paper's ratios. The hand figure takes the read current at one DC bias point, while in the bench
 the current changes as WL falls and the bit line moves, so the estimate holds only to the 20 % that
 the test allows.
 
 The WWTV comparison is a listed miss (`tests/test_benches.py`, marked xfail). The 20 ns ramp crosses
 about 1 ns after the DC trip point, because the write takes that long to complete near the trip, so
-the ramp figure reads 60 mV lower (76 mV at the paper's ratios). With the ramp stretched to 2 us
-the same bench and measure give 714.2 mV, within 5 mV of the DC sweep, and that case is kept as a
+the ramp figure reads 58 mV lower (60 mV at the first search's sizing and 76 mV at the paper's
+ratios). With the ramp stretched to 2 us the same bench and measure give 678.8 mV, within 3 mV of
+the DC sweep, and that case is kept as a
 passing test. The ramp figure is
 the lower, so the 20 ns row is the stricter of the two.
 
-At 1.08 V, RSNM falls to 145.4 mV at sf_125 on the schematic at the searched sizing
-(`study/crossings.md`), below its bound. The search screens RSNM at 1.2 V only, so that case stays
-listed under `study:crossings:rhsp16t`. The locked limits now hold the supply ends as rows. On the
-extracted cell at the searched sizing, `signoff run signoff/rhsp16t.toml` (run of 2026-12-23)
-measured rsnm_supply at 145.3 mV (sf_125, 1.08 V), below its 150 mV bound and listed in
-`signoff/pending`, rsnm_mc_supply at 137.2 mV (at least 100 mV, met) and wwtv_supply at 408.4 mV
-(ss_m55, 1.08 V, at least 250 mV, met).
+The supply rows came from the crossings study, which found RSNM at 145.3 mV at sf_125 and 1.08 V
+after extraction at the first search's sizing. The search with lengths screens that case and
+verifies every corner at both supply ends, and its choice holds it at 224.9 mV after extraction. The
+crossings study was run again on the extracted cell at the new sizing, at every corner and both
+supply ends with the Monte Carlo RSNM and at the passive crossings, and every case is met
+(`study/crossings.md`).
 Every other open row of the bitcell, and every row of the array, is listed in `signoff/pending`
 with the reason it is still open.
 
@@ -370,7 +410,7 @@ on the extracted netlist without mismatch at the searched sizing (run of 2026-12
 drawing with a single SAE track beside OUT gave -19.7 mV at the search's starting sizing.
 
 The cell is 6.540 um x 6.915 um (45.22 um2) at the searched sizing, so it fits under the
-bitcell's 7.99 um column. The layout script refuses a netlist whose mirrored devices differ in
+bitcell's 8.33 um column. The layout script refuses a netlist whose mirrored devices differ in
 size.
 
 ### Testbenches
