@@ -306,4 +306,6 @@ crossings study. Each finding is kept with the test or run that covers it.
      - The strike is not a supply row. The sense amplifier and the array get a supply row only for
        a case that misses in their own study, costed first. The CI table is re-costed from
        measured step times and keeps 10 minutes of margin.
-     - The CI table in the README, with the step times of RUN_T5.
+     - The CI table in the README, with the step times of ``.ci/run`` on a clean clone pinned to 2
+       cores (run of 2026-12-23): 851 s in all, of which the bitcell's sign-off with its supply
+       rows took 386 s. The array's pattern is not built yet, so its cost is not measured.

@@ -517,3 +517,26 @@ the schematic netlist at the searched sizing (run of 2026-12-23):
 The resolve bench takes its supply from the header: at tt_27 its delay is 179.7 ps at 1.2 V
 and 220.2 ps at 1.08 V on the schematic.
 
+
+## Continuous integration
+
+`.ci/run` checks the tools, installs the Python packages into `.venv`, builds every netlist and
+layout, runs the search's short form, and then `make test`, which runs the unit tests, `signoff
+run` on every configuration and prints `signoff/pending`. It fails when a step changes a tracked
+file. The step times below were measured on a clean clone with an empty HOME, the run pinned to
+2 cores with `taskset -c 0,1` (run of 2026-12-23 at commit 72c7e4e):
+
+| step | time on 2 cores |
+|---|---|
+| tools | 0 s |
+| install | 29 s |
+| build | 1 s |
+| search short form | 146 s |
+| unit tests | 187 s |
+| rhsp16t sign-off (DRC, LVS, RC, 9 corners at 1.2 V, the supply rows at 1.08 V and 1.32 V, two 40-sample runs, 2 faults) | 386 s |
+| sense_amp sign-off (9 corners, 40 samples with bisection, 1 fault) | 102 s |
+| total | 851 s (14.2 min) |
+
+The array's sign-off is not in CI yet, because the array is not built. Its five pattern corners are
+estimated at about 20 minutes on 2 cores, which would bring CI near 35 minutes, inside the 50
+minutes that keep 10 minutes of margin under the 60 minute limit.
