@@ -1,13 +1,12 @@
 """Judgement of bitcell search points"""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
 from hoist import seu
+from hoist.loop import DRAWING, Judged, non_dominated  # noqa: F401
 from hoist.record import SearchError, corner_label
-
-DRAWING = "layout"
 
 # Bounds that the search holds: the electrical rows 10 % beyond their locked bounds, spacing as locked
 AT_LEAST, AT_MOST = "at least", "at most"
@@ -68,28 +67,12 @@ def least_margin(figures):
     return min(margins)
 
 
-@dataclass
-class Judgement:
-    figures: dict
-    failures: list
-    corners: dict = field(default_factory=dict)
-
-    @property
-    def failed(self):
-        return bool(self.failures)
-
+class Judgement(Judged):
     def constraints(self):
         """The pymoo constraints: one normalised miss a screened row, and the failure violation."""
         misses = [miss(name, self.figures[name]) if name in self.figures and not self.failed else 0.0
                   for name in SCREENED]
         return misses + [FAILURE if self.failed else 0.0]
-
-    def violation(self):
-        return sum(max(0.0, value) for value in self.constraints())
-
-    @property
-    def feasible(self):
-        return self.violation() <= 0.0
 
     def objectives(self, placeholder):
         if self.failed:
@@ -237,14 +220,3 @@ def choose(points):
         return None, "none"
     return min(held, key=lambda point: (-round(least_margin(point.verdict.figures)[0], 9),
                                         round(point.verdict.figures["area_um2"], 6))), "margin"
-
-
-def non_dominated(rows):
-    """Indices of the rows that no other row dominates, all objectives least."""
-    rows = np.asarray(rows, dtype=float)
-    keep = []
-    for index, row in enumerate(rows):
-        dominated = np.any(np.all(rows <= row, axis=1) & np.any(rows < row, axis=1))
-        if not dominated:
-            keep.append(index)
-    return keep

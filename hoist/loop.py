@@ -1,12 +1,43 @@
 """Search loop shared by the cells"""
 
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
-from hoist.judge import DRAWING, non_dominated
 from hoist.record import entry_key
+
+DRAWING = "layout"
+
+
+def non_dominated(rows):
+    """Indices of the rows that no other row dominates, all objectives least."""
+    rows = np.asarray(rows, dtype=float)
+    keep = []
+    for index, row in enumerate(rows):
+        dominated = np.any(np.all(rows <= row, axis=1) & np.any(rows < row, axis=1))
+        if not dominated:
+            keep.append(index)
+    return keep
+
+
+@dataclass
+class Judged:
+    """One point's screening figures and failures. A cell's judgement adds constraints and objectives."""
+    figures: dict
+    failures: list
+    corners: dict = field(default_factory=dict)
+
+    @property
+    def failed(self):
+        return bool(self.failures)
+
+    def violation(self):
+        return sum(max(0.0, value) for value in self.constraints())
+
+    @property
+    def feasible(self):
+        return self.violation() <= 0.0
 
 
 @dataclass

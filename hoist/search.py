@@ -126,24 +126,15 @@ def draw_point(rng, start):
 
 def first_population(rng, paper, count, grid=snap):
     """The paper's widths and count - 1 distinct members drawn near them."""
-    members = [tuple(paper)]
-    tries = 0
-    while len(members) < count:
-        member = draw_near(rng, paper, grid)
-        tries += 1
-        if member not in members:
-            members.append(member)
-        elif tries > 100 * count:
-            raise SearchError(f"cannot draw {count} distinct first members")
-    return members
+    return fill_population(rng, [paper], count, lambda rng, start: draw_near(rng, start, grid))
 
 
-def fill_population(rng, seeds, count):
+def fill_population(rng, seeds, count, draw=draw_point):
     """The distinct seeds, first count of them, then points drawn near the first seed."""
     members = list(dict.fromkeys(tuple(seed) for seed in seeds))[:count]
     tries = 0
     while len(members) < count:
-        member = draw_point(rng, members[0])
+        member = draw(rng, members[0])
         tries += 1
         if member not in members:
             members.append(member)

@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from hoist import benches, netlist, ngspice, schematic, search
+from hoist.loop import Judged
 from hoist.search import DRAWING, Record, Runs, SearchError, entry_key, label, toml_value
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -185,26 +186,10 @@ def drawer(cell, netlists, layout=None):
 
 # Judgement
 
-@dataclass
-class Judgement:
-    figures: dict
-    failures: list
-    corners: dict = field(default_factory=dict)
-
-    @property
-    def failed(self):
-        return bool(self.failures)
-
+class Judgement(Judged):
     def constraints(self):
         offset = 0.0 if self.failed else miss(self.figures["offset_3sigma_mv"])
         return [offset, FAILURE if self.failed else 0.0]
-
-    def violation(self):
-        return sum(max(0.0, value) for value in self.constraints())
-
-    @property
-    def feasible(self):
-        return self.violation() <= 0.0
 
     def objectives(self, placeholder):
         if self.failed:

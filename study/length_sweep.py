@@ -35,8 +35,13 @@ CASES = [
 
 def best_front_point(sizing):
     """The verified point of a sizing file's front with the highest RSNM."""
-    with open(sizing, "rb") as handle:
-        data = tomllib.load(handle)
+    try:
+        with open(sizing, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise SystemExit(f"{sizing}: no sizing file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SystemExit(f"{sizing}: {error}") from None
     verified = [point for point in data["front"] if point.get("verified") == "passed"]
     if not verified:
         raise SystemExit(f"{sizing}: no verified point on the front")

@@ -10,6 +10,7 @@ import time
 from pathlib import Path
 
 import pytest
+from test_layout import draw
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "rhsp16t.py"
@@ -44,12 +45,6 @@ name = "rhsp16t"
 ports = "BL BLB WL WWL VDD VSS"
 parasitics = "rc"
 """
-
-
-def draw(netlist, gds):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(netlist), str(gds)], capture_output=True, text=True)
-    print(f"{Path(netlist).name}: exit {result.returncode}, {result.stderr.strip() or result.stdout.strip()}")
-    return result
 
 
 def script():
@@ -155,6 +150,10 @@ def test_longer_gates_widen_the_cell(tmp_path):
     for shorter, longer in ((0.13, 0.30), (0.30, 0.50)):
         assert figures[longer]["width"] > figures[shorter]["width"]
         assert min(figures[longer]["spacing"].values()) >= min(figures[shorter]["spacing"].values())
+
+    # each half widens by its access gate and its three main columns, so 8 gates in all
+    for length in (0.30, 0.50):
+        assert figures[length]["width"] == pytest.approx(figures[0.13]["width"] + 8 * (length - 0.13), abs=0.006)
 
 
 def test_mixed_lengths_extract_at_their_length(tmp_path):

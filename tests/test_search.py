@@ -617,3 +617,55 @@ def test_run_cpu_against_children_usage(tmp_path):
     children = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     print(f"per-run CPU {usage}, children {children:.3f} s")
     assert len(usage) == 2 and sum(usage) == pytest.approx(children, abs=0.02)
+
+
+# Seeds of the first population
+
+def test_seeds_start_with_the_sweep_and_step_the_front():
+    members = search.seeded_members(list(search.RATIOS), 4)
+    for member in members:
+        print(search.sizes(member))
+    assert members[0] == (0.735, 0.155, 1.08, 0.16, 0.19, 0.92, 0.91, 0.13, 0.5, 0.13, 0.13, 0.13, 0.13, 0.13)
+    stepped = [[index for index, length in enumerate(member[7:]) if length != 0.13] for member in members[1:]]
+    assert stepped == [[1], [3], [3]]
+    assert [member[8 if index == 0 else 10] for index, member in enumerate(members[1:])] == [0.5, 0.3, 0.5]
+    assert len(set(members)) == 4
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no sweep", "no length sweep"),
+    ("garbled sweep", "garbled length sweep"),
+    ("sweep without length", "no swept group, best length or widths"),
+    ("no first search", "no first search"),
+    ("garbled first search", "first.toml"),
+    ("no verified front", "no verified point on the first front"),
+])
+def test_seeds_refuse_missing_or_garbled_inputs(tmp_path, case, message):
+    sweep, first = tmp_path / "sweep.json", tmp_path / "first.toml"
+    sweep.write_text(search.SWEEP.read_text())
+    first.write_text(search.FIRST_SEARCH.read_text())
+    if case == "no sweep":
+        sweep.unlink()
+    elif case == "garbled sweep":
+        sweep.write_text("{not json")
+    elif case == "sweep without length":
+        sweep.write_text(json.dumps({key: value for key, value in json.loads(search.SWEEP.read_text()).items()
+                                     if key != "best_length"}))
+    elif case == "no first search":
+        first.unlink()
+    elif case == "garbled first search":
+        first.write_text('cell = "rhsp16t"\n[front\n')
+    else:
+        first.write_text(search.FIRST_SEARCH.read_text().replace('verified = "passed"', 'verified = "failed"'))
+    with pytest.raises(search.SearchError, match=message):
+        search.seeded_members(list(search.RATIOS), 4, first, sweep)
+
+
+@pytest.mark.parametrize("spec, parsed", [("sf_125", ("sf_125", None)), ("sf_125@1.08", ("sf_125", 1.08))])
+def test_screening_entry_names_corner_and_supply(spec, parsed):
+    assert search.parse_spec(spec) == parsed
+
+
+def test_garbled_screening_supply_fails():
+    with pytest.raises(search.SearchError, match="not a number"):
+        search.parse_spec("sf_125@low")

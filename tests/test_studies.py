@@ -1,0 +1,113 @@
+"""Study scripts: the length sweep's pick and the crossings' reading of signoff output"""
+
+import importlib.util
+import json
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURES = Path(__file__).resolve().parent / "fixtures" / "crossings"
+
+
+def study(name):
+    spec = importlib.util.spec_from_file_location(f"study_{name}", ROOT / "study" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# Length sweep
+
+def sizing_with(tmp_path, points):
+    lines = ['groups = ["a", "b"]', ""]
+    for widths, rsnm, verified in points:
+        lines += ["[[front]]", f"widths = {json.dumps(widths)}", f"rsnm_mv = {rsnm}", f'verified = "{verified}"', ""]
+    path = tmp_path / "sizing.toml"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def test_sweep_takes_the_highest_verified_rsnm_in_both_orders(tmp_path):
+    sweep = study("length_sweep")
+    low, high = ([0.2, 0.3], 170.0, "passed"), ([0.4, 0.5], 184.0, "passed")
+    failed = ([0.6, 0.7], 190.0, "failed")
+    for points in ([low, high, failed], [failed, high, low]):
+        widths, rsnm = sweep.best_front_point(sizing_with(tmp_path, points))
+        assert widths == {"a": 0.4, "b": 0.5} and rsnm == 184.0
+
+
+def test_sweep_refuses_a_front_without_verified_points(tmp_path):
+    with pytest.raises(SystemExit, match="no verified point"):
+        study("length_sweep").best_front_point(sizing_with(tmp_path, [([0.2, 0.3], 170.0, "failed")]))
+
+
+def test_sweep_refuses_a_missing_or_garbled_sizing(tmp_path):
+    sweep = study("length_sweep")
+    with pytest.raises(SystemExit, match="no sizing file"):
+        sweep.best_front_point(tmp_path / "absent.toml")
+    (tmp_path / "garbled.toml").write_text("[[front]\n")
+    with pytest.raises(SystemExit, match="garbled.toml"):
+        sweep.best_front_point(tmp_path / "garbled.toml")
+
+
+# Crossings
+
+def crossing_run(crossings, bench, corner, vdd):
+    limits = crossings.load(crossings.LIMITS)
+    samples = bench == "rsnm_mc"
+    rows = crossings.applying(limits["spec"], "rsnm" if samples else bench, corner, samples, limits["corner"])
+    place = next(entry for entry in limits["corner"] if entry["name"] == corner)
+    return crossings.Run(bench, place, vdd, crossings.CONFIG, rows, samples)
+
+
+def test_crossing_reads_figure_and_verdicts():
+    crossings = study("crossings")
+    run = crossing_run(crossings, "rsnm", "sf_125", 1.08)
+    error = crossings.parse(run, (FIXTURES / "rsnm_sf_125_1.08.out").read_text())
+    print(run.line())
+    assert error == ""
+    assert run.value == 224.888 and run.unit == "mV" and run.status == "met"
+    assert [row["row"] for row in run.checked] == ["rsnm", "rsnm_supply"]
+
+
+def test_crossing_missed_row_is_recorded():
+    crossings = study("crossings")
+    run = crossing_run(crossings, "rsnm", "sf_125", 1.08)
+    text = (FIXTURES / "rsnm_sf_125_1.08.out").read_text().replace("row rsnm_supply, met: 224.888",
+                                                                  "row rsnm_supply, missed: 149.9")
+    assert crossings.parse(run, text) == ""
+    assert run.status == "missed"
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda text: "", "no line for rsnm sf_125 vdd=1.08"),
+    (lambda text: text.replace("rsnm_mv=224.89", "rsnm_mv=none"), "rsnm_mv=none"),
+    (lambda text: text.replace("row rsnm_supply, met: 224.888 mV (at least 150)", "row rsnm_supply, met: garbled"),
+     "row rsnm_supply, met: garbled"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("row rsnm_supply")),
+     "row rsnm_supply, not run"),
+])
+def test_crossing_missing_or_garbled_output_fails(garble, message):
+    crossings = study("crossings")
+    run = crossing_run(crossings, "rsnm", "sf_125", 1.08)
+    error = crossings.parse(run, garble((FIXTURES / "rsnm_sf_125_1.08.out").read_text()))
+    print(error)
+    assert message in error
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_crossing_monte_carlo_band_against_signoff_sigma(tmp_path, monkeypatch, reverse):
+    crossings = study("crossings")
+    monkeypatch.setattr(crossings, "OUT", tmp_path)
+    run = crossing_run(crossings, "rsnm_mc", "tt_27", 1.08)
+    (run.folder / "spec").mkdir(parents=True)
+    lines = (FIXTURES / "rsnm_mc_tt_27_1.08.values.csv").read_text().splitlines()
+    (run.folder / "spec" / "values.csv").write_text("\n".join(lines[:1] + (lines[:0:-1] if reverse else lines[1:])))
+    assert crossings.parse(run, (FIXTURES / "rsnm_mc_tt_27_1.08.out").read_text()) == ""
+    print(run.line())
+
+    # band 208.90 to 259.68 mV: mean is the middle, sigma a sixth; signoff printed sigma 8.46 mV
+    assert run.value == pytest.approx(208.8956)
+    assert run.mean == pytest.approx((208.8956 + 259.6832) / 2, abs=1e-3)
+    assert run.sigma == pytest.approx(8.46, abs=0.005)

@@ -333,6 +333,8 @@ at the searched sizing unless the line says otherwise (run of 2026-12-23):
 | hypervolume in the benchmark | inclusion and exclusion of two boxes, and one box against the reference point | exact | 1.5 and 35 x 225 x 0.4 x 15 |
 | ngspice CPU time of a run | the CPU time of all children of the test process, from getrusage | 0.02 s | 0.203 against 0.203 s for two runs |
 | eqm | hand calculation of the formula on round figures | exact | 2500 |
+| cell width at a longer channel | hand: 8 gates across the cell, each longer by the step | 0.006 um | 9.350 against 7.990 + 8 x 0.17 um, and 10.950 at 0.50 um |
+| Monte Carlo sigma in `study/crossings.py` | the sigma that `signoff sim` prints for the same run | 0.005 mV | 8.463 against 8.46 mV at tt_27 and 1.08 V |
 
 The RAT hand figure is 5.2 % below the bench at the sizing of the search with lengths, was 15.2 %
 above it at the first search's sizing and 17.7 % below it at the paper's ratios. The hand figure takes the read current at one DC bias point, while in the bench
