@@ -6,13 +6,16 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 CELLS := rhsp16t sense_amp
+PERIPHERY := precharge write_driver wl_driver wwl_driver
+ARRAY := sram8x8
 BUILD := build
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+XSCHEMRC := cells/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(PERIPHERY:%=$(BUILD)/netlist/%.spice) \
+	$(ARRAY:%=$(BUILD)/netlist/%.spice)
 LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds)
 
 .PHONY: all venv netlist layout signoff test unit pending clean
@@ -32,9 +35,9 @@ netlist: $(NETLISTS)
 layout: $(LAYOUTS)
 
 # xschem wants a HOME with .xschem, and undo in memory for parallel runs
-$(BUILD)/netlist/%.spice: cells/%.sch
+$(BUILD)/netlist/%.spice: cells/%.sch cells/xschemrc
 	mkdir -p $(BUILD)/xhome/.xschem $(@D)
-	HOME=$(abspath $(BUILD)/xhome) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	HOME=$(abspath $(BUILD)/xhome) xschem -n -s -q -x --rcfile $(abspath $(XSCHEMRC)) \
 		--tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o $(@D) -N $(@F) $< > $(BUILD)/netlist/$*.xschem.log 2>&1
 	grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*" >&2; rm -f $@; exit 1; }
@@ -42,6 +45,9 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 $(BUILD)/gds/%.gds: layout/%.py layout/devices.py hoist/netlist.py $(BUILD)/netlist/%.spice $(VENV)/.installed
 	mkdir -p $(@D)
 	$(PYTHON) layout/$*.py $(BUILD)/netlist/$*.spice $@
+
+# the array netlist holds every cell below it
+$(BUILD)/netlist/sram8x8.spice: $(CELLS:%=cells/%.sch) $(PERIPHERY:%=cells/%.sch) $(wildcard cells/*.sym)
 
 # sign off every configuration; OPEN and PASS exit 0, FAIL and ERROR do not
 signoff: netlist layout

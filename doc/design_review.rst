@@ -24,16 +24,21 @@ First review
      - high
      - Every word is read after the write and again after the strikes, for both patterns
        (4 x 64 = 256 bits).
-     - Pattern bench printing ``bits_read = 256`` at five corners. Not built: pending row
-       ``sram8x8:spec:pattern_reads``.
+     - ``benches/pattern.sp`` prints ``bits_read = 256`` at the five pattern corners on the
+       schematic (``pattern_reads/schematic`` met, run of 2026-12-23), and
+       ``tests/test_pattern.py`` counts 248 bits when one read is missing. The row after
+       extraction waits for the layout: pending row ``sram8x8:spec:pattern_reads``.
    * - R2
      - The pattern struck Q and S0 of one cell in one hold, the pair case that upsets below 10 fC,
        and a read while a struck node was still low could flip the cell.
      - high
      - One strike node a cell a hold (Q or QB in the checkerboard hold, S0 or S1 in the inverse
        hold), and reads start 20 ns after the last strike.
-     - Pattern bench and a test that no hold strikes two nodes of one cell. Not built: pending row
-       ``sram8x8:spec:pattern``.
+     - ``tests/test_pattern.py`` checks that each hold strikes every cell once, at Q or QB in the
+       first and at S0 or S1 in the second, and that every read after a hold starts at least 20 ns
+       after its last strike. The row fails at fs_m55 on the schematic for another reason (strikes
+       soon after an access, ``doc/sram8x8.rst``): pending rows ``sram8x8:spec:pattern`` and
+       ``sram8x8:spec:pattern/schematic``.
    * - R3
      - Screening held hold power at ff_125 (115 nW at the paper's ratios) against the 1 nW row, so
        every point was infeasible.
@@ -73,8 +78,9 @@ First review
      - high
      - Pattern with 1 ns read cycles, one strike event a node type a hold, C extraction unless time
        allows RC.
-     - ``.ci/run`` prints the time of every step. The pattern corner time comes with the array:
-       pending row ``sram8x8:spec:pattern``.
+     - ``.ci/run`` prints the time of every step, and the README's CI table gives the array's
+       sign-off time on 2 cores. The pattern takes 120 s to 130 s a corner on one core, and 307 s
+       at ss_m55 (run of 2026-12-23).
    * - R8
      - A sense-amplifier search with 40 samples and bisection on every evaluation needs about
        7 CPU hours.
@@ -124,10 +130,12 @@ simulation that the built parts allow.
      - Sense enable comes from the ports with no stated delay from WL. At ss_m55 the split at sense
        enable can be 25 mV, which the mismatch-free pattern still reads correctly, while an
        amplifier with the 40 mV offset that ``sa_offset`` allows reads it wrongly.
-     - not built
+     - built on the schematic
      - The sense-enable delay from WL is an array timing requirement. The pattern bench measures
        the BL-BLB split at sense enable on every read and counts a bit as wrong below 50 mV.
-     - Pending row ``sram8x8:spec:pattern`` carries the rule until the pattern bench exists.
+     - ``tests/test_pattern.py``: a split of 49.9 mV counts the bit wrong and 50.1 mV right. The
+       least split on the schematic is 162.7 mV at ss_m55 with sense enable 120 ps after RSEL
+       (``doc/sram8x8.rst``, run of 2026-12-23).
    * - C2
      - With 1 stored, N5 and P3 are on, so a strike on nb pulls Q down and a strike on nd pulls S0
        up. A layout that keeps only Q from S0 can put nb and nd inside the 1.62 um gap. The case
@@ -297,8 +305,13 @@ crossings study. Each finding is kept with the test or run that covers it.
      - high
      - The delay is measured on the extracted array from the WL driver's input to a 50 mV split at
        every pattern corner, and the bench prints the least split over all reads.
-     - Not built: the array and its pattern bench belong to the array issues. Pending rows
-       ``sram8x8:spec:pattern`` and ``sram8x8:spec:pattern/schematic``.
+     - On the schematic the pattern bench measures RSEL to a 50 mV split on every read, at most
+       63.2 ps (ss_m55), and the delay is set to 120 ps (``doc/sram8x8.rst``, run of
+       2026-12-23). The measurement after extraction comes with the layout: pending row
+       ``sram8x8:spec:pattern``. The test with sense enable 10 % early is not written. At 108 ps
+       the split at ss_m55 would still be near 140 mV, judged from the measured split rising
+       from 50 mV at 63 ps to 163 mV at 120 ps, so such a test would not count reads wrong at
+       this delay.
    * - T5
      - The CI table already summed to the 60 minute limit, and supply rows for the strike, the
        sense amplifier and the array would have taken CI near 95 minutes on 2 cores.
@@ -308,4 +321,5 @@ crossings study. Each finding is kept with the test or run that covers it.
        measured step times and keeps 10 minutes of margin.
      - The CI table in the README, with the step times of ``.ci/run`` on a clean clone pinned to 2
        cores (run of 2026-12-23): 851 s in all, of which the bitcell's sign-off with its supply
-       rows took 386 s. The array's pattern is not built yet, so its cost is not measured.
+       rows took 386 s. The array's pattern on the schematic is measured in the README's CI table
+       as well.

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from hoist import measures, sense
+from hoist import measures, pattern as array, sense
 
 
 def rsnm(folder):
@@ -47,7 +47,14 @@ def offset_steps(folder):
     return sense.stepped_offset(*columns)
 
 
-BENCHES = {"rsnm": rsnm, "wwtv": wwtv, "rat": rat, "wat": wat, "resolve": resolve, "offset_steps": offset_steps}
+def pattern(folder):
+    columns = measures.load_table(Path(folder) / "pattern.dat", array.VECTORS, least_rows=100)
+    (Path(folder) / "pattern_reads.txt").write_text(array.report(columns))
+    return array.figures(columns)
+
+
+BENCHES = {"rsnm": rsnm, "wwtv": wwtv, "rat": rat, "wat": wat, "resolve": resolve, "offset_steps": offset_steps,
+           "pattern": pattern}
 
 
 def main(argv):

@@ -1,0 +1,93 @@
+"""Strike soon after a write"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from hoist import ngspice, seu
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "study" / "strike_after_write.sp"
+NETLIST = ROOT / "build" / "netlist" / "rhsp16t.spice"
+LIMITS = ROOT / "signoff" / "sram8x8.limits.toml"
+OUT = ROOT / "build" / "study" / "strike_after_write"
+
+CORNERS = ("tt_27", "ss_m55", "ff_125", "sf_125", "fs_m55")
+# time from the end of the write to the strike (ns)
+SETTLES = (10, 20, 50, 100, 300, 1000)
+WRITE_END_NS = 1.6
+CHARGE_FC = 100.0
+RECOVERY_NS = 20.0
+
+# the deck as written strikes at 1 ns, looks 0.1 ns before and 20 ns after
+TIMES = {".param at=1n": ".param at={strike:g}n", "at=0.9n": "at={before:g}n", "at=21n": "at={after:g}n",
+         "tran 1p 21n 0 10p": "tran 1p {stop:g}n 0 10p"}
+
+
+def deck(settle):
+    """The study deck with its strike settle ns after the write."""
+    text = DECK.read_text()
+    strike = WRITE_END_NS + settle
+    # run a little past the last measure, which fails on the very last point
+    times = {"strike": strike, "before": strike - 0.1, "after": strike + RECOVERY_NS,
+             "stop": strike + RECOVERY_NS + 0.1}
+    for old, new in TIMES.items():
+        if old not in text:
+            raise SystemExit(f"strike_after_write: {DECK} no longer holds {old!r}")
+        text = text.replace(old, new.format(**times))
+    return text
+
+
+def charges():
+    found = {case: CHARGE_FC for case in seu.SINGLES}
+    found.update({case: 0.0 for case in seu.PAIRS})
+    return found
+
+
+def job(corners, corner, settle):
+    """The composed deck and run folder of one corner and settle time."""
+    folder = OUT / corner / f"{settle}ns"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "bench.sp").write_text(deck(settle))
+    params = {f"charge_{case}": value for case, value in charges().items()}
+    return ngspice.compose(folder / "bench.sp", [NETLIST], corners[corner], params=params), folder
+
+
+def table(results):
+    lines = ["| corner | " + " | ".join(f"{settle} ns" for settle in SETTLES) + " |",
+             "|---|" + "---|" * len(SETTLES)]
+    for corner in CORNERS:
+        cells = []
+        for settle in SETTLES:
+            flips = results[(corner, settle)]
+            flipped = [case.upper() for case in seu.SINGLES if flips[case]]
+            cells.append(", ".join(flipped) + " flip" if flipped else "holds")
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="strike a lone cell at 100 fC some time after a write")
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args(argv)
+    if not NETLIST.exists():
+        print(f"strike_after_write: {NETLIST} is missing, run make netlist first", file=sys.stderr)
+        return 2
+    corners = ngspice.load_corners(LIMITS)
+
+    # run every corner and settle time, one ngspice run a worker
+    cases = [(corner, settle) for corner in CORNERS for settle in SETTLES]
+    print(f"strike_after_write: {len(cases)} runs on {args.jobs} workers", flush=True)
+    outputs = ngspice.run_many([job(corners, *case) for case in cases], args.jobs)
+    results = {}
+    for (corner, settle), figures in zip(cases, outputs):
+        if isinstance(figures, ngspice.SpiceError):
+            print(f"strike_after_write: {corner} at {settle} ns: {figures}", file=sys.stderr)
+            return 1
+        results[(corner, settle)] = seu.outcome(figures, charges(), corners[corner]["vdd"])
+    print(table(results))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

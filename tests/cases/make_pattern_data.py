@@ -1,0 +1,86 @@
+"""Written array pattern waveforms"""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+VDD = 1.2
+STEP = 10e-12
+# discharge of the bit line that the cell pulls down (V/s)
+RATE = 0.5e9
+# the latch settles this long after sense enable (s)
+SETTLE = 50e-12
+# sense enable after select (ns), apart from the bench's own delay
+DELAY = 0.15
+
+_spec = importlib.util.spec_from_file_location("make_pattern", ROOT / "benches" / "make_pattern.py")
+make_pattern = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(make_pattern)
+
+
+def level(time, wave):
+    """Sample a bench input on the time grid."""
+    times = [1e-9 * at for at, _ in wave.points]
+    levels = [VDD * high for _, high in wave.points]
+    return np.interp(time, times, levels)
+
+
+def expected(index):
+    """Word expected on read index (0 to 31) of row row."""
+    pattern = make_pattern.checkerboard if index < 16 else make_pattern.inverse
+    return pattern
+
+
+def waveforms(delay=DELAY, splits=None, flips=(), drop=None, stop=None):
+    """Columns of pattern.dat for a working array.
+
+    splits maps (read, column) to the split at sense enable (V), flips holds (read, column)
+    pairs that the latch reads wrongly, drop is a read whose sense enable never comes, and
+    stop cuts the data at that time (s).
+    """
+    splits = splits or {}
+    schedule = make_pattern.plan(delay)
+    time = np.arange(0.0, 1e-9 * schedule.time + STEP / 2, STEP)
+    if stop is not None:
+        time = time[time <= stop]
+    sae_wave = make_pattern.Wave("sae")
+    columns = len(schedule.data)
+    bl = [np.full_like(time, VDD) for _ in range(columns)]
+    blb = [np.full_like(time, VDD) for _ in range(columns)]
+    out = [np.full_like(time, VDD) for _ in range(columns)]
+    outb = [np.full_like(time, VDD) for _ in range(columns)]
+
+    for index, (select, row) in enumerate(schedule.reads):
+        start = 1e-9 * select + 1e-9 * make_pattern.EDGE / 2
+        sense = start + 1e-9 * delay
+        end = sense + 1e-9 * make_pattern.SAE_WIDTH
+        if index != drop:
+            sae_wave.pulse(select + delay, select + delay + make_pattern.SAE_WIDTH)
+        window = (time >= start) & (time <= end + 1e-9 * 0.05)
+        for column in range(columns):
+            bit = expected(index)(row, column)
+            rate = splits.get((index, column), RATE * 1e-9 * delay) / (1e-9 * delay)
+            falling = VDD - rate * (time - start)
+            line = blb if bit else bl
+            line[column] = np.where(window, falling, line[column])
+
+            # latch outputs while sense enable is high
+            read = 1 - bit if (index, column) in flips else bit
+            settled = (time >= sense + SETTLE) & (time <= end + 1e-9 * make_pattern.EDGE) & (index != drop)
+            out[column] = np.where(settled, VDD * read, out[column])
+            outb[column] = np.where(settled, VDD * (1 - read), outb[column])
+
+    inputs = [level(time, wave) for wave in schedule.waves()]
+    rsel, wsel = inputs[:8], inputs[8:16]
+    pcb, we, data = inputs[16], inputs[17], inputs[18:26]
+    del pcb
+    return ([time, np.full_like(time, VDD), level(time, sae_wave), we] + rsel + wsel + data
+            + bl + blb + out + outb)
+
+
+def write(path, columns):
+    """Write columns as wrdata does, the scale before every vector."""
+    table = np.column_stack([value for column in columns[1:] for value in (columns[0], column)])
+    np.savetxt(path, table, fmt="%.9e")

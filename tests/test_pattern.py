@@ -1,0 +1,188 @@
+"""Array pattern measure and bench"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hoist import benches, measures, ngspice, pattern, post
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(CASES))
+import make_pattern_data as data  # noqa: E402
+
+make_pattern = data.make_pattern
+
+
+def figures(**changes):
+    found = pattern.figures(data.waveforms(**changes))
+    print(found)
+    return found
+
+
+# working array
+
+def test_clean_pattern_reads_every_bit_right():
+    found = figures()
+    assert found["bit_errors"] == 0
+    assert found["bits_read"] == 256
+    # 0.5 V/ns for the 150 ps from select to sense enable
+    assert found["least_split_mv"] == pytest.approx(75.0, abs=0.5)
+    assert found["sense_delay_ps"] == pytest.approx(150.0, abs=0.5)
+
+
+def test_split_delay_matches_the_discharge_rate():
+    # 50 mV at 0.5 V/ns takes 100 ps after the select edge
+    assert figures()["split_delay_ps"] == pytest.approx(100.0, abs=1.0)
+
+
+# wrong bits
+
+def test_one_wrong_bit_counts_once():
+    assert figures(flips={(20, 3)})["bit_errors"] == 1
+
+
+def test_wrong_latch_and_short_split_on_one_bit_count_once():
+    assert figures(flips={(5, 6)}, splits={(5, 6): 0.030})["bit_errors"] == 1
+
+
+def test_split_just_under_50_mv_is_wrong():
+    found = figures(splits={(9, 2): 0.0499})
+    assert found["bit_errors"] == 1
+    assert found["least_split_mv"] == pytest.approx(49.9, abs=0.05)
+
+
+def test_split_just_over_50_mv_is_right():
+    found = figures(splits={(9, 2): 0.0501})
+    assert found["bit_errors"] == 0
+    assert found["least_split_mv"] == pytest.approx(50.1, abs=0.05)
+
+
+@pytest.mark.parametrize("first, second", [(0.060, 0.070), (0.070, 0.060)])
+def test_least_split_is_printed_in_both_orders(first, second):
+    found = figures(splits={(2, 1): first, (27, 5): second})
+    assert found["least_split_mv"] == pytest.approx(60.0, abs=0.05)
+
+
+def test_split_of_the_wrong_sign_is_wrong_and_least():
+    # a cell that flipped in hold pulls the other bit line down
+    found = figures(splits={(24, 0): -0.150}, flips={(24, 0)})
+    assert found["bit_errors"] == 1
+    assert found["least_split_mv"] == pytest.approx(-150.0, abs=0.5)
+
+
+def test_read_that_never_splits_by_50_mv_fails():
+    # 10 mV at sense enable grows to under 50 mV by the end of sensing
+    with pytest.raises(measures.MeasureError, match="column 4 never splits by 50 mV on the read of row 1"):
+        figures(splits={(17, 4): 0.010})
+
+
+# missing and garbled data
+
+def test_missing_read_reads_fewer_bits():
+    found = figures(drop=30)
+    assert found["bits_read"] == 248
+    assert found["bit_errors"] == 0
+
+
+def test_data_cut_while_sense_enable_is_high_fails():
+    schedule = make_pattern.plan(data.DELAY)
+    select, _ = schedule.reads[-1]
+    with pytest.raises(measures.MeasureError, match="never falls"):
+        figures(stop=1e-9 * (select + data.DELAY + 0.1))
+
+
+def test_too_few_vectors_fail():
+    with pytest.raises(measures.MeasureError, match="vectors"):
+        pattern.figures(data.waveforms()[:-1])
+
+
+def test_read_before_any_write_fails():
+    columns = data.waveforms()
+    # hold write enable low, so no word is ever written
+    columns[3] = np.zeros_like(columns[3])
+    with pytest.raises(measures.MeasureError, match="without write enable"):
+        pattern.figures(columns)
+
+
+def test_two_rows_selected_at_sense_fails():
+    columns = data.waveforms()
+    columns[3 + 5] = np.maximum(columns[3 + 5], columns[3 + 4])
+    with pytest.raises(measures.MeasureError, match="2 rows selected"):
+        pattern.figures(columns)
+
+
+def test_post_prints_the_figures_and_the_read_list(tmp_path, capsys):
+    data.write(tmp_path / "pattern.dat", data.waveforms(flips={(12, 7)}))
+    assert post.main(["post", "pattern", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(printed["bit_errors"]) == 1
+    assert float(printed["bits_read"]) == 256
+    reads = (tmp_path / "pattern_reads.txt").read_text().splitlines()
+    assert len(reads) == 1 + 32
+    # read 12 is row 4 after the first hold, with column 7 read wrongly
+    assert reads[1 + 12].split()[1:4] == ["4", "10101010", "10101011"]
+
+
+def test_post_refuses_a_garbled_line(tmp_path, capsys):
+    (tmp_path / "pattern.dat").write_text((CASES / "pattern" / "garbled.dat").read_text())
+    assert post.main(["post", "pattern", str(tmp_path)]) == 1
+    assert "unreadable line" in capsys.readouterr().err
+
+
+def test_post_refuses_a_missing_file(tmp_path, capsys):
+    assert post.main(["post", "pattern", str(tmp_path)]) == 1
+    assert "no such data file" in capsys.readouterr().err
+
+
+# bench
+
+def test_reads_start_20_ns_after_the_last_strike():
+    schedule = make_pattern.plan()
+    strikes = [at for at, _ in schedule.strikes]
+    assert len(strikes) == 4
+    for last in (strikes[1], strikes[3]):
+        later = [select for select, _ in schedule.reads if select > last]
+        assert min(later) - last >= 20.0
+
+
+def test_every_cell_is_struck_once_in_each_hold():
+    lines = make_pattern.strike_lines(make_pattern.plan())
+    struck = [line.split()[1 if line.startswith("ifast_q") else 2] for line in lines if line.startswith("ifast")]
+    assert len(struck) == 128
+    first, second = struck[:64], struck[64:]
+    cells = {f"xdut.xr{row}c{column}" for row in range(8) for column in range(8)}
+    assert {node.rsplit(".", 1)[0] for node in first} == cells
+    assert {node.rsplit(".", 1)[0] for node in second} == cells
+    assert {node.rsplit(".", 1)[1] for node in first} == {"q", "qb"}
+    assert {node.rsplit(".", 1)[1] for node in second} == {"s0", "s1"}
+
+
+def test_struck_node_holds_the_sensitive_level():
+    schedule = make_pattern.plan()
+    for _, (pattern_of, stored, node) in schedule.strikes:
+        assert node in (("q", "s0") if stored else ("qb", "s1"))
+
+
+def test_committed_deck_matches_its_generator():
+    assert (ROOT / "benches" / "pattern.sp").read_text() == make_pattern.bench()
+
+
+# second method
+
+def test_split_against_meas_on_the_same_run(tmp_path):
+    netlist = ROOT / "build" / "netlist" / "sram8x8.spice"
+    assert netlist.exists(), "run make netlist first"
+    corner = ngspice.load_corners(ROOT / "signoff" / "sram8x8.limits.toml")["tt_27"]
+    print("running the pattern at tt_27, about 2 minutes")
+    figures = benches.evaluate("pattern", [netlist], corner, tmp_path)
+
+    # meas reads column 0 on the ninth read from the raw points, the post script from the linearized data
+    found = pattern.reads(pattern.unpack(measures.load_table(tmp_path / "pattern.dat", pattern.VECTORS)))
+    split = found[8].splits[0]
+    print(f"split by post script {1e3 * split:.2f} mV, by meas {1e3 * figures['split_check']:.2f} mV")
+    assert found[8].row == 0
+    assert split == pytest.approx(figures["split_check"], abs=2e-3)
+    assert figures["bit_errors"] == 0

@@ -9,7 +9,7 @@ value. Writes go through the NMOS access pair on WWL, reads through the PMOS acc
 Every device is a thin-oxide sg13_lv_nmos or sg13_lv_pmos at 1.2 V. The cell is drawn in xschem,
 laid out by a klayout.db script from the project's own device primitives, and signed off on its
 extracted netlist over nine corners. The latch sense amplifier that the array reads through is
-drawn, sized and signed off the same way. The 8x8 array follows.
+drawn, sized and signed off the same way. The 8x8 array is drawn in xschem and held on its schematic by the pattern test.
 
 ## Set-up
 
@@ -40,7 +40,7 @@ everything that failed is listed in `signoff/pending`, which `make test` prints 
 | `tests/` | unit tests, with own inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `sizing/` | the sizing that the search chose, with its front |
 | `bin/hoist` | the `hoist` command, run from `.venv` |
-| `doc/` | design review table |
+| `doc/` | the array's datasheet and the design review table |
 | `study/` | simulation studies outside CI |
 
 Built files (netlists, GDS, sign-off reports) go to `build/` and are never committed.
@@ -519,6 +519,46 @@ the schematic netlist at the searched sizing (run of 2026-12-23):
 The resolve bench takes its supply from the header: at tt_27 its delay is 179.7 ps at 1.2 V
 and 220.2 ps at 1.08 V on the schematic.
 
+
+## Array
+
+The 8x8 array, `cells/sram8x8.sch`, holds 64 cells, one word a row, with a precharge, a write
+driver and a sense amplifier in each column and a WL driver and a WWL driver in each row. The
+schematic and the pattern deck are written by scripts (`cells/make_sram8x8.py`,
+`benches/make_pattern.py`), so edit those and run them again. `doc/sram8x8.rst` is the datasheet:
+ports, periphery, cycle timing, the sense-enable delay and the pattern results.
+
+The array is not drawn yet, so `signoff run signoff/sram8x8.toml` holds the pattern rows on the
+schematic. The pattern writes a checkerboard and its inverse, reads every word before and 20 ns
+after 100 fC strikes on every cell, and counts a bit wrong when the latch reads it wrongly or its
+bit-line split at sense enable is below 50 mV. `python -m hoist.post pattern` takes the figures
+from the waveforms. Results of the sign-off run of 2026-12-23 on the schematic, pinned to 2 cores:
+
+| corner | tt_27 | ss_m55 | ff_125 | sf_125 | fs_m55 |
+|---|---|---|---|---|---|
+| wrong bits of 256 | 0 | 0 | 0 | 0 | 64 |
+| RSEL to a 50 mV split (ps) | 49.3 | 63.2 | 41.8 | 51.3 | 49.0 |
+| least split at sense enable (mV) | 226.9 | 162.7 | 281.7 | 229.7 | -221.1 |
+| pattern run on one core (s) | 120 | 307 | 128 | 130 | 124 |
+
+Sense enable follows RSEL by 120 ps: the largest delay to a 50 mV split, 63.2 ps at ss_m55, plus
+50 ps of margin for skew, rounded up. The least split of a correctly read bit is 162.7 mV (ss_m55).
+`pattern_reads` holds at every corner. At fs_m55 every cell struck at Q or QB flips, because the
+strikes come 10 to 17 ns after the row's last access, while S0 and S1 are still far from their
+settled hold levels. A lone cell written and struck at 100 fC flips up to 100 ns after the write
+at fs_m55 and holds from 300 ns (`study/strike_after_write.md`). The cell's strike bench starts
+from the settled levels and does not see it, so the `pattern/schematic` row stays open in
+`signoff/pending` with 64 wrong bits until a cell sizing holds a strike soon after an access.
+
+The planted fault `swapped_column` exchanges BL and BLB at the inputs of column 3's sense
+amplifier. With it the schematic reads 32 wrong bits at tt_27, ss_m55, ff_125 and sf_125, where
+the fault-free array reads none, and 88 at fs_m55. `signoff` refuses to count the fault caught while
+the pattern row also fails without it, so `sram8x8:faults:swapped_column` stays in `signoff/pending`
+until the fs_m55 case is closed.
+
+The split at sense enable has a second method in `make test`: the pattern at tt_27 with ngspice
+`meas` on the raw points against the post script on the linearized data, for column 0 on the
+first read after the first hold (run of 2026-12-23: 230.61 against 230.61 mV, held within 2 mV).
 
 ## Continuous integration
 
