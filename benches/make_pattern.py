@@ -163,7 +163,8 @@ def bench(delay=SENSE_DELAY):
              + [f"out{column}" for column in range(COLUMNS)] + [f"outb{column}" for column in range(COLUMNS)]
              + ["vdd", "0"])
     stop = schedule.time
-    first_after = len(schedule.reads) // 4
+    # every SAE pulse is a read, and the first read after the first hold follows one read of each row
+    first_after = ROWS
     lines = [
         "* 8x8 RHSP16T array write, strike and read pattern",
         STAMP,

@@ -79,8 +79,8 @@ First review
      - Pattern with 1 ns read cycles, one strike event a node type a hold, C extraction unless time
        allows RC.
      - ``.ci/run`` prints the time of every step, and the README's CI table gives the array's
-       sign-off time on 2 cores. The pattern takes 120 s to 130 s a corner on one core, and 307 s
-       at ss_m55 (run of 2026-12-23).
+       sign-off time on 2 cores. The pattern takes 95 s to 109 s a corner on one core, and 263 s
+       at ss_m55 (CI run of 2026-12-23 at commit 90c6f31).
    * - R8
      - A sense-amplifier search with 40 samples and bisection on every evaluation needs about
        7 CPU hours.
@@ -320,6 +320,6 @@ crossings study. Each finding is kept with the test or run that covers it.
        a case that misses in their own study, costed first. The CI table is re-costed from
        measured step times and keeps 10 minutes of margin.
      - The CI table in the README, with the step times of ``.ci/run`` on a clean clone pinned to 2
-       cores (run of 2026-12-23): 851 s in all, of which the bitcell's sign-off with its supply
-       rows took 386 s. The array's pattern on the schematic is measured in the README's CI table
-       as well.
+       cores (run of 2026-12-23 at commit 90c6f31): 1601 s in all, of which the bitcell's sign-off
+       with its supply rows took 326 s and the array's pattern on the schematic, with its planted
+       fault, 762 s.

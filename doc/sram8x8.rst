@@ -148,8 +148,8 @@ pattern corners on the schematic, from the runs named below it.
    * - fs_m55
      - 49.0
 
-The figures come from ``signoff run signoff/sram8x8.toml`` of 2026-12-23 on the schematic, pinned to
-2 cores, on the tree of the commit that added the array.
+The figures come from ``signoff run signoff/sram8x8.toml`` on the schematic, in the CI run of
+2026-12-23 at commit 90c6f31, pinned to 2 cores.
 
 The sense-enable delay is the largest of these plus 50 ps of margin for skew between SAE and the
 select lines across the array, rounded up to 120 ps. The least split at sense enable over all reads
@@ -189,27 +189,27 @@ The same run gave these results, and the time of each corner's run on one core:
      - 0
      - 256
      - 226.9
-     - 120
+     - 109
    * - ss_m55
      - 0
      - 256
      - 162.7
-     - 307
+     - 263
    * - ff_125
      - 0
      - 256
      - 281.7
-     - 128
+     - 95
    * - sf_125
      - 0
      - 256
      - 229.7
-     - 130
+     - 96
    * - fs_m55
      - 64
      - 256
      - -221.1
-     - 124
+     - 109
 
 The least split of a correctly read bit is 162.7 mV at ss_m55. At fs_m55 the least split is
 negative, because the 64 cells struck at Q or QB have flipped and read back inverted, as the next
@@ -219,13 +219,14 @@ Strikes soon after an access
 ----------------------------
 
 At fs_m55 every cell that is struck at Q or QB flips, while the strikes at S0 and S1 are held and
-every other corner reads all 256 bits correctly. The cell's strike row does not show this, because
-the strike bench starts the cell from its settled hold levels. After a write, S0 (for a stored 1)
-is left near the PMOS threshold, because only PMOS devices reach it, and it then sinks towards its
-hold level over microseconds. While S0 is high, the storage pull-up N3 is partly on, so a strike
-that drops Q lets QB rise and the cell follows it. A stronger precharge that holds the bit line
-within 0.1 V of VDD during the strikes, and a single strike in place of one on every cell, both
-still flip the struck cell, so the array's bit lines and the number of strikes are not the cause.
+every other corner reads all 256 bits correctly. The Q and QB strikes come 1.7 to 9.7 ns after the
+last read of the cell's row. The cell's strike row does not show this, because its bench starts the
+cell from its settled hold levels. A read or a write leaves S0 of a stored 1 near the PMOS
+threshold, because only PMOS devices reach it, and S0 then sinks to its hold level over
+microseconds (0.46 V just before the strike in a copy of the fs_m55 pattern deck, 0.24 V at the
+hold operating point). While S0 is high, the internal pull-up P6 holds S1 only weakly, so a strike that takes Q
+below ground also pulls S1 down, S0 rises through P2, and the cell follows. The same holds for QB
+and S1 of a stored 0.
 
 ``study/strike_after_write.py`` writes a lone cell from the opposite state and strikes it with
 100 fC after a given time, with ideal bit lines and word lines. The table lists the nodes that
@@ -257,9 +258,12 @@ flip.
      - holds
      - holds
 
-``study/strike_after_write.md`` gives the run and the node levels behind this table.
+A stronger precharge, a single strike in place of one on every cell, a longer storage pull-up stack
+and a narrower read pull-down stack all leave the window open. Wider internal pull-ups close it:
+with P2 and P6 at 0.30 um in place of 0.15 um, the fs_m55 pattern reads 0 wrong bits, at a cost of
+5 mV of WWTV and 8 % of hold power on the schematic. ``study/strike_after_write.md`` gives these
+runs.
 
-The pattern strikes every cell 10 to 17 ns after its last access, inside that window, so
-``pattern/schematic`` stays open in ``signoff/pending`` with 64 wrong bits at fs_m55. Closing it
-needs a cell sizing that holds a strike soon after an access, which the cell's search does not yet
-measure.
+The cell's sizing is the search's choice, and the search does not measure a strike soon after an
+access, so ``pattern/schematic`` stays open in ``signoff/pending`` with 64 wrong bits at fs_m55
+until the cell is sized with such a strike among its constraints.

@@ -24,12 +24,12 @@ class Read:
     values: list
     split_times: list
 
-    def wrong(self, column):
-        directed = self.splits[column] if self.expected[column] else -self.splits[column]
-        return self.values[column] != self.expected[column] or directed < LEAST_SPLIT
-
     def directed(self, column):
+        """Split towards the stored value, negative when the bit lines split the wrong way."""
         return self.splits[column] if self.expected[column] else -self.splits[column]
+
+    def wrong(self, column):
+        return self.values[column] != self.expected[column] or self.directed(column) < LEAST_SPLIT
 
 
 def unpack(columns):

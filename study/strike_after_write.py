@@ -44,19 +44,19 @@ def charges():
     return found
 
 
-def job(corners, corner, settle):
+def job(corners, corner, settle, netlist, out):
     """The composed deck and run folder of one corner and settle time."""
-    folder = OUT / corner / f"{settle}ns"
+    folder = out / corner / f"{settle}ns"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "bench.sp").write_text(deck(settle))
     params = {f"charge_{case}": value for case, value in charges().items()}
-    return ngspice.compose(folder / "bench.sp", [NETLIST], corners[corner], params=params), folder
+    return ngspice.compose(folder / "bench.sp", [netlist], corners[corner], params=params), folder
 
 
-def table(results):
+def table(results, corners):
     lines = ["| corner | " + " | ".join(f"{settle} ns" for settle in SETTLES) + " |",
              "|---|" + "---|" * len(SETTLES)]
-    for corner in CORNERS:
+    for corner in corners:
         cells = []
         for settle in SETTLES:
             flips = results[(corner, settle)]
@@ -69,23 +69,26 @@ def table(results):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="strike a lone cell at 100 fC some time after a write")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--netlist", type=Path, default=NETLIST, help="cell netlist, default the built one")
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
+    parser.add_argument("--out", type=Path, default=OUT, help="run folder")
     args = parser.parse_args(argv)
-    if not NETLIST.exists():
-        print(f"strike_after_write: {NETLIST} is missing, run make netlist first", file=sys.stderr)
+    if not args.netlist.exists():
+        print(f"strike_after_write: {args.netlist} is missing, run make netlist first", file=sys.stderr)
         return 2
     corners = ngspice.load_corners(LIMITS)
 
     # run every corner and settle time, one ngspice run a worker
-    cases = [(corner, settle) for corner in CORNERS for settle in SETTLES]
+    cases = [(corner, settle) for corner in args.corners for settle in SETTLES]
     print(f"strike_after_write: {len(cases)} runs on {args.jobs} workers", flush=True)
-    outputs = ngspice.run_many([job(corners, *case) for case in cases], args.jobs)
+    outputs = ngspice.run_many([job(corners, *case, args.netlist, args.out) for case in cases], args.jobs)
     results = {}
     for (corner, settle), figures in zip(cases, outputs):
         if isinstance(figures, ngspice.SpiceError):
             print(f"strike_after_write: {corner} at {settle} ns: {figures}", file=sys.stderr)
             return 1
         results[(corner, settle)] = seu.outcome(figures, charges(), corners[corner]["vdd"])
-    print(table(results))
+    print(table(results, args.corners))
     return 0
 
 

@@ -1,4 +1,4 @@
-"""Study scripts: the length sweep's pick and the crossings' reading of signoff output"""
+"""Study scripts"""
 
 import importlib.util
 import json
@@ -111,3 +111,33 @@ def test_crossing_monte_carlo_band_against_signoff_sigma(tmp_path, monkeypatch, 
     assert run.value == pytest.approx(208.8956)
     assert run.mean == pytest.approx((208.8956 + 259.6832) / 2, abs=1e-3)
     assert run.sigma == pytest.approx(8.46, abs=0.005)
+
+
+# Strike after a write
+
+def test_strike_after_write_moves_every_time_of_the_deck():
+    module = study("strike_after_write")
+    text = module.deck(20)
+    for line in (".param at=21.6n", "find pairs at=21.5n", "find pairs at=41.6n", "find delivered at=41.6n",
+                 "tran 1p 41.7n 0 10p"):
+        assert line in text
+    for old in module.TIMES:
+        assert old not in text
+
+
+def test_strike_after_write_refuses_a_deck_without_its_times(tmp_path, monkeypatch):
+    module = study("strike_after_write")
+    deck = tmp_path / "strike.sp"
+    deck.write_text(module.DECK.read_text().replace("at=21n", "at=22n"))
+    monkeypatch.setattr(module, "DECK", deck)
+    with pytest.raises(SystemExit, match="no longer holds 'at=21n'"):
+        module.deck(20)
+
+
+def test_strike_after_write_table_names_the_flipped_nodes():
+    module = study("strike_after_write")
+    holds = {case: False for case in ("q", "s0", "qb", "s1")}
+    results = {("fs_m55", settle): dict(holds, q=settle < 300, qb=settle < 100) for settle in module.SETTLES}
+    table = module.table(results, ["fs_m55"])
+    print(table)
+    assert "| fs_m55 | Q, QB flip | Q, QB flip | Q, QB flip | Q flip | holds | holds |" in table

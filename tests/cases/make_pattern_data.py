@@ -28,9 +28,8 @@ def level(time, wave):
 
 
 def expected(index):
-    """Word expected on read index (0 to 31) of row row."""
-    pattern = make_pattern.checkerboard if index < 16 else make_pattern.inverse
-    return pattern
+    """The pattern that read index (0 to 31) should find, 16 reads each."""
+    return make_pattern.checkerboard if index < 16 else make_pattern.inverse
 
 
 def waveforms(delay=DELAY, splits=None, flips=(), drop=None, stop=None):
@@ -72,10 +71,9 @@ def waveforms(delay=DELAY, splits=None, flips=(), drop=None, stop=None):
             out[column] = np.where(settled, VDD * read, out[column])
             outb[column] = np.where(settled, VDD * (1 - read), outb[column])
 
+    # waves() gives the selects, PCB, WE, the data and SAE, and the data file holds no PCB
     inputs = [level(time, wave) for wave in schedule.waves()]
-    rsel, wsel = inputs[:8], inputs[8:16]
-    pcb, we, data = inputs[16], inputs[17], inputs[18:26]
-    del pcb
+    rsel, wsel, we, data = inputs[:8], inputs[8:16], inputs[17], inputs[18:26]
     return ([time, np.full_like(time, VDD), level(time, sae_wave), we] + rsel + wsel + data
             + bl + blb + out + outb)
 

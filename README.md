@@ -532,33 +532,37 @@ The array is not drawn yet, so `signoff run signoff/sram8x8.toml` holds the patt
 schematic. The pattern writes a checkerboard and its inverse, reads every word before and 20 ns
 after 100 fC strikes on every cell, and counts a bit wrong when the latch reads it wrongly or its
 bit-line split at sense enable is below 50 mV. `python -m hoist.post pattern` takes the figures
-from the waveforms. Results of the sign-off run of 2026-12-23 on the schematic, pinned to 2 cores:
+from the waveforms. Results of the sign-off in the CI run of 2026-12-23 at commit 90c6f31, on the
+schematic, pinned to 2 cores:
 
 | corner | tt_27 | ss_m55 | ff_125 | sf_125 | fs_m55 |
 |---|---|---|---|---|---|
 | wrong bits of 256 | 0 | 0 | 0 | 0 | 64 |
 | RSEL to a 50 mV split (ps) | 49.3 | 63.2 | 41.8 | 51.3 | 49.0 |
 | least split at sense enable (mV) | 226.9 | 162.7 | 281.7 | 229.7 | -221.1 |
-| pattern run on one core (s) | 120 | 307 | 128 | 130 | 124 |
+| pattern run on one core (s) | 109 | 263 | 95 | 96 | 109 |
 
 Sense enable follows RSEL by 120 ps: the largest delay to a 50 mV split, 63.2 ps at ss_m55, plus
 50 ps of margin for skew, rounded up. The least split of a correctly read bit is 162.7 mV (ss_m55).
-`pattern_reads` holds at every corner. At fs_m55 every cell struck at Q or QB flips, because the
-strikes come 10 to 17 ns after the row's last access, while S0 and S1 are still far from their
-settled hold levels. A lone cell written and struck at 100 fC flips up to 100 ns after the write
-at fs_m55 and holds from 300 ns (`study/strike_after_write.md`). The cell's strike bench starts
-from the settled levels and does not see it, so the `pattern/schematic` row stays open in
-`signoff/pending` with 64 wrong bits until a cell sizing holds a strike soon after an access.
+`pattern_reads` holds at every corner. At fs_m55 every cell struck at Q or QB flips. Those strikes
+come 1.7 to 9.7 ns after the last read of the row, while S0 and S1 are still near the levels that the
+access leaves, far from the settled hold levels that the cell's strike bench starts from. A lone
+cell written and struck at 100 fC flips up to 100 ns after the write at fs_m55 and holds from
+300 ns, and internal pull-ups P2 and P6 at 0.30 um in place of 0.15 um let the array read all 256
+bits there (`study/strike_after_write.md`). The cell is sized by the search, which does not yet
+measure such a strike, so `pattern/schematic` stays open in `signoff/pending` with 64 wrong bits.
 
 The planted fault `swapped_column` exchanges BL and BLB at the inputs of column 3's sense
 amplifier. With it the schematic reads 32 wrong bits at tt_27, ss_m55, ff_125 and sf_125, where
-the fault-free array reads none, and 88 at fs_m55. `signoff` refuses to count the fault caught while
+the fault-free array reads none, and 88 at fs_m55 (sign-off run of 2026-12-23 on the tree of commit
+90c6f31). `signoff` refuses to count the fault caught while
 the pattern row also fails without it, so `sram8x8:faults:swapped_column` stays in `signoff/pending`
 until the fs_m55 case is closed.
 
 The split at sense enable has a second method in `make test`: the pattern at tt_27 with ngspice
 `meas` on the raw points against the post script on the linearized data, for column 0 on the
-first read after the first hold (run of 2026-12-23: 230.61 against 230.61 mV, held within 2 mV).
+first read after the first hold (`pytest -s tests/test_pattern.py -k meas`, run of 2026-12-23:
+230.61 against 230.61 mV, held within 2 mV).
 
 ## Continuous integration
 
@@ -566,19 +570,22 @@ first read after the first hold (run of 2026-12-23: 230.61 against 230.61 mV, he
 layout, runs the search's short form, and then `make test`, which runs the unit tests, `signoff
 run` on every configuration and prints `signoff/pending`. It fails when a step changes a tracked
 file. The step times below were measured on a clean clone with an empty HOME, the run pinned to
-2 cores with `taskset -c 0,1` (run of 2026-12-23 at commit 72c7e4e):
+2 cores with `taskset -c 0,1` (run of 2026-12-23 at commit 90c6f31):
 
 | step | time on 2 cores |
 |---|---|
 | tools | 0 s |
-| install | 29 s |
+| install | 25 s |
 | build | 1 s |
-| search short form | 146 s |
-| unit tests | 187 s |
-| rhsp16t sign-off (DRC, LVS, RC, 9 corners at 1.2 V, the supply rows at 1.08 V and 1.32 V, two 40-sample runs, 2 faults) | 386 s |
-| sense_amp sign-off (9 corners, 40 samples with bisection, 1 fault) | 102 s |
-| total | 851 s (14.2 min) |
+| search short form | 125 s |
+| unit tests, with one pattern run at tt_27 for the second method | 273 s |
+| rhsp16t sign-off (DRC, LVS, RC, 9 corners at 1.2 V, the supply rows at 1.08 V and 1.32 V, two 40-sample runs, 2 faults) | 326 s |
+| sense_amp sign-off (9 corners, 40 samples with bisection, 1 fault) | 89 s |
+| sram8x8 sign-off on the schematic (5 pattern corners, then the same 5 with the fault planted) | 762 s |
+| total | 1601 s (26.7 min) |
 
-The array's sign-off is not in CI yet, because the array is not built. Its five pattern corners are
-estimated at about 20 minutes on 2 cores, which would bring CI near 35 minutes, inside the 50
-minutes that keep 10 minutes of margin under the 60 minute limit.
+The array's five pattern corners took 372 s on 2 cores and the planted fault another 389 s. One
+pattern run takes 95 s to 109 s on one core, and 263 s at ss_m55, which sets the length of the
+three waves. The total stays inside the 50 minutes that keep 10 minutes of margin under the
+60 minute limit, so the pattern bench was not shortened. Drawing and extracting the array will add
+DRC, LVS and extraction to its step.

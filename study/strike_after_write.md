@@ -1,10 +1,10 @@
-# Strike soon after a write
+# Strike soon after an access
 
 The pattern test on the array schematic reads 64 wrong bits at fs_m55: every cell struck at Q or
 QB in the checkerboard hold flips, while every cell holds its S0 or S1 strike and every other
 pattern corner reads all 256 bits. The cell's own strike bench holds 1000 fC at every corner, but
-it starts the cell from its settled hold levels. In the array the strikes come 10 to 17 ns after
-the last write or read of the row.
+it starts the cell from its settled hold levels. In the array the Q and QB strikes come 1.7 to
+9.7 ns after the last read of the cell's row.
 
 `study/strike_after_write.py` runs `study/strike_after_write.sp`, which is the strike bench of
 `benches/seu.sp` with the hold bias replaced by a write. Each of its cells is written from the
@@ -15,7 +15,7 @@ strike.
 
     PYTHONPATH=. .venv/bin/python study/strike_after_write.py --jobs 5
 
-Run of 2026-12-23 on the schematic netlist at commit 483aac1 with the cell sizing of
+Run of 2026-12-23 on the schematic netlist at commit 483aac1, with the cell sizing of
 `sizing/rhsp16t.toml`, time from the end of the write to the strike:
 
 | corner | 10 ns | 20 ns | 50 ns | 100 ns | 300 ns | 1000 ns |
@@ -29,20 +29,47 @@ Run of 2026-12-23 on the schematic netlist at commit 483aac1 with the cell sizin
 At fs_m55 the write leaves S0 of a stored 1 near the PMOS threshold, because only PMOS devices reach
 S0, and S0 then sinks towards its hold level by leakage. In a run of the same lone cell, S0 was at
 0.46 V 20 ns after the write, 0.42 V at 100 ns, 0.39 V at 300 ns and 0.36 V at 1 us, against
-0.24 V at the hold operating point that the strike bench starts from. While S0 is high, the storage
-pull-up N3 (gate S0) is partly on, so a strike that drops Q lets QB rise through P4 and N3, and the
-cell follows. The same holds for QB and S1 of a stored 0.
+0.24 V at the hold operating point that the strike bench starts from. A read leaves S0 at the same
+kind of level: in a copy of the fs_m55 pattern deck (with sense enable at 150 ps, run to 21 ns),
+S0 of cell r0c0 was at 0.46 V just before its strike, 8.7 ns after its read. The same holds for QB and S1 of a stored 0.
 
-Two changes to the array were tried on copies of the fs_m55 pattern deck, run to 21 ns and not kept
-in the repository:
+In that run, a strike that took Q of r0c0 to -0.9 V pulled S1 from 1.2 V to 0.45 V within 50 ps,
+S0 rose to 0.95 V, and QB followed, so the cell flipped. While S0 is high, the internal
+pull-up P6 (gate S0) holds S1 only weakly.
 
-| change | bit line low point during the strike | struck cell r0c0 |
+## Changes tried
+
+The changes below were run on copies of the fs_m55 pattern deck and of the cell netlist, outside the
+repository's scripts. The lone-cell rows use the study script with `--netlist` on a copy of
+`build/netlist/rhsp16t.spice` edited with sed (for example
+`sed 's/^\(XP[26] .*\)w=0.15u/\1w=0.3u/'`), and the array rows use the same edit on the
+`cells.spice` of the fs_m55 sign-off run.
+
+| change | lone cell at fs_m55, 10 to 1000 ns | array pattern at fs_m55 |
 |---|---|---|
-| none (precharge PMOS 1 um) | -0.56 V | flips |
-| precharge PMOS 16 um | 1.10 V | flips |
-| only r0c0 struck, precharge 1 um | not recorded | flips |
-| only r0c0 struck, precharge 16 um | not recorded | flips |
+| none | Q, QB flip up to 100 ns | 64 wrong bits |
+| precharge PMOS 16 um in place of 1 um | | struck cell r0c0 flips, bit line held above 1.10 V (run to 21 ns) |
+| only r0c0 struck | | r0c0 flips (run to 21 ns) |
+| storage pull-up stack (N3, N5, P4, P5) at L 0.40 or 0.50 um | Q, QB flip at 20 and 100 ns | |
+| N3 and N5 alone at L 0.50 um | Q, QB flip at 20 and 100 ns | |
+| read pull-down stack P3 and P7 at W 0.20 or 0.30 um | Q, QB flip at 20 and 100 ns | |
+| internal pull-ups P2 and P6 at W 0.20 um | Q, QB flip up to 100 ns | |
+| P2 and P6 at W 0.25 um | Q, QB flip at 10 and 20 ns | |
+| P2 and P6 at W 0.30 um | Q, QB flip at 10 ns, and every other corner holds | 0 wrong bits |
+| P2 and P6 at W 0.45 um | holds | 0 wrong bits |
 
-Neither the bit line nor the number of strikes is therefore the cause. Closing the case needs a
-cell sizing that holds a strike soon after an access, so a strike bench that starts from the write,
-as this one does, belongs in the cell's search. The pattern row stays open until then.
+Neither the bit line nor the number of strikes is the cause, and only the internal pull-ups close
+the window. Their cost, measured with the same benches on the schematic netlist:
+
+| figure | P2, P6 at 0.15 um (searched) | 0.30 um | 0.45 um |
+|---|---|---|---|
+| WWTV at ss_m55, 1.2 V (mV) | 555.5 | 550.5 | 545.8 |
+| WWTV at ss_m55, 1.08 V (mV) | 446.9 | 442.7 | 438.4 |
+| RSNM at sf_125, 1.08 V (mV) | 225.0 | 225.0 | 225.0 |
+| hold power at tt_27 (nW) | 0.176 | 0.190 | 0.200 |
+| hold power at ff_125 (nW) | 27.9 | 30.4 | 32.5 |
+| WAT at tt_27 (ps) | 31.9 | 32.2 | 32.5 |
+
+The cell's sizing is the search's choice, and the search does not measure a strike soon after an
+access. The pattern row stays open until the cell is sized with such a strike bench among its
+constraints. The figures above say that a wider internal pull-up would meet it at a small cost.
