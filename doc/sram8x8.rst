@@ -170,9 +170,11 @@ selected row. A bit is wrong when the latch reads it wrongly, leaves its outputs
 0.9 VDD, or when its split at sense enable is below 50 mV. The post script also writes
 ``pattern_reads.txt`` in the run folder, with one line for each read.
 
-The split of column 0 on the first read after the first hold is also measured by ngspice ``meas``
-on the raw simulation points (``split_check``). A unit test runs the bench at tt_27 and holds the
-two within 2 mV.
+The split of column 0 on the first read after the first hold, and the time from RSEL to its first
+50 mV, are also measured by ngspice ``meas`` on the raw simulation points (``split_check`` and
+``split_delay_check``). A unit test runs the bench at tt_27 and holds them to the post script's
+figures within 2 mV and 2 ps. The post script refuses a run whose bit lines are already split by
+50 mV when a row is selected.
 
 The same run gave these results, and the time of each corner's run on one core:
 

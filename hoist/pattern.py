@@ -101,6 +101,14 @@ def reads(data):
         select = selects[0]
         first = int(np.searchsorted(time, select))
 
+        # refuse bit lines that are split before the row is selected, as a failed precharge leaves them
+        early = [abs(float(np.interp(select, time, data["bl"][column] - data["blb"][column])))
+                 for column in range(COLUMNS)]
+        if max(early) >= LEAST_SPLIT:
+            column = early.index(max(early))
+            raise MeasureError(f"column {column} is already split by {1e3 * max(early):.1f} mV when row {row} "
+                               f"is selected at {1e9 * select:.3f} ns")
+
         splits, values, split_times = [], [], []
         for column in range(COLUMNS):
             split = data["bl"][column] - data["blb"][column]
@@ -127,9 +135,8 @@ def reads(data):
     return found
 
 
-def figures(columns):
-    """bit_errors, bits_read, least_split_mv and the delays of the pattern bench."""
-    found = reads(unpack(columns))
+def summary(found):
+    """bit_errors, bits_read, least_split_mv and the delays of a list of reads."""
     wrong = sum(read.wrong(column) for read in found for column in range(COLUMNS))
     least = min(read.directed(column) for read in found for column in range(COLUMNS))
     for read in found:
@@ -143,10 +150,14 @@ def figures(columns):
             "least_split_mv": 1e3 * least, "split_delay_ps": 1e12 * delay, "sense_delay_ps": 1e12 * sense}
 
 
-def report(columns):
+def figures(columns):
+    return summary(reads(unpack(columns)))
+
+
+def report(found):
     """One line a read, for the run folder."""
     lines = ["select_ns row expected read split_mv"]
-    for read in reads(unpack(columns)):
+    for read in found:
         expected = "".join(str(bit) for bit in read.expected)
         values = "".join("x" if value is None else str(value) for value in read.values)
         splits = " ".join(f"{1e3 * split:.1f}" for split in read.splits)

@@ -49,8 +49,9 @@ def offset_steps(folder):
 
 def pattern(folder):
     columns = measures.load_table(Path(folder) / "pattern.dat", array.VECTORS, least_rows=100)
-    (Path(folder) / "pattern_reads.txt").write_text(array.report(columns))
-    return array.figures(columns)
+    found = array.reads(array.unpack(columns))
+    (Path(folder) / "pattern_reads.txt").write_text(array.report(found))
+    return array.summary(found)
 
 
 BENCHES = {"rsnm": rsnm, "wwtv": wwtv, "rat": rat, "wat": wat, "resolve": resolve, "offset_steps": offset_steps,

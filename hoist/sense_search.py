@@ -7,7 +7,6 @@ import os
 import re
 import shutil
 import time
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -469,13 +468,7 @@ def read_ranked(path, groups, rank=None):
     With no rank, the point that [confirmed] names once signoff has confirmed one, else the choice.
     """
     path = Path(path)
-    try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise SearchError(f"{path}: no sizing file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SearchError(f"{path}: {error}") from None
+    data = search.read_toml(path, "sizing file")
     if data.get("cell") != CELL:
         raise SearchError(f"{path}: sizing of cell {data.get('cell')!r}, not {CELL}")
     if data.get("groups") != list(groups):

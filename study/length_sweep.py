@@ -5,14 +5,13 @@ import json
 import os
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hoist import benches, netlist, ngspice, schematic  # noqa: E402
+from hoist import benches, netlist, ngspice, schematic, search  # noqa: E402
 
 CELL = "rhsp16t"
 PORTS = ("BL", "BLB", "WL", "WWL", "VDD", "VSS")
@@ -36,12 +35,9 @@ CASES = [
 def best_front_point(sizing):
     """The verified point of a sizing file's front with the highest RSNM."""
     try:
-        with open(sizing, "rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise SystemExit(f"{sizing}: no sizing file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SystemExit(f"{sizing}: {error}") from None
+        data = search.read_toml(sizing, "sizing file")
+    except search.SearchError as error:
+        raise SystemExit(str(error)) from None
     verified = [point for point in data["front"] if point.get("verified") == "passed"]
     if not verified:
         raise SystemExit(f"{sizing}: no verified point on the front")

@@ -7,7 +7,7 @@ from pathlib import Path
 from hoist import ngspice, seu
 
 ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "study" / "strike_after_write.sp"
+BENCH = ROOT / "benches" / "seu.sp"
 NETLIST = ROOT / "build" / "netlist" / "rhsp16t.spice"
 LIMITS = ROOT / "signoff" / "sram8x8.limits.toml"
 OUT = ROOT / "build" / "study" / "strike_after_write"
@@ -19,22 +19,60 @@ WRITE_END_NS = 1.6
 CHARGE_FC = 100.0
 RECOVERY_NS = 20.0
 
-# the deck as written strikes at 1 ns, looks 0.1 ns before and 20 ns after
+STORED_ONE = ("xq", "xs0", "xpone")
+STORED_ZERO = ("xqb", "xs1", "xpzero")
+SEED_ONE = "v({cell}.q)={{0.8*vdd}} v({cell}.qb)=0 v({cell}.s1)={{vdd}} v({cell}.s0)={{0.2*vdd}}"
+SEED_ZERO = "v({cell}.q)=0 v({cell}.qb)={{0.8*vdd}} v({cell}.s1)={{0.2*vdd}} v({cell}.s0)={{vdd}}"
+
+
+def edits():
+    """Edits that turn the strike bench into a write, a wait and a strike."""
+    found = {
+        "* RHSP16T single-event strike": "* RHSP16T strike after a write",
+        "* The charge of each strike (charge_<case>, fC) is set by hoist.seu for every run.":
+            "* Each cell is written from the opposite state at 1 ns and struck later. The charge of each\n"
+            "* strike (charge_<case>, fC) is set by study/strike_after_write.py.",
+        "* start from the hold operating point, seeded near the weak levels":
+            "* start in the opposite state, seeded near its weak levels",
+        "* hold bias\nvdd vdd 0 {vdd}\nvbl bl 0 {vdd}\nvblb blb 0 {vdd}\nvwl wl 0 {vdd}\nvwwl wwl 0 0\n":
+            "* write 1 on one pair of bit lines and 0 on the other, then hold\n"
+            "vdd vdd 0 {vdd}\n"
+            "vblone blone 0 {vdd}\n"
+            "vblbone blbone 0 pwl(0 {vdd} 1n {vdd} 1.02n 0 1.6n 0 1.62n {vdd})\n"
+            "vblzero blzero 0 pwl(0 {vdd} 1n {vdd} 1.02n 0 1.6n 0 1.62n {vdd})\n"
+            "vblbzero blbzero 0 {vdd}\n"
+            "vwl wl 0 pwl(0 {vdd} 1.05n {vdd} 1.07n 0 1.5n 0 1.52n {vdd})\n"
+            "vwwl wwl 0 pwl(0 0 1.05n 0 1.07n {vdd} 1.5n {vdd} 1.52n 0)\n",
+    }
+
+    # bit lines of each stored value, and seeds in the opposite state so that the write flips every cell
+    for cells, lines, seed, opposite in ((STORED_ONE, "blone blbone", SEED_ONE, SEED_ZERO),
+                                         (STORED_ZERO, "blzero blbzero", SEED_ZERO, SEED_ONE)):
+        for cell in cells:
+            found[f"{cell} bl blb wl wwl vdd 0 rhsp16t"] = f"{cell} {lines} wl wwl vdd 0 rhsp16t"
+            found[".nodeset " + seed.format(cell=cell)] = ".nodeset " + opposite.format(cell=cell)
+    return found
+
+
+# the bench as written strikes at 1 ns, looks 0.1 ns before and 20 ns after
 TIMES = {".param at=1n": ".param at={strike:g}n", "at=0.9n": "at={before:g}n", "at=21n": "at={after:g}n",
          "tran 1p 21n 0 10p": "tran 1p {stop:g}n 0 10p"}
 
 
 def deck(settle):
-    """The study deck with its strike settle ns after the write."""
-    text = DECK.read_text()
+    """The strike bench with a write before the strike, which comes settle ns after the write."""
+    text = BENCH.read_text()
     strike = WRITE_END_NS + settle
+
     # run a little past the last measure, which fails on the very last point
     times = {"strike": strike, "before": strike - 0.1, "after": strike + RECOVERY_NS,
              "stop": strike + RECOVERY_NS + 0.1}
-    for old, new in TIMES.items():
+    changes = dict(edits())
+    changes.update({old: new.format(**times) for old, new in TIMES.items()})
+    for old, new in changes.items():
         if old not in text:
-            raise SystemExit(f"strike_after_write: {DECK} no longer holds {old!r}")
-        text = text.replace(old, new.format(**times))
+            raise SystemExit(f"strike_after_write: {BENCH} no longer holds {old.splitlines()[0]!r}")
+        text = text.replace(old, new)
     return text
 
 

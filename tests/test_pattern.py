@@ -1,5 +1,6 @@
 """Array pattern measure and bench"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -77,6 +78,31 @@ def test_read_that_never_splits_by_50_mv_fails():
     # 10 mV at sense enable grows to under 50 mV by the end of sensing
     with pytest.raises(measures.MeasureError, match="column 4 never splits by 50 mV on the read of row 1"):
         figures(splits={(17, 4): 0.010})
+
+
+@pytest.mark.parametrize("share, errors", [(0.899, 1), (0.901, 0)])
+def test_latch_output_just_under_0_9_vdd_is_wrong(share, errors):
+    assert figures(highs={(6, 4): share})["bit_errors"] == errors
+
+
+@pytest.mark.parametrize("share, errors", [(0.099, 0), (0.101, 1)])
+def test_latch_output_just_over_0_1_vdd_is_wrong(share, errors):
+    # a read of 0 leaves OUT low, here lifted to the share of VDD by a latch that never pulled it down
+    columns = data.waveforms()
+    out = columns[1 + 3 + 5 * 8 + 1]
+    sense = make_pattern.plan(data.DELAY).reads[0][0] + data.DELAY
+    window = (columns[0] > 1e-9 * sense) & (columns[0] < 1e-9 * (sense + 0.9)) & (out < data.VDD / 2)
+    columns[1 + 3 + 5 * 8 + 1] = np.where(window, data.VDD * share, out)
+    assert pattern.figures(columns)["bit_errors"] == errors
+
+
+def test_bit_lines_split_before_select_fail():
+    with pytest.raises(measures.MeasureError, match="column 0 is already split by 60.0 mV when row 3"):
+        figures(early={3: 0.060})
+
+
+def test_bit_lines_split_just_under_50_mv_before_select_pass():
+    assert figures(early={3: 0.049})["bit_errors"] == 0
 
 
 # missing and garbled data
@@ -172,17 +198,26 @@ def test_committed_deck_matches_its_generator():
 
 # second method
 
-def test_split_against_meas_on_the_same_run(tmp_path):
+def test_split_and_delay_against_meas_on_the_same_run(tmp_path):
     netlist = ROOT / "build" / "netlist" / "sram8x8.spice"
     assert netlist.exists(), "run make netlist first"
     corner = ngspice.load_corners(ROOT / "signoff" / "sram8x8.limits.toml")["tt_27"]
     print("running the pattern at tt_27, about 2 minutes")
     figures = benches.evaluate("pattern", [netlist], corner, tmp_path)
 
+    # meas prints its trig and targ times on the same line as the delay
+    log = (tmp_path / "run.log").read_text()
+    match = re.search(r"^split_delay_check\s*=\s*(\S+)", log, re.M)
+    assert match, "no split_delay_check in the log"
+    meas_delay = float(match.group(1))
+
     # meas reads column 0 on the ninth read from the raw points, the post script from the linearized data
     found = pattern.reads(pattern.unpack(measures.load_table(tmp_path / "pattern.dat", pattern.VECTORS)))
-    split = found[8].splits[0]
+    read = found[8]
+    split, delay = read.splits[0], read.split_times[0] - read.select
     print(f"split by post script {1e3 * split:.2f} mV, by meas {1e3 * figures['split_check']:.2f} mV")
-    assert found[8].row == 0
+    print(f"select to 50 mV by post script {1e12 * delay:.2f} ps, by meas {1e12 * meas_delay:.2f} ps")
+    assert read.row == 0
     assert split == pytest.approx(figures["split_check"], abs=2e-3)
+    assert delay == pytest.approx(meas_delay, abs=2e-12)
     assert figures["bit_errors"] == 0

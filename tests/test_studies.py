@@ -127,11 +127,20 @@ def test_strike_after_write_moves_every_time_of_the_deck():
 
 def test_strike_after_write_refuses_a_deck_without_its_times(tmp_path, monkeypatch):
     module = study("strike_after_write")
-    deck = tmp_path / "strike.sp"
-    deck.write_text(module.DECK.read_text().replace("at=21n", "at=22n"))
-    monkeypatch.setattr(module, "DECK", deck)
+    bench = tmp_path / "seu.sp"
+    bench.write_text(module.BENCH.read_text().replace("at=21n", "at=22n"))
+    monkeypatch.setattr(module, "BENCH", bench)
     with pytest.raises(SystemExit, match="no longer holds 'at=21n'"):
         module.deck(20)
+
+
+def test_strike_after_write_writes_each_cell_from_the_opposite_state():
+    text = study("strike_after_write").deck(20)
+    assert "xq blone blbone wl wwl vdd 0 rhsp16t" in text
+    assert "xqb blzero blbzero wl wwl vdd 0 rhsp16t" in text
+    assert ".nodeset v(xq.q)=0 v(xq.qb)={0.8*vdd}" in text
+    assert ".nodeset v(xqb.q)={0.8*vdd} v(xqb.qb)=0" in text
+    assert "vbl bl 0" not in text
 
 
 def test_strike_after_write_table_names_the_flipped_nodes():

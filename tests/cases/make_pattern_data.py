@@ -32,14 +32,16 @@ def expected(index):
     return make_pattern.checkerboard if index < 16 else make_pattern.inverse
 
 
-def waveforms(delay=DELAY, splits=None, flips=(), drop=None, stop=None):
+def waveforms(delay=DELAY, splits=None, flips=(), drop=None, stop=None, highs=None, early=None):
     """Columns of pattern.dat for a working array.
 
     splits maps (read, column) to the split at sense enable (V), flips holds (read, column)
     pairs that the latch reads wrongly, drop is a read whose sense enable never comes, and
-    stop cuts the data at that time (s).
+    stop cuts the data at that time (s). highs maps (read, column) to the level of the latch
+    output that ends high, as a share of VDD, and early maps a read to a split (V) that its
+    column 0 already has when the row is selected.
     """
-    splits = splits or {}
+    splits, highs, early = splits or {}, highs or {}, early or {}
     schedule = make_pattern.plan(delay)
     time = np.arange(0.0, 1e-9 * schedule.time + STEP / 2, STEP)
     if stop is not None:
@@ -64,12 +66,16 @@ def waveforms(delay=DELAY, splits=None, flips=(), drop=None, stop=None):
             falling = VDD - rate * (time - start)
             line = blb if bit else bl
             line[column] = np.where(window, falling, line[column])
+            if column == 0 and index in early:
+                ahead = (time >= start - 0.05e-9) & (time < start)
+                line[column] = np.where(ahead, VDD - early[index], line[column])
 
             # latch outputs while sense enable is high
             read = 1 - bit if (index, column) in flips else bit
             settled = (time >= sense + SETTLE) & (time <= end + 1e-9 * make_pattern.EDGE) & (index != drop)
-            out[column] = np.where(settled, VDD * read, out[column])
-            outb[column] = np.where(settled, VDD * (1 - read), outb[column])
+            high = VDD * highs.get((index, column), 1.0)
+            out[column] = np.where(settled, high * read, out[column])
+            outb[column] = np.where(settled, high * (1 - read), outb[column])
 
     # waves() gives the selects, PCB, WE, the data and SAE, and the data file holds no PCB
     inputs = [level(time, wave) for wave in schedule.waves()]

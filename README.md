@@ -559,10 +559,11 @@ the fault-free array reads none, and 88 at fs_m55 (sign-off run of 2026-12-23 on
 the pattern row also fails without it, so `sram8x8:faults:swapped_column` stays in `signoff/pending`
 until the fs_m55 case is closed.
 
-The split at sense enable has a second method in `make test`: the pattern at tt_27 with ngspice
-`meas` on the raw points against the post script on the linearized data, for column 0 on the
-first read after the first hold (`pytest -s tests/test_pattern.py -k meas`, run of 2026-12-23:
-230.61 against 230.61 mV, held within 2 mV).
+The split at sense enable and the delay from RSEL to a 50 mV split have a second method in `make
+test`: the pattern at tt_27 with ngspice `meas` on the raw points against the post script on the
+linearized data, for column 0 on the first read after the first hold (`pytest -s
+tests/test_pattern.py -k meas`, run of 2026-12-23: 230.61 against 230.61 mV, held within 2 mV, and
+48.50 against 48.50 ps, held within 2 ps).
 
 ## Continuous integration
 

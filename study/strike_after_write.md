@@ -6,8 +6,8 @@ pattern corner reads all 256 bits. The cell's own strike bench holds 1000 fC at 
 it starts the cell from its settled hold levels. In the array the Q and QB strikes come 1.7 to
 9.7 ns after the last read of the cell's row.
 
-`study/strike_after_write.py` runs `study/strike_after_write.sp`, which is the strike bench of
-`benches/seu.sp` with the hold bias replaced by a write. Each of its cells is written from the
+`study/strike_after_write.py` runs the strike bench of `benches/seu.sp` with its hold bias replaced
+by a write, editing a copy of the bench for every run. Each of its cells is written from the
 opposite state at 1 ns, with ideal bit lines and word lines, and struck with 100 fC at Q, S0, QB
 or S1 a given time after the write has ended. The upset rule and the delivered-charge check are
 those of `hoist.seu`: a cell flips when either storage pair has the wrong sign 20 ns after the
@@ -15,8 +15,10 @@ strike.
 
     PYTHONPATH=. .venv/bin/python study/strike_after_write.py --jobs 5
 
-Run of 2026-12-23 on the schematic netlist at commit 483aac1, with the cell sizing of
-`sizing/rhsp16t.toml`, time from the end of the write to the strike:
+Runs of 2026-12-23 on the schematic netlist, with the cell sizing of `sizing/rhsp16t.toml`, time
+from the end of the write to the strike. The first run used a copy of the bench kept beside the
+script (commit 90c6f31), and a second run with the bench edited at run time, as now, gave the
+same table:
 
 | corner | 10 ns | 20 ns | 50 ns | 100 ns | 300 ns | 1000 ns |
 |---|---|---|---|---|---|---|
