@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from hoist import measures, pattern as array, sense
+from hoist import measures, pattern as array, sense, seu_access as access
 
 
 def rsnm(folder):
@@ -54,8 +54,12 @@ def pattern(folder):
     return array.summary(found)
 
 
+def seu_access(folder):
+    return access.measure(folder)
+
+
 BENCHES = {"rsnm": rsnm, "wwtv": wwtv, "rat": rat, "wat": wat, "resolve": resolve, "offset_steps": offset_steps,
-           "pattern": pattern}
+           "pattern": pattern, "seu_access": seu_access}
 
 
 def main(argv):
