@@ -2,6 +2,6 @@
 
 import sys
 
-from hoist import search
+from hoist import cli
 
-sys.exit(search.main())
+sys.exit(cli.main())

@@ -41,6 +41,9 @@ FAILURE = 10.0
 # Objectives, each turned into a least value for pymoo
 OBJECTIVES = (("rsnm_mv", -1.0), ("wwtv_mv", -1.0), ("hold_power_nw", 1.0), ("area_um2", 1.0))
 
+# charge of the after-access strikes, 10 % beyond the row's 100 fC
+ACCESS_FC = 110.0
+
 HOLD_CORNER = "tt_27"
 HOT_CORNER = "ff_125"
 MC_CORNER = "tt_27"
@@ -86,9 +89,8 @@ class Judgement(Judged):
 
 def worst(entries, bench, figure, pick):
     """The worst value of one figure over a bench's corners and supplies, and where it was."""
-    values = [(entry["figures"][figure], corner_label(corner, supply))
-              for (_, name, corner, supply, _), entry in entries.items()
-              if name == bench and entry["figures"] is not None]
+    values = [(entry["figures"][figure], corner_label(key.corner, key.supply))
+              for key, entry in entries.items() if key.bench == bench and entry["figures"] is not None]
     if not values:
         raise SearchError(f"no {bench} figures to judge")
     return pick(values, key=lambda item: item[0])
@@ -98,17 +100,24 @@ def where_of(bench, corner, supply, seed):
     return f"{bench} at {corner_label(corner, supply)}" + (f" seed {seed}" if seed is not None else "")
 
 
+def upsets_of(key, entry):
+    """The failure that a strike entry's flips make, or None."""
+    where = where_of(key.bench, key.corner, key.supply, key.seed)
+    if key.bench == "strike":
+        flipped = [case for case in seu.SINGLES if entry["figures"].get(f"flipped_{case}")]
+        if flipped:
+            return f"{where}: {', '.join(flipped)} flips at {seu.FIRST_FC:g} fC"
+    if key.bench == "seu_access":
+        upsets = entry["figures"].get("upsets")
+        if upsets is None:
+            return f"{where}: no count of upsets"
+        if upsets > 0:
+            return f"{where}: {upsets:g} of {entry['figures'].get('cases', 0):g} cases upset at {ACCESS_FC:g} fC"
+    return None
+
+
 def failures_of(entries):
-    found = []
-    for (_, bench, corner, supply, seed), entry in entries.items():
-        if entry["error"] is not None:
-            found.append(f"{where_of(bench, corner, supply, seed)}: {entry['error']}")
-        elif bench == "strike":
-            flipped = [case for case in seu.SINGLES if entry["figures"].get(f"flipped_{case}")]
-            if flipped:
-                found.append(f"{where_of(bench, corner, supply, seed)}: {', '.join(flipped)} flips at "
-                             f"{seu.FIRST_FC:g} fC")
-    return found
+    return [failure for key, entry in entries.items() if (failure := failure_of(key, entry))]
 
 
 def screen(drawing, entries):
@@ -148,18 +157,36 @@ def monte_carlo(entries, supply):
     return float(np.mean(samples)), float(np.std(samples, ddof=1))
 
 
+def strike_figures(entries, figures, corners):
+    """The least critical charge over every node and corner, and the most after-access upsets of a corner."""
+    charges = [(entry["figures"][f"qcrit_{case}_fc"], corner_label(key.corner, key.supply))
+               for key, entry in entries.items() if key.bench == "seu" for case in seu.SINGLES]
+    if not charges:
+        raise SearchError("no critical charges to judge")
+    figures["qcrit_fc"], corners["qcrit_fc"] = min(charges, key=lambda item: item[0])
+    figures["access_upsets"], corners["access_upsets"] = worst(entries, "seu_access", "upsets", max)
+
+
+def failure_of(key, entry):
+    """The failure of a run that gave no figures, or whose strikes upset the cell, or None."""
+    if entry["error"] is not None:
+        return f"{where_of(key.bench, key.corner, key.supply, key.seed)}: {entry['error']}"
+    return upsets_of(key, entry)
+
+
 def verify(drawing, entries):
     """Judge a screened point from its verification entries at every corner, supply and sample."""
     figures, corners, failures, adds = {}, {}, [], []
     figures.update(area_um2=drawing["figures"]["area_um2"], spacing_um=drawing["figures"]["spacing_um"])
 
-    # a run that fails adds its bench's corner and supply, except the hot hold run, which no row screens
-    for (_, bench, corner, supply, seed), entry in entries.items():
-        if entry["error"] is not None:
-            failures.append(f"{where_of(bench, corner, supply, seed)}: {entry['error']}")
-            if not (bench == "hold" and corner == HOT_CORNER):
-                screened = "strike" if bench == "seu" else "rsnm" if bench == "rsnm_mc" else bench
-                adds.append((screened, corner_label(corner, supply)))
+    # a run that fails or upsets adds its bench's corner and supply, except the hot hold run, which no row screens
+    for key, entry in entries.items():
+        failure = failure_of(key, entry)
+        if failure:
+            failures.append(failure)
+            if not (key.bench == "hold" and key.corner == HOT_CORNER):
+                screened = "strike" if key.bench == "seu" else "rsnm" if key.bench == "rsnm_mc" else key.bench
+                adds.append((screened, corner_label(key.corner, key.supply)))
     if failures:
         return Verdict(False, figures, corners, failures, sorted(set(adds)))
 
@@ -174,11 +201,7 @@ def verify(drawing, entries):
     figures["wwtv_supply_mv"], corners["wwtv_supply_mv"] = worst(ends, "wwtv", "wwtv_mv", min)
     figures["hold_power_nw"], corners["hold_power_nw"] = worst(hold, "hold", "hold_power_nw", max)
     figures["hold_power_hot_nw"], corners["hold_power_hot_nw"] = worst(hot, "hold", "hold_power_nw", max)
-    charges = [(entry["figures"][f"qcrit_{case}_fc"], corner_label(corner, supply))
-               for (_, bench, corner, supply, _), entry in entries.items() if bench == "seu" for case in seu.SINGLES]
-    if not charges:
-        raise SearchError("no critical charges to judge")
-    figures["qcrit_fc"], corners["qcrit_fc"] = min(charges, key=lambda item: item[0])
+    strike_figures(entries, figures, corners)
 
     # mean minus 3 sigma over the samples, at the corner's supply and at the low end
     for name, supply in (("rsnm_mc", None), ("rsnm_mc_supply", LOW_SUPPLY)):
@@ -195,10 +218,33 @@ def verify(drawing, entries):
     return Verdict(not failures, figures, corners, failures, sorted(set(adds)))
 
 
+def reverify(figures, entries):
+    """Judge a verified point again with its strike entries from the extracted netlist.
+
+    The critical charge of those entries replaces the recorded one, and the after-access upsets are added.
+    """
+    figures, corners = dict(figures), {}
+    failures = [failure for key, entry in entries.items() if (failure := failure_of(key, entry))]
+    if failures:
+        figures.pop("access_upsets", None)
+        return Verdict(False, figures, corners, failures, [])
+
+    strike_figures(entries, figures, corners)
+    for name in GUARDS:
+        if name not in figures:
+            raise SearchError(f"the recorded figures of the point have no {name}")
+        if miss(name, figures[name]) > 0:
+            failures.append(f"{name} {figures[name]:.4g} at {corners.get(name, 'the recorded corner')}, "
+                            f"{GUARDS[name][0]} {GUARDS[name][1]:g}")
+    return Verdict(not failures, figures, corners, failures, [])
+
+
 def complete(point):
     """A verified point whose every run gave figures, and which meets the locked pass or fail rows."""
     verdict = point.verdict
     if verdict is None or not all(name in verdict.figures for name in list(BOUNDS) + list(FILTERS)):
+        return False
+    if verdict.figures.get("access_upsets", 1) != 0:
         return False
     return all(gap(verdict.figures[name], *bound) <= 0 for name, bound in FILTERS.items())
 

@@ -4,11 +4,13 @@ import json
 import math
 import os
 import queue
+import re
 import shutil
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
+from typing import NamedTuple
 
 from hoist import measures, ngspice
 
@@ -21,11 +23,26 @@ class RecordError(SearchError):
     """A record that cannot be read or does not belong to this search."""
 
 
-def entry_key(values, bench, corner, seed=None, supply=None):
-    """The key of one run: every searched value, the bench, the corner, the supply (None at the corner's own)
-    and the sample seed."""
-    return (tuple(round(value, 3) for value in values), bench, corner,
-            None if supply is None else round(float(supply), 3), seed)
+# netlist kind and the first 16 hex digits of its SHA-256, or a failed extraction
+NETLIST = re.compile(r"^(schematic|extracted):([0-9a-f]{16}|failed)$")
+
+
+class Key(NamedTuple):
+    """One run: every searched value, the bench, the corner, the supply (None at the corner's own), the sample
+    seed, and the netlist simulated as kind:digest (None where the search keeps one netlist a point)."""
+    values: tuple
+    bench: str
+    corner: str
+    supply: float | None
+    seed: int | None
+    netlist: str | None = None
+
+
+def entry_key(values, bench, corner, seed=None, supply=None, netlist=None):
+    if netlist is not None and not NETLIST.match(netlist):
+        raise SearchError(f"netlist {netlist!r} is not kind:digest")
+    return Key(tuple(round(value, 3) for value in values), bench, corner,
+               None if supply is None else round(float(supply), 3), seed, netlist)
 
 
 def corner_label(corner, supply=None):
@@ -136,6 +153,9 @@ class Record:
         if supply is not None and (not isinstance(supply, (int, float)) or isinstance(supply, bool)
                                    or not 0.5 <= supply <= 2.0):
             raise RecordError(f"{where}: supply {supply!r} is not a voltage from 0.5 to 2.0 V")
+        netlist = item.get("netlist")
+        if netlist is not None and not (isinstance(netlist, str) and NETLIST.match(netlist)):
+            raise RecordError(f"{where}: netlist {netlist!r} is not kind:digest")
         figures, error = item.get("figures"), item.get("error")
         if (figures is None) == (error is None):
             raise RecordError(f"{where}: an entry holds either figures or an error")
@@ -147,16 +167,17 @@ class Record:
         cpu, wall = item.get("cpu_s"), item.get("wall_s")
         if not isinstance(cpu, (int, float)) or not isinstance(wall, (int, float)):
             raise RecordError(f"{where}: no cpu_s or wall_s")
-        return (entry_key(values, bench, corner, seed, supply),
+        return (entry_key(values, bench, corner, seed, supply, netlist),
                 dict(figures=figures, error=error, cpu_s=cpu, wall_s=wall))
 
     def add(self, key, entry):
-        values, bench, corner, supply, seed = key
         count = len(self.groups)
-        line = dict(kind="run", widths=dict(zip(self.groups, values[:count])), bench=bench, corner=corner,
-                    supply=supply, seed=seed, **entry)
+        line = dict(kind="run", widths=dict(zip(self.groups, key.values[:count])), bench=key.bench,
+                    corner=key.corner, supply=key.supply, seed=key.seed, **entry)
+        if key.netlist is not None:
+            line["netlist"] = key.netlist
         if self.lengths:
-            line["lengths"] = dict(zip(self.groups, values[count:]))
+            line["lengths"] = dict(zip(self.groups, key.values[count:]))
         self.write(line)
         with self.lock:
             self.entries.setdefault(key, entry)
@@ -217,3 +238,32 @@ class Runs:
             # let the running entries finish and reach the record; drop the queued ones
             pool.shutdown(wait=True, cancel_futures=True)
         return found
+
+
+def open_run(run, name, described, args):
+    """Start a run folder, or resume one with the same settings; return it with the schematic to search.
+
+    The short form works on a copy of the schematic in its run folder.
+    """
+    if args.resume:
+        if not (run / "settings.json").is_file():
+            raise SearchError(f"{run}: no run {name} to resume")
+        try:
+            earlier = json.loads((run / "settings.json").read_text())
+        except json.JSONDecodeError:
+            raise SearchError(f"{run / 'settings.json'}: garbled run settings") from None
+        if earlier != described:
+            raise SearchError(f"{run}: run {name} was started with other settings ({earlier})")
+    else:
+        if run.exists():
+            raise SearchError(f"{run}: run {name} exists; pass --resume to continue it")
+        run.mkdir(parents=True)
+        (run / "settings.json").write_text(json.dumps(described, indent=1) + "\n")
+
+    schematic_path = Path(args.schematic)
+    if args.short:
+        copy = run / schematic_path.name
+        if not copy.exists():
+            shutil.copyfile(schematic_path, copy)
+        schematic_path = copy
+    return run, schematic_path

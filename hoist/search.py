@@ -1,26 +1,27 @@
 """Sizing search of the bitcell"""
 
 import hashlib
-import importlib.util
 import json
 import math
 import os
 import re
 import shutil
+import subprocess
 import threading
 import time
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from hoist import benches, netlist, ngspice, schematic, seu
-from hoist.judge import (AT_LEAST, AT_MOST, BOUNDS, DRAWING, FAILURE, GUARDS, HOLD_CORNER, HOT_CORNER,  # noqa: F401
-                         LOW_SUPPLY, MC_CORNER, OBJECTIVES, SCREENED, Judgement, Verdict, choose, least_margin,
-                         miss, non_dominated, screen, verify, worst)
+from hoist import benches, netlist, ngspice, schematic, seu, seu_access, space
+from hoist.judge import (ACCESS_FC, AT_LEAST, AT_MOST, BOUNDS, DRAWING, FAILURE, GUARDS, HOLD_CORNER,  # noqa: F401
+                         HOT_CORNER, LOW_SUPPLY, MC_CORNER, OBJECTIVES, SCREENED, Judgement, Verdict, choose,
+                         least_margin, miss, non_dominated, reverify, screen, verify, worst)
 from hoist.loop import Loop, Point  # noqa: F401
-from hoist.record import RecordError, Record, Runs, SearchError, corner_label, entry_key  # noqa: F401
+from hoist.record import RecordError, Record, Runs, SearchError, corner_label, entry_key, open_run  # noqa: F401
+from hoist.sizing import read_toml, table, toml_value
+from hoist.space import fill_population, label, load_layout
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "rhsp16t"
@@ -33,6 +34,7 @@ FOLDER = ROOT / "build" / "search" / "rhsp16t"
 SIZING = ROOT / "sizing" / "rhsp16t.toml"
 FIRST_SEARCH = ROOT / "sizing" / "rhsp16t-first-search.toml"
 SWEEP = ROOT / "study" / "length_sweep.json"
+CONFIG = "signoff/rhsp16t.toml"
 
 # Width and length grids of every group
 GRID_UM = 0.005
@@ -54,7 +56,7 @@ FALLBACK = (0.0, 0.0, 1e3, 1e3)
 
 # Corners of each screening bench, and of verification; corner@supply runs the corner at that supply
 SCREENING = {"rsnm": ("sf_125", "ss_m55", f"sf_125@{LOW_SUPPLY:g}"), "wwtv": "all", "hold": ("tt_27",),
-             "strike": ("tt_27", "ss_m55", "ff_125")}
+             "strike": ("tt_27", "ss_m55", "ff_125"), "seu_access": ("fs_m55", "ss_m55")}
 SUPPLIES = (1.08, 1.32)
 SAMPLES = 40
 VERIFY_EVERY = 3
@@ -64,12 +66,16 @@ LEAST_FEASIBLE = 4
 # probe of the other groups
 LENGTH_STEPS_UM = (("access_p", 0.50), ("pullup_stack", 0.30), ("pullup_stack", 0.50))
 
-BENCHES = ("layout", "rsnm", "wwtv", "hold", "strike", "seu", "rsnm_mc")
+BENCHES = ("layout", "rsnm", "wwtv", "hold", "strike", "seu", "rsnm_mc", "seu_access")
+
+# The strike benches run on each point's drawing extracted with capacitance only, because the wiring on S0 and
+# S1 holds the cell after an access; the others run on the schematic, where they agree within a few mV
+EXTRACTED = ("strike", "seu", "seu_access")
 
 # Files whose change makes the figures of an old record stale
-SOURCES = ["benches/hold.sp", "benches/rsnm.sp", "benches/wwtv.sp", "benches/seu.sp", "hoist/measures.py",
-           "hoist/post.py", "hoist/seu.py", "hoist/ngspice.py", "hoist/netlist.py", "layout/rhsp16t.py",
-           "layout/devices.py", "signoff/rhsp16t.limits.toml"]
+SOURCES = ["benches/hold.sp", "benches/rsnm.sp", "benches/wwtv.sp", "benches/seu.sp", "benches/make_seu_access.py",
+           "hoist/measures.py", "hoist/post.py", "hoist/seu.py", "hoist/seu_access.py", "hoist/ngspice.py",
+           "hoist/netlist.py", "layout/rhsp16t.py", "layout/devices.py", "signoff/rhsp16t.limits.toml"]
 
 
 # Widths and lengths
@@ -114,37 +120,9 @@ def top_index(count):
     return [STEPS] * count + [LENGTH_STEPS] * count
 
 
-def draw_near(rng, paper, grid=snap):
-    """One member drawn log-uniformly between half and twice the paper's widths, snapped by grid."""
-    return tuple(round(grid(width * math.exp(rng.uniform(math.log(0.5), math.log(2.0)))), 3) for width in paper)
-
-
 def draw_point(rng, start):
     """One point drawn log-uniformly between half and twice each width and length of start."""
     return snap_values(tuple(value * math.exp(rng.uniform(math.log(0.5), math.log(2.0))) for value in start))
-
-
-def first_population(rng, paper, count, grid=snap):
-    """The paper's widths and count - 1 distinct members drawn near them."""
-    return fill_population(rng, [paper], count, lambda rng, start: draw_near(rng, start, grid))
-
-
-def fill_population(rng, seeds, count, draw=draw_point):
-    """The distinct seeds, first count of them, then points drawn near the first seed."""
-    members = list(dict.fromkeys(tuple(seed) for seed in seeds))[:count]
-    tries = 0
-    while len(members) < count:
-        member = draw(rng, members[0])
-        tries += 1
-        if member not in members:
-            members.append(member)
-        elif tries > 100 * count:
-            raise SearchError(f"cannot draw {count} distinct first members")
-    return members
-
-
-def label(values):
-    return " ".join(f"{value:.3f}" for value in values)
 
 
 def sizes(values):
@@ -154,16 +132,6 @@ def sizes(values):
 
 
 # First population from the first search and the length sweep
-
-def read_toml(path, what):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError:
-        raise SearchError(f"{path}: no {what}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SearchError(f"{path}: {error}") from None
-
 
 def seeded_members(groups, count, first_search=FIRST_SEARCH, sweep=SWEEP):
     """The sweep's best point, then count - 1 of the first front's verified points spread over their area,
@@ -203,19 +171,8 @@ def seeded_members(groups, count, first_search=FIRST_SEARCH, sweep=SWEEP):
 
 # Cell
 
-@dataclass
-class Cell:
-    """The searched cell: its groups in schematic order and the netlist that hoist resizes.
-
-    With searched lengths, a point holds every group's width and then every group's length.
-    """
-    name: str
-    schematic: Path
-    netlist: Path
-    groups: dict
-    text: str
-    ports: tuple = PORTS
-    searched_lengths: bool = False
+class Cell(space.Cell):
+    """The bitcell, loaded from its schematic and netlist with its lengths searched."""
 
     @classmethod
     def load(cls, schematic_path=SCHEMATIC, netlist_path=NETLIST, name=CELL, ports=PORTS):
@@ -252,37 +209,6 @@ class Cell:
                               f"{schematic_path} ({', '.join(names)}); run 'make netlist'")
         return cls(name, Path(schematic_path), Path(netlist_path), groups, text, tuple(ports), True)
 
-    @property
-    def order(self):
-        return list(self.groups)
-
-    def devices(self, values):
-        """Width of every device, from the first len(groups) values."""
-        return {device: width for group, width in zip(self.order, values) for device in self.groups[group]}
-
-    def lengths(self, values):
-        """Length of every device, from the values after the widths."""
-        count = len(self.order)
-        if len(values) != 2 * count:
-            raise SearchError(f"{len(values)} values, {2 * count} are needed for the widths and lengths")
-        return {device: length for group, length in zip(self.order, values[count:]) for device in self.groups[group]}
-
-    def write(self, values, folder):
-        """Write the netlist of one point, once, and return its path."""
-        digest = hashlib.sha256(label(values).encode()).hexdigest()[:12]
-        path = Path(folder) / f"{self.name}_{digest}.spice"
-        if not path.exists():
-            lengths = self.lengths(values) if self.searched_lengths else None
-            text = netlist.resize(self.text, self.devices(values), self.name, self.ports, path=self.netlist,
-                                  lengths=lengths)
-            path.parent.mkdir(parents=True, exist_ok=True)
-
-            # a partial file of each thread's own, since two workers can write the same point
-            partial = path.with_suffix(f".{os.getpid()}.{threading.get_ident()}.part")
-            partial.write_text(text)
-            partial.replace(path)
-        return path
-
     def digest(self):
         """Fingerprint of the benches, measures, drawing and cell topology behind every figure."""
         hasher = hashlib.sha256()
@@ -297,19 +223,118 @@ def open_record(path, cell, create=False):
                        lengths=(SHORTEST_UM, LONGEST_UM), benches=BENCHES)
 
 
+def file_digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
+
+
+class Netlists:
+    """The netlists of every point: the resized schematic, and its drawing extracted with capacitance only.
+
+    Each point is drawn and extracted once, in a folder of its own, because two extractions into signoff's
+    default folders would share one log folder and one output netlist.
+    """
+
+    def __init__(self, cell, folder, layout=None, config=CONFIG):
+        self.cell = cell
+        self.folder = Path(folder)
+        self.layout = layout
+        self.config = config
+        self.locks = {}
+        self.guard = threading.Lock()
+        self.errors = {}
+
+    def point_folder(self, values):
+        return self.folder / "points" / hashlib.sha256(label(values).encode()).hexdigest()[:12]
+
+    def schematic(self, values):
+        path = self.cell.write(values, self.folder)
+        return path, f"schematic:{file_digest(path)}"
+
+    def extracted(self, values):
+        """The extracted netlist of a point and its tag, drawing and extracting it on the first call."""
+        with self.guard:
+            lock = self.locks.setdefault(label(values), threading.Lock())
+        with lock:
+            folder = self.point_folder(values)
+            path = folder / "extracted" / f"{self.cell.name}.spice"
+            if label(values) in self.errors:
+                return None, "extracted:failed"
+            if not path.is_file():
+                error = self.extract(values, folder)
+                if error:
+                    self.errors[label(values)] = error
+                    return None, "extracted:failed"
+            return path, f"extracted:{file_digest(path)}"
+
+    def extract(self, values, folder):
+        """Draw a point and extract it into its own folder; return the reason where that fails."""
+        if self.layout is None:
+            self.layout = load_layout(LAYOUT)
+        layout = self.layout
+        gds = folder / "gds" / f"{self.cell.name}.gds"
+        schematic_netlist = folder / "netlist" / f"{self.cell.name}.spice"
+        try:
+            resized = self.cell.write(values, self.folder)
+            devices = layout.read_netlist(resized)
+            canvas, _ = layout.build(devices)
+        except (layout.LayoutError, ValueError) as error:
+            return f"drawing refused: {error}"
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        canvas.write(str(gds))
+        schematic_netlist.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(resized, schematic_netlist)
+
+        # LVS holds the drawing to the point's own netlist
+        command = ["signoff", "extract", self.config, self.cell.name, "-j", "1",
+                   "-D", f"gds={gds.parent.resolve()}", "-D", f"netlist={schematic_netlist.parent.resolve()}",
+                   "-D", "parasitics=c",
+                   "--out", str((folder / "extract").resolve()), "--to", str((folder / "extracted").resolve())]
+        try:
+            result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        except FileNotFoundError:
+            return "signoff is not on PATH"
+        if result.returncode != 0 or not (folder / "extracted" / f"{self.cell.name}.spice").is_file():
+            text = (result.stdout + result.stderr).strip().splitlines()
+            return f"extraction failed: {' | '.join(text[-3:])}"
+        return None
+
+    def tag(self, values, bench):
+        return (self.extracted if bench in EXTRACTED else self.schematic)(values)[1]
+
+    def path(self, key):
+        """The netlist of a key, refused where it is no longer the one that the key names."""
+        kind = key.netlist.split(":")[0]
+        path, tag = (self.extracted if kind == "extracted" else self.schematic)(key.values)
+        if path is None:
+            raise ngspice.SpiceError(self.errors.get(label(key.values), "extraction failed"))
+        if tag != key.netlist:
+            raise ngspice.SpiceError(f"the {kind} netlist of this point is now {tag}, not {key.netlist}")
+        return path
+
+
+def stand_in_tag(values, bench):
+    """The netlist tag of a stand-in run, which simulates no netlist: the kind and a digest of the point."""
+    kind = "extracted" if bench in EXTRACTED else "schematic"
+    return f"{kind}:{hashlib.sha256(f'{kind} {label(values)}'.encode()).hexdigest()[:16]}"
+
+
 def spice_runner(cell, corners, netlists):
-    """The real run of one entry: ngspice on the netlist of its point, at its corner and supply."""
+    """The real run of one entry: ngspice on the netlist that its key names, at its corner and supply."""
 
     def run_entry(key, where, usage):
-        values, bench, corner_name, supply, seed = key
-        path = [cell.write(values, netlists)]
-        corner = dict(corners[corner_name])
-        if supply is not None:
-            corner["vdd"] = supply
+        bench = key.bench
+        path = [netlists.path(key)]
+        corner = dict(corners[key.corner])
+        if key.supply is not None:
+            corner["vdd"] = key.supply
         if bench in ("rsnm", "wwtv", "hold"):
             return benches.evaluate(bench, path, corner, where, usage=usage)
         if bench == "rsnm_mc":
-            return benches.evaluate("rsnm", path, corner, where, seed=seed, usage=usage)
+            return benches.evaluate("rsnm", path, corner, where, seed=key.seed, usage=usage)
+        if bench == "seu_access":
+            strike = seu_access.striker(path, where, corner=corner, usage=usage)
+            flips = strike({case: ACCESS_FC for case in seu_access.CASES})
+            return {"upsets": float(sum(flips.values())), "cases": float(len(flips))}
         strike = seu.striker(path, where, float(corner["vdd"]), corner=corner, usage=usage)
         if bench == "strike":
             flips = strike({case: seu.FIRST_FC if case in seu.SINGLES else 0.0 for case in seu.CASES})
@@ -322,16 +347,9 @@ def spice_runner(cell, corners, netlists):
     return run_entry
 
 
-def load_layout(path=LAYOUT):
-    spec = importlib.util.spec_from_file_location(f"{Path(path).stem}_layout", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def drawer(cell, netlists, layout=None):
     """Area and least hardened spacing of the drawing of one point, or the script's refusal."""
-    layout = layout or load_layout()
+    layout = layout or load_layout(LAYOUT)
 
     def draw(values):
         try:
@@ -383,8 +401,9 @@ def screening_set(settings, corners):
 class Search(Loop):
     """NSGA-II over the group widths and lengths, or random draws around the first point."""
 
-    def __init__(self, cell, settings, runs, draw, corners, say=print):
+    def __init__(self, cell, settings, runs, draw, corners, say=print, tag=None):
         self.cell = cell
+        self.tag = tag or stand_in_tag
         self.settings = settings
         self.runs = runs
         self.draw = draw
@@ -402,12 +421,15 @@ class Search(Loop):
         if unknown := sorted(set(self.verification) - set(self.corners)):
             raise SearchError(f"no verification corner {', '.join(unknown)}")
 
+    def key(self, values, bench, corner, seed=None, supply=None):
+        return entry_key(values, bench, corner, seed, supply, self.tag(values, bench))
+
     def screening_keys(self, values):
         keys = []
         for bench, names in self.screening.items():
             for name in names:
                 corner, supply = parse_spec(name)
-                keys.append(entry_key(values, bench, corner, supply=supply))
+                keys.append(self.key(values, bench, corner, supply=supply))
         return keys
 
     def screen_point(self, drawing, entries):
@@ -440,12 +462,10 @@ class Search(Loop):
     def verification_keys(self, values):
         keys = []
         for corner in self.verification:
-            keys += [entry_key(values, "rsnm", corner), entry_key(values, "wwtv", corner),
-                     entry_key(values, "seu", corner)]
-            keys += [entry_key(values, bench, corner, supply=supply)
-                     for supply in SUPPLIES for bench in ("rsnm", "wwtv")]
-        keys += [entry_key(values, "hold", HOLD_CORNER), entry_key(values, "hold", HOT_CORNER)]
-        keys += [entry_key(values, "rsnm_mc", MC_CORNER, seed, supply)
+            keys += [self.key(values, bench, corner) for bench in ("rsnm", "wwtv", "seu", "seu_access")]
+            keys += [self.key(values, bench, corner, supply=supply) for supply in SUPPLIES for bench in ("rsnm", "wwtv")]
+        keys += [self.key(values, "hold", HOLD_CORNER), self.key(values, "hold", HOT_CORNER)]
+        keys += [self.key(values, "rsnm_mc", MC_CORNER, seed, supply)
                  for supply in (None, LOW_SUPPLY) for seed in range(1, self.settings.samples + 1)]
         return keys
 
@@ -478,10 +498,10 @@ class Search(Loop):
         rng = np.random.default_rng(settings.seed)
         order = self.cell.order
         if settings.seeds:
-            first = fill_population(rng, settings.seeds, settings.population)
+            first = fill_population(rng, settings.seeds, settings.population, draw_point)
             origin = f"{len(settings.seeds)} seeded members"
         else:
-            first = fill_population(rng, [paper_values(order)], settings.population)
+            first = fill_population(rng, [paper_values(order)], settings.population, draw_point)
             origin = "the paper's ratios"
         start = first[0]
         self.say(f"search {self.cell.name}: {settings.method}, seed {settings.seed}, {settings.population} "
@@ -527,24 +547,6 @@ class Search(Loop):
                     self.set_values(population, self.judge(rows, generation, count=False))
         return stopped
 # Sizing file
-
-def toml_value(value):
-    if isinstance(value, str):
-        return json.dumps(value)
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, (int, np.integer)):
-        return str(int(value))
-    if isinstance(value, (float, np.floating)):
-        return f"{float(value):.6g}" if math.isfinite(value) and float(value) != int(value) else f"{float(value):.1f}"
-    if isinstance(value, (list, tuple)):
-        return "[" + ", ".join(toml_value(item) for item in value) + "]"
-    raise TypeError(f"no TOML form for {value!r}")
-
-
-def table(name, values):
-    return [f"[{name}]"] + [f"{key} = {toml_value(value)}" for key, value in values.items()] + [""]
-
 
 RULES = {"guard": "the least area among the verified points that hold every guard",
          "margin": "no verified point holds every guard; the largest least margin to the locked bounds"}
@@ -601,7 +603,8 @@ def read_choice(path, groups):
     data = read_toml(path, "sizing file")
     if data.get("cell") != CELL:
         raise SearchError(f"{path}: sizing of cell {data.get('cell')!r}, not {CELL}")
-    choice = data.get("choice")
+    resumed = data.get("resume", {}).get("choice") if isinstance(data.get("resume"), dict) else None
+    choice = resumed if isinstance(resumed, dict) else data.get("choice")
     if not isinstance(choice, dict):
         raise SearchError(f"{path}: no choice, the search found no verified point")
     widths = []
@@ -645,36 +648,128 @@ def apply(sizing, schematic_path):
     return widths, lengths
 
 
-# Command
+# Resume of a finished search with the strike benches on extracted netlists
 
-def open_run(run, name, described, args):
-    """Start a run folder, or resume one with the same settings; return it with the schematic to search.
+RESUMED = ("seu", "seu_access")
+RESUME_MARK = "# Resume: "
 
-    The short form works on a copy of the schematic in its run folder.
-    """
-    if args.resume:
-        if not (run / "settings.json").is_file():
-            raise SearchError(f"{run}: no run {name} to resume")
-        try:
-            earlier = json.loads((run / "settings.json").read_text())
-        except json.JSONDecodeError:
-            raise SearchError(f"{run / 'settings.json'}: garbled run settings") from None
-        if earlier != described:
-            raise SearchError(f"{run}: run {name} was started with other settings ({earlier})")
+
+def front_points(path, groups):
+    """The sizing file's data, and the front points that passed verification as (values, generation, recorded
+    figures)."""
+    path = Path(path)
+    data = read_toml(path, "sizing file")
+    if data.get("cell") != CELL:
+        raise SearchError(f"{path}: sizing of cell {data.get('cell')!r}, not {CELL}")
+    front = data.get("front")
+    if not isinstance(front, list) or not front:
+        raise SearchError(f"{path}: no [[front]] points")
+    points = []
+    for number, entry in enumerate(front, 1):
+        widths, lengths = entry.get("widths"), entry.get("lengths")
+        if not (isinstance(widths, list) and isinstance(lengths, list) and len(widths) == len(lengths) == len(groups)
+                and all(isinstance(value, (int, float)) for value in widths + lengths)):
+            raise SearchError(f"{path}: front point {number} does not give {len(groups)} widths and lengths")
+        # a point that failed verification stays failed, so only the passed ones are judged again
+        if entry.get("verified") != "passed":
+            continue
+        figures = {key: float(value) for key, value in entry.items()
+                   if isinstance(value, (int, float)) and not isinstance(value, bool) and key != "generation"}
+        points.append((tuple(round(float(value), 3) for value in widths + lengths), entry.get("generation"), figures))
+    if not points:
+        raise SearchError(f"{path}: no front point passed verification")
+    return data, points
+
+
+def resume_text(name, points, timing, verification, stands, choice, rule):
+    order = list(RATIOS)
+    count = len(order)
+    lines = [f"{RESUME_MARK}the verified front judged again by 'hoist verify {CELL}', with the strike benches on "
+             f"each point's drawing extracted with capacitance only", "",
+             "[resume]", f"run = {toml_value(name)}", f"benches = {toml_value(list(RESUMED))}",
+             f"access_fc = {toml_value(ACCESS_FC)}", f"verification_corners = {toml_value(verification)}",
+             f"points = {len(points)}"]
+    lines += [f"{key} = {toml_value(value)}" for key, value in timing.items()]
+    lines += [f"choice_stands = {toml_value(stands)}", f"rule = {toml_value(rule)}", ""]
+    if choice is not None and not stands:
+        lines += table("resume.choice", dict(zip(order, choice.values[:count])))
+        lines += table("resume.choice.lengths", dict(zip(order, choice.values[count:])))
+    for point in points:
+        verdict = point.verdict
+        entry = dict(widths=list(point.values[:count]), lengths=list(point.values[count:]), passed=verdict.passed)
+        for name in ("qcrit_fc", "access_upsets"):
+            if name in verdict.figures and name in verdict.corners:
+                entry[name] = round(verdict.figures[name], 6)
+                entry[name.replace("_fc", "") + "_corner"] = verdict.corners[name]
+        if verdict.failures:
+            entry["failures"] = verdict.failures
+        lines += ["[[resume.front]]"] + [f"{key} = {toml_value(value)}" for key, value in entry.items()] + [""]
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def resume(args, run_entry=None, say=print):
+    """Run the strike benches of every verified front point of a sizing file on its extracted netlist, judge
+    each point again and choose again."""
+    sizing = Path(args.sizing)
+    cell = Cell.load(args.schematic, args.netlist)
+    data, front = front_points(sizing, cell.order)
+    corners = ngspice.load_corners(LIMITS)
+    verification = args.verify.split(",") if args.verify else list(data.get("verification_corners") or corners)
+    if unknown := sorted(set(verification) - set(corners)):
+        raise SearchError(f"no verification corner {', '.join(unknown)}")
+
+    # the record and the point netlists of the search's folder
+    folder = Path(args.folder)
+    record = open_record(folder / "record.jsonl", cell, create=True)
+    netlists = Netlists(cell, folder / "netlists")
+    tag = stand_in_tag
+    if run_entry is None:
+        for tool in ("ngspice", "signoff"):
+            if shutil.which(tool) is None:
+                raise SearchError(f"{tool} is not on PATH")
+        run_entry, tag = spice_runner(cell, corners, netlists), netlists.tag
+    name = f"{data.get('run', 'search')}-resume"
+    runs = Runs(record, folder / "runs" / name, args.jobs, run_entry)
+
+    # smallest points first, so that the choice's runs finish early
+    front.sort(key=lambda item: item[2].get("area_um2", math.inf))
+    say(f"verify {CELL}: {len(front)} verified front points of {sizing}, {' and '.join(RESUMED)} at "
+        f"{len(verification)} corners on extracted netlists")
+    start = time.monotonic()
+    keys = {values: [entry_key(values, bench, corner, netlist=tag(values, bench))
+                     for corner in verification for bench in RESUMED] for values, _, _ in front}
+    entries = runs.ensure([key for own in keys.values() for key in own])
+    wall = time.monotonic() - start
+
+    points = []
+    for values, generation, figures in front:
+        verdict = reverify(figures, {key: entries[key] for key in keys[values]})
+        points.append(Point(values, generation, None, verdict=verdict))
+        say(f"verify [{sizes(values)}] {verdict.summary()}")
+    choice, rule = choose(points)
+    old = tuple(data["choice"][group] for group in cell.order) + tuple(
+        data["choice"]["lengths"][group] for group in cell.order) if isinstance(data.get("choice"), dict) else None
+    stands = choice is not None and old is not None and tuple(round(value, 3) for value in old) == choice.values
+    timing = dict(runs=runs.done, cpu_s=round(runs.cpu_s, 1), wall_s=round(wall, 1), jobs=args.jobs,
+                  cores=len(os.sched_getaffinity(0)))
+
+    # replace an earlier resume block
+    text = sizing.read_text()
+    if RESUME_MARK in text:
+        text = text[:text.index(RESUME_MARK)].rstrip() + "\n"
+    sizing.write_text(text + "\n" + resume_text(name, points, timing, verification, stands, choice, rule))
+    say(f"verify: {runs.done} runs, ngspice {runs.cpu_s:.0f} CPU s in {wall:.0f} s wall on {args.jobs} jobs")
+    if choice is None:
+        say("verify: no verified point holds every row now; the choice is left as it was")
+    elif stands:
+        say(f"verify: the choice [{sizes(choice.values)}] still holds every row with its guard ({rule}) and stands")
     else:
-        if run.exists():
-            raise SearchError(f"{run}: run {name} exists; pass --resume to continue it")
-        run.mkdir(parents=True)
-        (run / "settings.json").write_text(json.dumps(described, indent=1) + "\n")
+        say(f"verify: the choice is now [{sizes(choice.values)}] ({rule}), written to [resume.choice] in {sizing}; "
+            f"run 'hoist apply {CELL}'")
+    return points, choice, stands
 
-    schematic_path = Path(args.schematic)
-    if args.short:
-        copy = run / schematic_path.name
-        if not copy.exists():
-            shutil.copyfile(schematic_path, copy)
-        schematic_path = copy
-    return run, schematic_path
 
+# Command
 
 def run_search(args, run_entry=None, say=print):
     settings = Settings(seed=args.seed, population=args.population, generations=args.generations,
@@ -700,12 +795,15 @@ def run_search(args, run_entry=None, say=print):
         settings.seeds = seeded_members(cell.order, settings.population, args.first_search, args.sweep)
     corners = ngspice.load_corners(LIMITS)
     record = open_record(folder / "record.jsonl", cell, create=True)
-    netlists = folder / "netlists"
+    netlists = Netlists(cell, folder / "netlists")
+    tag = None
     if run_entry is None:
         ngspice.kit_root()
-        if shutil.which("ngspice") is None:
-            raise SearchError("ngspice is not on PATH")
+        for tool in ("ngspice", "signoff"):
+            if shutil.which(tool) is None:
+                raise SearchError(f"{tool} is not on PATH")
         run_entry = spice_runner(cell, corners, netlists)
+        tag = netlists.tag
     runs = Runs(record, run, args.jobs, run_entry)
 
     log = open(run / "log.txt", "a")
@@ -716,7 +814,7 @@ def run_search(args, run_entry=None, say=print):
         log.flush()
 
     start = time.monotonic()
-    search = Search(cell, settings, runs, drawer(cell, netlists), corners, say=tell)
+    search = Search(cell, settings, runs, drawer(cell, netlists.folder), corners, say=tell, tag=tag)
     try:
         stopped = search.run()
     finally:
@@ -756,85 +854,28 @@ def run_search(args, run_entry=None, say=print):
     return search, choice, stopped
 
 
-def parser():
-    import argparse
-
-    top = argparse.ArgumentParser(prog="hoist", description="Sizing search of the project's cells.")
-    commands = top.add_subparsers(dest="command", required=True)
-
-    search = commands.add_parser("search", help="search the group widths of a cell with pymoo")
-    search.add_argument("cell", help="cell to size (rhsp16t or sense_amp)")
-    search.add_argument("--seed", type=int, default=1)
-    search.add_argument("--population", type=int, default=16, help="candidates a generation")
-    search.add_argument("--generations", type=int, default=12)
-    search.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
-                        help="ngspice runs at once, one thread and one folder each (default: every core)")
-    search.add_argument("--resume", action="store_true", help="continue a stopped run of the same settings")
-    search.add_argument("--method", choices=["nsga2", "random"], default="nsga2",
-                        help="random draws in the first population's range, screening only, for the benchmark")
-    search.add_argument("--name", help="run name (default from method, seed and budget)")
-    search.add_argument("--folder", default=None, help=f"record and runs (default {FOLDER.relative_to(ROOT)})")
-    search.add_argument("--schematic", help="schematic (default cells/CELL.sch)")
-    search.add_argument("--netlist", help="xschem netlist (default build/netlist/CELL.spice)")
-    search.add_argument("--sizing", help="sizing file written at the end (default sizing/CELL.toml)")
-    search.add_argument("--screen", help="screen every bench at these corners only (comma separated)")
-    search.add_argument("--verify", help="verification corners (default all nine)")
-    search.add_argument("--samples", type=int, help=f"Monte Carlo samples in verification (default {SAMPLES})")
-    search.add_argument("--paper-start", action="store_true",
-                        help="rhsp16t: start from the paper's ratios, not from the first search and the sweep")
-    search.add_argument("--first-search", default=str(FIRST_SEARCH),
-                        help=f"rhsp16t: sizing file of the first search (default {FIRST_SEARCH.relative_to(ROOT)})")
-    search.add_argument("--sweep", default=str(SWEEP),
-                        help=f"rhsp16t: length sweep (default {SWEEP.relative_to(ROOT)})")
-    search.add_argument("--screen-seeds", type=int, default=8,
-                        help="sense_amp: stepped offset samples in screening (default 8)")
-    search.add_argument("--short", action="store_true",
-                        help="CI short form: 4 candidates, 2 generations, screening at tt_27, verification at "
-                             "tt_27 and sf_125 with 8 samples, written into a copy of the schematic")
-
-    applying = commands.add_parser("apply", help="write a sizing file's choice into the schematic")
-    applying.add_argument("cell", help="cell to size (rhsp16t or sense_amp)")
-    applying.add_argument("--sizing", help="sizing file (default sizing/CELL.toml)")
-    applying.add_argument("--schematic", help="schematic (default cells/CELL.sch)")
-    applying.add_argument("--rank", type=int,
-                          help="sense_amp: apply the Nth verified point by area (default: the confirmed point, "
-                               "or the choice before one is confirmed)")
-    return top
-
-
 SHORT = dict(population=4, generations=2, screen="tt_27", verify="tt_27,sf_125", samples=8)
 
 
-def main(argv=None, run_entry=None):
+def main(args, run_entry=None):
     import sys
 
-    args = parser().parse_args(argv)
-    from hoist import sense_search
-
-    if args.cell == sense_search.CELL:
-        return sense_search.main(args, run_entry)
-    if args.cell != CELL:
-        print(f"hoist: no search is defined for cell {args.cell!r} (only {CELL} and {sense_search.CELL})",
-              file=sys.stderr)
-        return 2
-    if args.command == "apply" and args.rank is not None:
-        print(f"hoist apply: {CELL} has one choice, --rank applies to {sense_search.CELL} only", file=sys.stderr)
-        return 2
     for key, value in (("schematic", SCHEMATIC), ("netlist", NETLIST), ("sizing", SIZING)):
         if getattr(args, key, None) is None:
             setattr(args, key, str(value))
     if args.command == "search" and args.samples is None:
         args.samples = SAMPLES
     try:
+        if args.command == "verify":
+            args.folder = args.folder or str(FOLDER)
+            _, choice, _ = resume(args, run_entry)
+            return 0 if choice is not None else 3
         if args.command == "apply":
             widths, lengths = apply(args.sizing, args.schematic)
             print(f"hoist apply: {args.schematic} now has " + ", ".join(
                 f"{group} {widths[group]:.3f}/{lengths[group]:.3f} um" for group in widths) + " (W/L)")
             print("hoist apply: run 'make' to netlist, redraw and sign off the cell")
             return 0
-        if args.short:
-            for key, value in SHORT.items():
-                setattr(args, key, value)
         if args.folder is None:
             args.folder = str(FOLDER.parent.parent / "search-short" / CELL if args.short else FOLDER)
         _, choice, stopped = run_search(args, run_entry)

@@ -12,9 +12,11 @@ from pathlib import Path
 
 import numpy as np
 
-from hoist import benches, netlist, ngspice, schematic, search
-from hoist.loop import Judged
-from hoist.search import DRAWING, Record, Runs, SearchError, entry_key, label, toml_value
+from hoist import benches, netlist, ngspice, schematic, space
+from hoist.loop import DRAWING, Judged, Loop
+from hoist.record import Record, Runs, SearchError, entry_key, open_run
+from hoist.sizing import read_toml, table, toml_value
+from hoist.space import Cell, label, load_layout
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "sense_amp"
@@ -79,11 +81,11 @@ def start_widths(groups):
 
 
 def draw_near(rng, start):
-    return search.draw_near(rng, start, snap)
+    return space.draw_near(rng, start, snap)
 
 
 def first_population(rng, start, count):
-    return search.first_population(rng, start, count, snap)
+    return space.first_population(rng, start, count, snap)
 
 
 # Offset statistic
@@ -136,7 +138,7 @@ def load_cell(schematic_path=SCHEMATIC, netlist_path=NETLIST):
     if stale:
         raise SearchError(f"{netlist_path}: lengths of {', '.join(stale)} differ from {schematic_path}; "
                           f"run 'make netlist'")
-    cell = search.Cell(CELL, Path(schematic_path), Path(netlist_path), groups, text, PORTS)
+    cell = Cell(CELL, Path(schematic_path), Path(netlist_path), groups, text, PORTS)
     return cell, lengths
 
 
@@ -156,7 +158,7 @@ def spice_runner(cell, corners, netlists):
     """The real run of one entry: ngspice on the netlist of its widths."""
 
     def run_entry(key, where, usage):
-        widths, bench, corner_name, _, seed = key
+        widths, bench, corner_name, seed = key.values, key.bench, key.corner, key.seed
         path = [cell.write(widths, netlists)]
         corner = corners[corner_name]
         deck = {"cin": "input_cap", "steps": "offset_steps", "offset": "offset", "resolve": "resolve"}.get(bench)
@@ -169,7 +171,7 @@ def spice_runner(cell, corners, netlists):
 
 def drawer(cell, netlists, layout=None):
     """Area of the drawing at one set of widths, or the script's refusal."""
-    layout = layout or search.load_layout(LAYOUT)
+    layout = layout or load_layout(LAYOUT)
 
     def draw(widths):
         try:
@@ -199,7 +201,8 @@ class Judgement(Judged):
 def failures_of(entries):
     """A failed run, or a resolve run that decided wrongly, at any corner."""
     found = []
-    for (_, bench, corner, _, seed), entry in entries.items():
+    for key, entry in entries.items():
+        bench, corner, seed = key.bench, key.corner, key.seed
         where = f"{bench} at {corner}" + (f" seed {seed}" if seed is not None else "")
         if entry["error"] is not None:
             found.append(f"{where}: {entry['error']}")
@@ -209,8 +212,8 @@ def failures_of(entries):
 
 
 def slowest(entries):
-    delays = [(entry["figures"]["delay_ps"], corner) for (_, bench, corner, _, _), entry in entries.items()
-              if bench == "resolve"]
+    delays = [(entry["figures"]["delay_ps"], key.corner) for key, entry in entries.items()
+              if key.bench == "resolve"]
     if not delays:
         raise SearchError("no resolve figures to judge")
     return max(delays, key=lambda item: item[0])
@@ -284,7 +287,7 @@ class Settings:
         return self.population * self.generations
 
 
-class Search(search.Loop):
+class Search(Loop):
     """NSGA-II over the group widths with area, input capacitance and offset as objectives."""
 
     def __init__(self, cell, settings, runs, draw, corners, say=print):
@@ -322,7 +325,7 @@ class Search(search.Loop):
         keys = [entry_key(start, "offset", MC_CORNER, seed) for seed in range(1, self.settings.samples + 1)]
         keys += [entry_key(start, "steps", MC_CORNER, seed) for seed in range(1, self.settings.screen_seeds + 1)]
         entries = self.runs.ensure(keys)
-        failed = [f"{bench} seed {seed}: {entry['error']}" for (_, bench, _, _, seed), entry in entries.items()
+        failed = [f"{key.bench} seed {key.seed}: {entry['error']}" for key, entry in entries.items()
                   if entry["error"] is not None]
         if failed:
             raise SearchError("the starting sizing cannot give the offset ratio: " + "; ".join(failed))
@@ -434,17 +437,17 @@ def sizing_text(found, run, stopped, timing, lengths):
     lines += [f"{key} = {toml_value(value)}" for key, value in head.items()] + [""]
     if stopped:
         lines += [f"stopped = {toml_value(stopped)}", ""]
-    lines += search.table("lengths", {group: lengths[group] for group in order})
-    lines += search.table("start", dict(zip(order, start_widths(order))))
+    lines += table("lengths", {group: lengths[group] for group in order})
+    lines += table("start", dict(zip(order, start_widths(order))))
     if found.start is not None:
-        lines += search.table("ratio", dict(value=round(found.ratio, 6),
-                                            **{key: round(value, 6) for key, value in found.start.items()
-                                               if key != "widths"}))
+        lines += table("ratio", dict(value=round(found.ratio, 6),
+                                     **{key: round(value, 6) for key, value in found.start.items()
+                                        if key != "widths"}))
     order_points = ranked(found.points.values())
     if order_points:
-        lines += search.table("choice", dict(zip(order, order_points[0].values)))
-        lines += search.table("choice.figures", {key: round(value, 6)
-                                                 for key, value in order_points[0].verdict.figures.items()})
+        lines += table("choice", dict(zip(order, order_points[0].values)))
+        lines += table("choice.figures", {key: round(value, 6)
+                                          for key, value in order_points[0].verdict.figures.items()})
     else:
         lines += ["# No verified point holds the offset guard, so there is no choice.", ""]
 
@@ -468,7 +471,7 @@ def read_ranked(path, groups, rank=None):
     With no rank, the point that [confirmed] names once signoff has confirmed one, else the choice.
     """
     path = Path(path)
-    data = search.read_toml(path, "sizing file")
+    data = read_toml(path, "sizing file")
     if data.get("cell") != CELL:
         raise SearchError(f"{path}: sizing of cell {data.get('cell')!r}, not {CELL}")
     if data.get("groups") != list(groups):
@@ -525,7 +528,7 @@ def run_search(args, run_entry=None, draw=None, say=print):
                                            samples=settings.samples, screening=settings.screening,
                                            verification=settings.verification, short=args.short)))
 
-    run, schematic_path = search.open_run(run, name, described, args)
+    run, schematic_path = open_run(run, name, described, args)
 
     cell, lengths = load_cell(schematic_path, args.netlist)
     corners = ngspice.load_corners(LIMITS)
@@ -592,9 +595,6 @@ def main(args, run_entry=None):
             return 0
         if args.method != "nsga2":
             raise SearchError(f"the {CELL} search has no method {args.method}")
-        if args.short:
-            for key, value in SHORT.items():
-                setattr(args, key, value)
         for key, value in (("schematic", SCHEMATIC), ("netlist", NETLIST), ("sizing", SIZING)):
             if getattr(args, key) is None:
                 setattr(args, key, str(value))

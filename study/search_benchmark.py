@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hoist import ngspice, search  # noqa: E402
+from hoist import cli, ngspice, search  # noqa: E402
 
 # Guarded RSNM, WWTV and hold bounds, and an area of 60 um2, as least objectives
 REFERENCE = (-165.0, -275.0, 0.9, 60.0)
@@ -90,7 +90,8 @@ def main(argv=None):
                        str(args.population), "--generations", str(args.generations), "--folder", str(folder)]
             if args.jobs:
                 options += ["--jobs", str(args.jobs)]
-            search.run_search(search.parser().parse_args(options))
+            if cli.main(options) not in (0, 3):
+                raise search.SearchError(f"the random run random-{budget} failed")
 
         cell = search.Cell.load()
         corners = list(ngspice.load_corners(search.LIMITS))

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hoist import measures, netlist, ngspice, search
+from hoist import cli, measures, netlist, ngspice, search, space
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -23,7 +23,7 @@ SUPPLIES = (1.08, 1.32)
 # Stand-in benches with figures that follow the widths
 
 def stub_figures(key):
-    values, bench, corner, supply, seed = key
+    values, bench, corner, supply, seed = key.values, key.bench, key.corner, key.supply, key.seed
     widths = values[:7]
     access_n, access_p, pulldown, pullup, internal, read_stack, read_partner = widths
     shift = {"sf_125": -25.0, "ss_m55": 10.0}.get(corner, 0.0) - (0.0 if supply is None else 50.0 * (1.2 - supply))
@@ -39,6 +39,8 @@ def stub_figures(key):
         return {f"flipped_{case}": 0.0 for case in ("q", "s0", "qb", "s1")}
     if bench == "seu":
         return {f"qcrit_{case}_fc": 1000.0 for case in ("q", "s0", "qb", "s1")}
+    if bench == "seu_access":
+        return {"upsets": 0.0, "cases": 24.0}
     raise AssertionError(bench)
 
 
@@ -70,7 +72,7 @@ def arguments(folder, **options):
 
 def run(folder, runner, **options):
     print("hoist", " ".join(arguments(folder, **options)))
-    return search.main(arguments(folder, **options), run_entry=runner)
+    return cli.main(arguments(folder, **options), run_entry=runner)
 
 
 # Judgement of one point
@@ -79,18 +81,22 @@ def drawing(spacing=1.66, area=45.0):
     return dict(figures={"area_um2": area, "spacing_um": spacing}, error=None)
 
 
-def screened(rsnm=200.0, wwtv=500.0, hold=0.5, flips=0.0, errors=None):
+def screened(rsnm=200.0, wwtv=500.0, hold=0.5, flips=0.0, upsets=0.0, errors=None):
     widths = PAPER
     entries = {
         search.entry_key(widths, "rsnm", "sf_125"): rsnm,
         search.entry_key(widths, "wwtv", "tt_27"): wwtv,
         search.entry_key(widths, "hold", "tt_27"): hold,
         search.entry_key(widths, "strike", "tt_27"): flips,
+        search.entry_key(widths, "seu_access", "fs_m55"): upsets,
     }
     found = {}
     for key, value in entries.items():
         figure = {"rsnm": "rsnm_mv", "wwtv": "wwtv_mv", "hold": "hold_power_nw"}.get(key[1])
-        figures = {figure: value} if figure else {f"flipped_{case}": value for case in ("q", "s0", "qb", "s1")}
+        if key.bench == "seu_access":
+            figures = {"upsets": value, "cases": 24.0}
+        else:
+            figures = {figure: value} if figure else {f"flipped_{case}": value for case in ("q", "s0", "qb", "s1")}
         found[key] = dict(figures=figures, error=None, cpu_s=0.0, wall_s=0.0)
     for bench, message in (errors or {}).items():
         key = next(key for key in found if key[1] == bench)
@@ -159,12 +165,31 @@ def test_worst_corner_in_both_orders():
         assert judgement.figures["hold_power_nw"] == 0.8 and judgement.corners["hold_power_nw"] == low
 
 
+@pytest.mark.parametrize("upsets, feasible", [(0.0, True), (1.0, False)])
+def test_after_access_upset_fails_screening(upsets, feasible):
+    judgement = search.screen(drawing(), screened(upsets=upsets))
+    assert judgement.feasible == feasible
+    if not feasible:
+        assert judgement.failures == ["seu_access at fs_m55: 1 of 24 cases upset at 110 fC"]
+        assert judgement.violation() >= search.FAILURE
+
+
+def test_after_access_bench_is_screened_where_it_flipped_and_runs_extracted():
+    assert search.SCREENING["seu_access"] == ("fs_m55", "ss_m55")
+    assert search.ACCESS_FC == 110.0
+    assert {"strike", "seu", "seu_access"} == set(search.EXTRACTED)
+    assert search.stand_in_tag(PAPER, "seu_access").startswith("extracted:")
+    assert search.stand_in_tag(PAPER, "rsnm").startswith("schematic:")
+
+
 # Verification of one point
 
 def verification_entries(qcrit=1000.0, rsnm=200.0, samples=(190.0, 200.0, 210.0), low=(180.0, 190.0, 200.0),
-                         ends=180.0):
+                         ends=180.0, upsets=None):
     entries = {}
     for corner in CORNERS:
+        entries[search.entry_key(PAPER, "seu_access", corner)] = dict(
+            figures={"upsets": (upsets or {}).get(corner, 0.0), "cases": 24.0}, error=None)
         entries[search.entry_key(PAPER, "rsnm", corner)] = dict(figures={"rsnm_mv": rsnm}, error=None)
         entries[search.entry_key(PAPER, "wwtv", corner)] = dict(figures={"wwtv_mv": 500.0}, error=None)
         for supply in SUPPLIES:
@@ -200,6 +225,19 @@ def test_qcrit_against_its_guard_adds_the_corner(qcrit, passes):
     print(verdict.summary())
     assert verdict.passed == passes
     assert verdict.adds == ([] if passes else [("strike", "sf_125")])
+
+
+def test_after_access_upset_in_verification_adds_its_corner():
+    verdict = search.verify(drawing(), verification_entries(upsets={"sf_125": 2.0}))
+    print(verdict.summary())
+    assert not verdict.passed and verdict.adds == [("seu_access", "sf_125")]
+    assert verdict.failures == ["seu_access at sf_125: 2 of 24 cases upset at 110 fC"]
+
+
+def test_point_without_after_access_runs_is_refused():
+    entries = {key: entry for key, entry in verification_entries().items() if key.bench != "seu_access"}
+    with pytest.raises(search.SearchError, match="no seu_access figures"):
+        search.verify(drawing(), entries)
 
 
 def test_monte_carlo_miss_adds_typical_rsnm():
@@ -244,7 +282,7 @@ def test_failed_verification_run_adds_its_corner():
 def verified(area, hot, passed=True, **figures):
     values = {"area_um2": area, "hold_power_hot_nw": hot, "rsnm_mv": 180.0, "rsnm_supply_mv": 170.0,
               "rsnm_mc_mv": 130.0, "rsnm_mc_supply_mv": 120.0, "wwtv_mv": 400.0, "wwtv_supply_mv": 350.0,
-              "hold_power_nw": 0.6, "qcrit_fc": 1000.0, "spacing_um": 1.62}
+              "hold_power_nw": 0.6, "qcrit_fc": 1000.0, "spacing_um": 1.62, "access_upsets": 0.0}
     values.update(figures)
     verdict = search.Verdict(passed, values, {}, [], [])
     return search.Point((area, hot) + tuple(figures.values()), 1, None, verdict=verdict)
@@ -301,7 +339,7 @@ def test_fallback_ties_go_to_the_least_area_in_both_orders():
 
 
 @pytest.mark.parametrize("figures", [dict(spacing_um=1.615), dict(qcrit_fc=99.0), dict(rsnm_supply_mv=149.9),
-                                     dict(hold_power_nw=1.01)])
+                                     dict(hold_power_nw=1.01), dict(access_upsets=1.0)])
 def test_fallback_refuses_a_point_past_a_bound_or_filter(figures):
     assert search.choose([verified(41.0, 100.0, passed=False, **figures)]) == (None, "none")
 
@@ -318,7 +356,7 @@ def test_drawn_area_against_the_written_boundary(tmp_path):
 
     cell = search.Cell.load(SCHEMATIC, NETLIST)
     figures, error = search.drawer(cell, tmp_path)(PAPER)
-    layout = search.load_layout()
+    layout = space.load_layout(search.LAYOUT)
     canvas, _ = layout.build(layout.read_netlist(cell.write(PAPER, tmp_path)))
     canvas.write(tmp_path / "rhsp16t.gds")
     assert error is None
@@ -349,14 +387,14 @@ def test_two_groups_at_the_same_width_stay_two_variables():
 
 def test_first_population_stays_near_the_paper():
     rng = np.random.default_rng(5)
-    members = search.first_population(rng, WIDTHS, 16)
+    members = space.first_population(rng, WIDTHS, 16, search.snap)
     assert members[0] == WIDTHS and len(set(members)) == 16
     for member in members[1:]:
         for width, paper in zip(member, WIDTHS):
             assert search.LEAST_UM <= width <= search.MOST_UM
             assert max(paper / 2, search.LEAST_UM) - 0.0025 <= width <= paper * 2 + 0.0025
             assert abs(width / search.GRID_UM - round(width / search.GRID_UM)) < 1e-6
-    assert members == search.first_population(np.random.default_rng(5), WIDTHS, 16)
+    assert members == space.first_population(np.random.default_rng(5), WIDTHS, 16, search.snap)
 
 
 def test_resized_netlist_reads_back():
@@ -468,11 +506,103 @@ def test_runner_takes_the_supply_into_the_corner(tmp_path, monkeypatch):
     monkeypatch.setattr(search.benches, "evaluate",
                         lambda bench, paths, corner, where, seed=None, usage=None: seen.append(corner) or {})
     corners = ngspice.load_corners(search.LIMITS)
-    runner = search.spice_runner(search.Cell.load(SCHEMATIC, NETLIST), corners, tmp_path)
-    runner(search.entry_key(PAPER, "rsnm", "sf_125", supply=1.08), tmp_path, [])
-    runner(search.entry_key(PAPER, "rsnm", "sf_125"), tmp_path, [])
+    netlists = search.Netlists(search.Cell.load(SCHEMATIC, NETLIST), tmp_path)
+    runner = search.spice_runner(netlists.cell, corners, netlists)
+    tag = netlists.tag(PAPER, "rsnm")
+    runner(search.entry_key(PAPER, "rsnm", "sf_125", supply=1.08, netlist=tag), tmp_path, [])
+    runner(search.entry_key(PAPER, "rsnm", "sf_125", netlist=tag), tmp_path, [])
     assert [corner["vdd"] for corner in seen] == [1.08, corners["sf_125"]["vdd"]]
     assert corners["sf_125"]["vdd"] == 1.2
+
+
+# Netlists of a point
+
+def test_same_point_and_bench_on_two_netlists_are_two_entries(tmp_path):
+    record = one_record(tmp_path)
+    keys = [search.entry_key(PAPER, "seu", "tt_27", netlist=tag)
+            for tag in ("schematic:" + "0" * 16, "extracted:" + "0" * 16)]
+    stub = Stub()
+    found = search.Runs(record, tmp_path, 2, stub).ensure(keys)
+    assert sorted(key.netlist for key in stub.keys) == sorted(key.netlist for key in keys)
+    assert len(found) == 2
+    lines = [json.loads(line) for line in record.path.read_text().splitlines()[1:]]
+    assert sorted(line["netlist"] for line in lines) == sorted(key.netlist for key in keys)
+
+    # a second record reads both back
+    again = Stub()
+    search.Runs(one_record(tmp_path), tmp_path, 2, again).ensure(keys)
+    assert again.keys == []
+
+
+def test_record_refuses_a_garbled_netlist_tag(tmp_path):
+    record = one_record(tmp_path)
+    search.Runs(record, tmp_path, 1, Stub()).ensure([search.entry_key(PAPER, "seu", "tt_27",
+                                                                      netlist="extracted:" + "1" * 16)])
+    record.path.write_text(record.path.read_text().replace("extracted:" + "1" * 16, "extracted:xyz"))
+    with pytest.raises(search.RecordError, match="is not kind:digest"):
+        one_record(tmp_path)
+    with pytest.raises(search.SearchError, match="is not kind:digest"):
+        search.entry_key(PAPER, "seu", "tt_27", netlist="layout:" + "0" * 16)
+
+
+def test_two_points_extracted_at_once_each_simulate_their_own_netlist(tmp_path, monkeypatch):
+    cell = search.Cell.load(SCHEMATIC, NETLIST)
+    netlists = search.Netlists(cell, tmp_path / "netlists")
+    wider = tuple(round(width * 1.5, 3) if index == 2 else width for index, width in enumerate(PAPER))
+    points = [PAPER, wider]
+
+    # the stand-in strike keeps the netlist that it was given
+    seen = []
+
+    def striker(paths, where, corner=None, head=None, usage=None):
+        def strike(charges):
+            seen.append(Path(paths[0]))
+            return {case: False for case in charges}
+        return strike
+
+    monkeypatch.setattr(search.seu_access, "striker", striker)
+    print("search: two points drawn and extracted by signoff at once", flush=True)
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        tags = list(pool.map(lambda values: netlists.tag(values, "seu_access"), points))
+    assert all(tag.startswith("extracted:") and tag != "extracted:failed" for tag in tags), netlists.errors
+    assert tags[0] != tags[1]
+
+    keys = [search.entry_key(values, "seu_access", "fs_m55", netlist=tag) for values, tag in zip(points, tags)]
+    runner = search.spice_runner(cell, ngspice.load_corners(search.LIMITS), netlists)
+    search.Runs(one_record(tmp_path), tmp_path / "run", 2, runner).ensure(keys)
+    assert sorted(seen) == sorted(netlists.path(key) for key in keys)
+    for key in keys:
+        text = netlists.path(key).read_text()
+        assert text.startswith("* rhsp16t, extracted by Magic") and "\nCw0 " in text and "\nRw0 " not in text
+        assert ("w=0.675u" in text) == (key.values == wider)
+
+
+def test_netlist_changed_under_its_key_is_refused(tmp_path):
+    netlists = search.Netlists(search.Cell.load(SCHEMATIC, NETLIST), tmp_path)
+    key = search.entry_key(PAPER, "rsnm", "tt_27", netlist="schematic:" + "0" * 16)
+    with pytest.raises(ngspice.SpiceError, match="schematic netlist of this point is now schematic:"):
+        netlists.path(key)
+
+
+def test_drawing_that_cannot_be_extracted_fails_its_strike_runs(tmp_path):
+    class Refusing:
+        LayoutError = RuntimeError
+
+        @staticmethod
+        def read_netlist(path):
+            return {}
+
+        @staticmethod
+        def build(devices):
+            raise RuntimeError("read stack narrower than its partner")
+
+    netlists = search.Netlists(search.Cell.load(SCHEMATIC, NETLIST), tmp_path, layout=Refusing)
+    tag = netlists.tag(PAPER, "seu")
+    assert tag == "extracted:failed"
+    assert netlists.tag(PAPER, "rsnm").startswith("schematic:")
+    with pytest.raises(ngspice.SpiceError, match="drawing refused: read stack narrower"):
+        netlists.path(search.entry_key(PAPER, "seu", "tt_27", netlist=tag))
 
 
 def test_resume_needs_a_record(tmp_path, capsys):
@@ -523,7 +653,7 @@ def test_failed_runs_never_reach_the_front(tmp_path):
 
 def test_short_form_leaves_cells_unchanged(tmp_path):
     before = SCHEMATIC.read_bytes()
-    assert search.main(["search", "rhsp16t", "--short", "--seed", "7", "--jobs", "2", "--folder", str(tmp_path)],
+    assert cli.main(["search", "rhsp16t", "--short", "--seed", "7", "--jobs", "2", "--folder", str(tmp_path)],
                        run_entry=Stub()) == 0
     assert SCHEMATIC.read_bytes() == before
     run_folder = tmp_path / "runs" / "nsga2-seed7-p4-g2"
@@ -547,7 +677,7 @@ def test_short_form_stops_on_a_thin_first_generation(tmp_path, capsys):
             figures = {"hold_power_nw": 0.686 * max(key[0]) / 0.765}
         return figures
 
-    assert search.main(["search", "rhsp16t", "--short", "--seed", "1", "--jobs", "2", "--folder", str(tmp_path)],
+    assert cli.main(["search", "rhsp16t", "--short", "--seed", "1", "--jobs", "2", "--folder", str(tmp_path)],
                        run_entry=hungry) == 3
     out = capsys.readouterr().out
     assert "has 3 feasible members, fewer than 4; search stopped" in out
@@ -571,7 +701,7 @@ def test_apply_writes_the_choice(tmp_path):
     shutil.copyfile(SCHEMATIC, copy)
     sizing = tmp_path / "sizing.toml"
     sizing.write_text(sizing_file())
-    assert search.main(["apply", "rhsp16t", "--sizing", str(sizing), "--schematic", str(copy)]) == 0
+    assert cli.main(["apply", "rhsp16t", "--sizing", str(sizing), "--schematic", str(copy)]) == 0
     cell = search.Cell.load(copy, NETLIST)
     from hoist import schematic
 
@@ -598,7 +728,7 @@ def test_apply_refuses_bad_sizing(tmp_path, capsys, text, message):
     sizing = tmp_path / "sizing.toml"
     if text is not None:
         sizing.write_text(text)
-    assert search.main(["apply", "rhsp16t", "--sizing", str(sizing), "--schematic", str(copy)]) == 1
+    assert cli.main(["apply", "rhsp16t", "--sizing", str(sizing), "--schematic", str(copy)]) == 1
     assert message in capsys.readouterr().err
     assert copy.read_bytes() == SCHEMATIC.read_bytes()
 
@@ -669,3 +799,93 @@ def test_screening_entry_names_corner_and_supply(spec, parsed):
 def test_garbled_screening_supply_fails():
     with pytest.raises(search.SearchError, match="not a number"):
         search.parse_spec("sf_125@low")
+
+
+# Resume of a finished search
+
+FRONT_FIGURES = {"area_um2": 42.0, "spacing_um": 1.82, "rsnm_mv": 237.0, "wwtv_mv": 555.0, "rsnm_supply_mv": 207.0,
+                 "wwtv_supply_mv": 446.0, "hold_power_nw": 0.18, "hold_power_hot_nw": 28.0, "qcrit_fc": 1000.0,
+                 "rsnm_mc_mv": 237.0, "rsnm_mc_supply_mv": 205.0}
+SMALL = (0.45, 0.45, 0.395, 0.15, 0.15, 0.49, 0.425, 0.13, 0.13, 0.13, 0.29, 0.13, 0.14, 0.13)
+LARGE = (0.7, 0.445, 0.505, 0.15, 0.155, 0.535, 0.425, 0.13, 0.13, 0.13, 0.5, 0.13, 0.13, 0.13)
+
+
+def finished_sizing(path, verified="passed"):
+    lines = ['cell = "rhsp16t"', 'run = "nsga2-seed1-p16-g12"', 'verification_corners = ["tt_27", "fs_m55"]', "",
+             "[choice]"] + [f"{group} = {width}" for group, width in zip(search.RATIOS, SMALL[:7])]
+    lines += ["", "[choice.lengths]"] + [f"{group} = {length}" for group, length in zip(search.RATIOS, SMALL[7:])]
+    for values, area in ((LARGE, 46.8), (SMALL, 42.2)):
+        figures = dict(FRONT_FIGURES, area_um2=area)
+        lines += ["", "[[front]]", f"widths = {list(values[:7])}", f"lengths = {list(values[7:])}", "generation = 2",
+                  f'verified = "{verified}"'] + [f"{key} = {value}" for key, value in figures.items()]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def resume_stub(upset_at=None):
+    """Strike benches that hold everywhere, except after-access upsets of one point at fs_m55."""
+    stub = Stub()
+
+    def run_entry(key, where, usage):
+        stub(key, where, usage)
+        if key.bench == "seu":
+            return {f"qcrit_{case}_fc": 1000.0 for case in ("q", "s0", "qb", "s1")}
+        upsets = 2.0 if key.values == upset_at and key.corner == "fs_m55" else 0.0
+        return {"upsets": upsets, "cases": 24.0}
+
+    return stub, run_entry
+
+
+def verify_arguments(tmp_path, sizing):
+    return ["verify", "rhsp16t", "--sizing", str(sizing), "--folder", str(tmp_path / "search"), "--jobs", "2"]
+
+
+def test_resume_keeps_a_choice_that_still_holds(tmp_path, capsys):
+    sizing = finished_sizing(tmp_path / "sizing.toml")
+    stub, run_entry = resume_stub()
+    assert cli.main(verify_arguments(tmp_path, sizing), run_entry=run_entry) == 0
+    assert "and stands" in capsys.readouterr().out
+    assert sorted({(key.bench, key.corner) for key in stub.keys}) == [
+        ("seu", "fs_m55"), ("seu", "tt_27"), ("seu_access", "fs_m55"), ("seu_access", "tt_27")]
+    assert all(key.netlist.startswith("extracted:") for key in stub.keys) and len(stub.keys) == 8
+    data = search.read_toml(sizing, "sizing")
+    assert data["resume"]["choice_stands"] is True and data["resume"]["runs"] == 8
+    assert [entry["access_upsets"] for entry in data["resume"]["front"]] == [0.0, 0.0]
+    assert search.read_choice(sizing, list(search.RATIOS)) == (list(SMALL[:7]), list(SMALL[7:]))
+
+    # a second resume finds every entry in the record and replaces its own block
+    again, run_entry = resume_stub()
+    assert cli.main(verify_arguments(tmp_path, sizing), run_entry=run_entry) == 0
+    assert again.keys == [] and sizing.read_text().count("[resume]") == 1
+
+
+def test_resume_moves_the_choice_off_a_point_that_upsets(tmp_path, capsys):
+    sizing = finished_sizing(tmp_path / "sizing.toml")
+    _, run_entry = resume_stub(upset_at=SMALL)
+    assert cli.main(verify_arguments(tmp_path, sizing), run_entry=run_entry) == 0
+    out = capsys.readouterr().out
+    assert "seu_access at fs_m55: 2 of 24 cases upset at 110 fC" in out and "the choice is now" in out
+    assert search.read_choice(sizing, list(search.RATIOS)) == (list(LARGE[:7]), list(LARGE[7:]))
+
+
+@pytest.mark.parametrize("text, message", [
+    ('cell = "rhsp16t"\n', "no [[front]] points"),
+    ('cell = "nokit"\n[[front]]\nwidths = [0.45]\n', "not rhsp16t"),
+    ('cell = "rhsp16t"\n[[front]]\nwidths = [0.45]\nlengths = [0.13]\nverified = "passed"\n', "widths and lengths"),
+    ('cell = "rhsp16t"\n[[front\n', "sizing"),
+])
+def test_resume_refuses_a_garbled_sizing_file(tmp_path, capsys, text, message):
+    sizing = tmp_path / "sizing.toml"
+    sizing.write_text(text)
+    assert cli.main(verify_arguments(tmp_path, sizing), run_entry=resume_stub()[1]) == 1
+    assert message in capsys.readouterr().err
+    assert sizing.read_text() == text
+
+
+@pytest.mark.parametrize("verified", ["no", "failed"])
+def test_resume_needs_points_that_passed_verification(tmp_path, capsys, verified):
+    sizing = finished_sizing(tmp_path / "sizing.toml", verified=verified)
+    stub, run_entry = resume_stub()
+    assert cli.main(verify_arguments(tmp_path, sizing), run_entry=run_entry) == 1
+    assert "no front point passed verification" in capsys.readouterr().err
+    assert stub.keys == []

@@ -6,7 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hoist import schematic, search, sense_search
+from hoist import cli, schematic, sense_search
+from hoist.loop import Point
+from hoist.record import RecordError, SearchError, entry_key
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "sense_amp.sch"
@@ -26,7 +28,7 @@ def sigma_of(widths):
 
 
 def stub_figures(key):
-    widths, bench, corner, _, seed = key
+    widths, bench, corner, seed = key.values, key.bench, key.corner, key.seed
     if bench == "cin":
         return {"cin_ff": 1.1 * widths[1]}
     if bench == "steps":
@@ -65,7 +67,7 @@ def arguments(folder, copy, **options):
             "--samples", "8", "--screen-seeds", "4", "--screen", CORNERS, "--verify", CORNERS]
     for key, value in options.items():
         argv += [f"--{key.replace('_', '-')}"] + ([] if value is True else [str(value)])
-    return search.parser().parse_args(argv)
+    return cli.parser().parse_args(argv)
 
 
 @pytest.fixture
@@ -105,12 +107,12 @@ def test_worse_side_is_picked(samples, side):
 
 @pytest.mark.parametrize("samples", [[], [12.0], [1.0, float("nan")]])
 def test_too_few_or_bad_samples_fail(samples):
-    with pytest.raises(search.SearchError):
+    with pytest.raises(SearchError):
         sense_search.three_sigma(samples)
 
 
 def entries_of(widths, items):
-    return {search.entry_key(widths, bench, corner, seed): dict(figures=figures, error=error, cpu_s=0, wall_s=0)
+    return {entry_key(widths, bench, corner, seed): dict(figures=figures, error=error, cpu_s=0, wall_s=0)
             for bench, corner, seed, figures, error in items}
 
 
@@ -170,7 +172,7 @@ def test_verified_offset_at_the_guard(scale, passed):
 
 def point(widths, area, cin):
     verdict = sense_search.Verdict(True, {"area_um2": area, "cin_ff": cin}, {}, [])
-    return search.Point(tuple(widths), 1, None, verdict=verdict)
+    return Point(tuple(widths), 1, None, verdict=verdict)
 
 
 @pytest.mark.parametrize("areas", [(30.0, 31.0), (31.0, 30.0)])
@@ -244,7 +246,7 @@ def test_bitcell_record_is_refused(tmp_path, copy):
     folder = tmp_path / "run"
     folder.mkdir()
     (folder / "record.jsonl").write_text('{"kind": "header", "cell": "rhsp16t", "groups": [], "digest": "x"}\n')
-    with pytest.raises(search.RecordError, match="record of cell rhsp16t"):
+    with pytest.raises(RecordError, match="record of cell rhsp16t"):
         sense_search.run_search(arguments(folder, copy), Stub(), stub_draw)
 
 
@@ -270,11 +272,11 @@ def test_bad_sizing_file_is_refused(tmp_path, copy, text, message):
     if text is not None:
         sizing.write_text(text)
     before = copy.read_text()
-    with pytest.raises(search.SearchError, match=message):
+    with pytest.raises(SearchError, match=message):
         sense_search.apply(sizing, copy)
     assert copy.read_text() == before
 
 
 def test_command_refuses_random_method(tmp_path, capsys):
-    assert search.main(["search", "sense_amp", "--method", "random", "--folder", str(tmp_path)]) == 1
+    assert cli.main(["search", "sense_amp", "--method", "random", "--folder", str(tmp_path)]) == 1
     assert "no method random" in capsys.readouterr().err
