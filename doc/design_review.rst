@@ -323,3 +323,85 @@ crossings study. Each finding is kept with the test or run that covers it.
        cores (run of 2026-12-23 at commit 90c6f31): 1601 s in all, of which the bitcell's sign-off
        with its supply rows took 326 s and the array's pattern on the schematic, with its planted
        fault, 762 s.
+
+Review of the strike after an access
+------------------------------------
+
+The plan's after-access row, the strike benches of the search on extracted netlists and the CI
+budget with the extracted array were reviewed after the pattern on the array schematic read 64
+wrong bits at fs_m55. Each finding is kept with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - U1
+     - The CI table summed to 51 minutes before the array was extracted, and its array row left
+       out the pattern run again with swapped_column planted. A bisection of the after-access
+       charge in every verification, about 13 decks of 50 s a point, would add about 22 minutes
+       to the short form and about 13 hours on 2 cores to the full search.
+     - high
+     - The array row counts ten pattern runs on the extracted array. The after-access charge is
+       bisected only for the chosen point and the study, never in screening, verification or the
+       short form. The search extracts with capacitance only. Every row is re-costed from
+       measured times on 2 cores with 10 minutes of margin.
+     - The CI table in the README, from ``.ci/run`` on a clean clone pinned to 2 cores (run of
+       2026-12-24 at commit 37e4ade): 2277 s in all, of which the bitcell's sign-off took 609 s
+       with 547 s of after-access runs, and the short form 359 s with its strike benches on
+       extracted netlists. The least after-access charge is bisected only by
+       ``study/access_margin.py`` on the chosen sizing (``study/strike_after_write.md``), and
+       ``tests/test_search.py`` holds the search's after-access runs at one charge, 110 fC. The
+       array is not drawn yet, so its ten extracted pattern runs are not measured: pending row
+       ``sram8x8:spec:pattern``.
+   * - U2
+     - If extraction left the cell nets out of reach, the plan struck the schematic, which reads
+       64 wrong bits at fs_m55 because it lacks the S-node wiring, so the pattern row and the
+       swapped_column fault could never pass. Under a layout fault signoff reaches inner nets only
+       through top-cell labels.
+     - high
+     - Q, QB, S0 and S1 of every cell are labelled in the array's top cell with names unique to
+       the cell, the pattern strikes those labels, and the schematic fallback is dropped.
+     - Not built yet: the array layout comes with its own issue, and its rows stay open as
+       ``sram8x8:spec:pattern`` and ``sram8x8:faults:swapped_column``, whose reasons now say that
+       the schematic misses for want of the S-node wiring and that the rows are judged on the
+       extracted array.
+   * - U3
+     - Two points extracted at once by ``signoff extract`` share one log folder and one output
+       netlist, so the second stops and becomes a failed run. Run in turn, a deck started after
+       the next extraction simulates the other point's netlist under this point's key.
+     - high
+     - Each point is drawn and extracted into a folder of its own, with ``--out`` and ``--to``
+       there and its drawing and netlist passed with ``-D``, and its decks include that copy.
+       The record key holds the netlist kind and a digest of the netlist simulated.
+     - ``tests/test_search.py``: two points drawn and extracted by ``signoff extract`` at once
+       get two different extracted netlists, each with its own pull-down width and capacitors
+       and no resistors, and each simulates its own; the same point and bench on the schematic
+       and the extracted netlist are two entries, read back from the record; a garbled netlist
+       tag is refused; a netlist that no longer matches its key fails the run; a drawing that
+       cannot be extracted fails its strike runs.
+   * - U4
+     - A write case that starts already in its stored state writes nothing, so S0 and S1 sit at
+       their settled levels and even the schematic at fs_m55 would print 0 upsets of 24.
+     - high
+     - A write case must be in the opposite state before its write, and a case whose weak S node
+       never leaves its hold level during the access is a failed run.
+     - ``tests/test_seu_access.py``: a write case in its stored state, a weak S node that moves
+       just under 0.1 VDD from the reference cell, and a cell just off its stored state before
+       the strike each fail, and the values just inside pass; the bench on the schematic netlist
+       of the searched sizing at fs_m55 counts its 10 known upsets, named case by case.
+   * - U5
+     - The datasheet test ran with the unit tests, before any ``signoff run``, so on a fresh
+       clone it found no report. The EQM needs WAT, which ``signoff run`` skips because no row
+       uses it.
+     - medium
+     - The datasheet comparison is the step after the three ``signoff run`` steps in
+       ``.ci/run``, reading that run's reports. WAT gets a stretch row in the project's own
+       configuration.
+     - Not built yet: the datasheets and the comparison step come with the views issue, and
+       their rows stay open as ``views:datasheet:rhsp16t``, ``views:datasheet:sense_amp`` and
+       ``views:datasheet:sram8x8``.

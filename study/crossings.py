@@ -28,12 +28,12 @@ LAYOUT = "build/gds/rhsp16t.gds"
 SCHEMATIC = "build/netlist/rhsp16t.spice"
 OUT = ROOT / "build" / "study" / "crossings"
 
-BENCHES = ("hold", "rsnm", "wwtv", "seu", "rsnm_mc")
+BENCHES = ("hold", "rsnm", "wwtv", "seu", "seu_access", "rsnm_mc")
 SUPPLIES = (1.08, 1.32)
 PASSIVE_SUPPLIES = (1.08, 1.2, 1.32)
 
 # start the longest runs first, so that the short ones fill in at the end
-ORDER = {"rsnm_mc": 0, "seu": 1, "wwtv": 2, "rsnm": 3, "hold": 4}
+ORDER = {"rsnm_mc": 0, "seu_access": 1, "seu": 2, "wwtv": 3, "rsnm": 4, "hold": 5}
 
 
 @dataclass
@@ -97,7 +97,8 @@ class Run:
 RUNNING = set()
 
 # name the figure of a bench where no row judges it
-FIGURES = {"hold": ("hold_power_nw", "nW"), "rsnm": ("rsnm_mv", "mV"), "wwtv": ("wwtv_mv", "mV"), "seu": ("qcrit_fc", "fC")}
+FIGURES = {"hold": ("hold_power_nw", "nW"), "rsnm": ("rsnm_mv", "mV"), "wwtv": ("wwtv_mv", "mV"), "seu": ("qcrit_fc", "fC"),
+           "seu_access": ("upsets", "")}
 
 
 class Slots:
@@ -193,12 +194,15 @@ def parse(run, text):
     for name, status, rest in re.findall(r"(?m)^row (\S+), ([^:]+): (.*)$", text):
         found = re.match(rf"({number}) ?(\S*) \(([^)]*)\)", rest)
         verdicts[name] = (status, rest, found)
-    for row in run.rows:
+    for index, row in enumerate(run.rows):
         status, rest, found = verdicts.get(row["name"], ("not run", "", None))
         run.checked.append({"row": row["name"], "status": status, "text": rest})
         if not found:
             return f"row {row['name']}, {status}: {rest}"
-        run.value, run.unit, run.bound = float(found[1]), found[2], found[3]
+
+        # the first row names the bench's figure; a second row may judge another figure of the bench
+        if index == 0:
+            run.value, run.unit, run.bound = float(found[1]), found[2], found[3]
     run.status = "missed" if any(one["status"] == "missed" for one in run.checked) else run.checked[0]["status"] if run.checked else ""
     if not run.rows:
         run.value, run.unit = run.figures[run.figure], FIGURES[run.source][1]
@@ -281,7 +285,7 @@ def tables(path):
     summary = json.loads(Path(path).read_text())
     found = {(run["bench"], run["corner"], run["vdd"]): run for run in summary["runs"]}
     limits, passive = load(LIMITS)["corner"], load(PASSIVE_CONFIG).get("corner", [])
-    formats = {"rsnm": ".1f", "wwtv": ".1f", "hold": ".3g", "seu": ".4g"}
+    formats = {"rsnm": ".1f", "wwtv": ".1f", "hold": ".3g", "seu": ".4g", "seu_access": ".0f"}
 
     def cell(bench, corner, vdd, figure=None):
         run = found.get((bench, corner, vdd))
@@ -308,10 +312,12 @@ def tables(path):
     table(["corner"], names(holds, SUPPLIES), grid(limits, holds, SUPPLIES))
     strikes = [("seu", "qcrit_fc", "single Qcrit", "fC"), ("seu", "qcrit_pair_fc", "pair Qcrit", "fC")]
     table(["corner"], names(strikes, SUPPLIES), grid(limits, strikes, SUPPLIES))
+    accesses = [("seu_access", "upsets", "after-access upsets", "of 24 cases")]
+    table(["corner"], names(accesses, SUPPLIES), grid(limits, accesses, SUPPLIES))
     sampled = [run for run in summary["runs"] if run["bench"] == "rsnm_mc" and not run["fault"]]
     table(["corner", "supply (V)"], ["mean (mV)", "sigma (mV)", "mean - 3 sigma (mV)"],
           [[run["corner"], f"{run['vdd']:g}", f"{run['mean']:.1f}", f"{run['sigma']:.2f}", f"{run['value']:.1f}"] for run in sampled])
-    crossed = margins + holds + strikes
+    crossed = margins + holds + strikes + accesses
     lines = [[corner["name"], f"{vdd:g}"] + [cell(bench, corner["name"], vdd, figure) for bench, figure, *_ in crossed]
              for corner in passive for vdd in PASSIVE_SUPPLIES]
     table(["corner", "supply (V)"], [f"{words} ({unit})" for _, _, words, unit in crossed], lines)

@@ -150,3 +150,31 @@ def test_strike_after_write_table_names_the_flipped_nodes():
     table = module.table(results, ["fs_m55"])
     print(table)
     assert "| fs_m55 | Q, QB flip | Q, QB flip | Q, QB flip | Q flip | holds | holds |" in table
+
+
+# After-access strikes in the crossings and the margin study
+
+def test_crossing_after_access_takes_the_upsets_not_the_case_count():
+    crossings = study("crossings")
+    run = crossing_run(crossings, "seu_access", "fs_m55", 1.08)
+    assert [row["name"] for row in run.rows] == ["seu_access", "seu_access_cases"]
+    assert crossings.parse(run, (FIXTURES / "seu_access_fs_m55_1.08.out").read_text()) == ""
+    assert run.value == 0.0 and run.bound == "at most 0" and run.status == "met"
+    assert run.figures["upsets"] == 0.0 and run.figures["cases"] == 24.0
+
+
+def test_crossing_after_access_upset_is_a_missed_row():
+    crossings = study("crossings")
+    run = crossing_run(crossings, "seu_access", "fs_m55", 1.08)
+    text = (FIXTURES / "seu_access_fs_m55_1.08.out").read_text()
+    text = text.replace("upsets=0,", "upsets=2,").replace("row seu_access, met: 0 (at most 0)",
+                                                          "row seu_access, missed: 2 (at most 0)")
+    assert crossings.parse(run, text) == ""
+    assert run.value == 2.0 and run.status == "missed"
+
+
+@pytest.mark.parametrize("first, upset, agree", [
+    (450.0, 430.5, True), (450.0, 450.0, True), (450.0, 425.0, False), (450.0, 455.0, False),
+    (None, None, True), (None, 995.0, False), (450.0, None, False)])
+def test_margin_bisection_against_the_sweep_step(first, upset, agree):
+    assert study("access_margin").agrees(first, upset) == agree

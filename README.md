@@ -115,6 +115,7 @@ sizing search uses.
 | `benches/rsnm.sp` | read (WL low, BL and BLB at VDD), Q forced in one cell and QB in another, DC sweep in 1.2 mV steps | `rsnm_mv`, the smaller lobe by the rotated-square method |
 | `benches/wwtv.sp` | WWL rising and WL falling over 20 ns, bit lines at the new data, state from a seeded operating point | `wwtv_mv`, VDD minus WWL at the later of the Q/QB and S1/S0 crossings, lower of both directions |
 | `benches/seu.sp`, run by `python -m hoist.seu` | hold, one cell a case, double-exponential strike (50 ps rise, 200 ps fall, I0 x 150 ps of charge) at 1 ns | `qcrit_fc` for Q and S0 with 1 stored and QB and S1 with 0 stored, `qcrit_pair_fc` for Q with S0 and QB with S1 |
+| `benches/seu_access.sp`, written by `benches/make_seu_access.py` | one cell a case, written from the opposite state or read, then struck with 100 fC 1, 10 or 100 ns after the access | `upsets` of the 24 cases, and `cases`, the count judged |
 | `benches/rat.sp`, written by `benches/make_rat.py` | stored 0 selected among 64 cells on one bit-line pair, bit lines precharged and released, WL falling with a 50 ps edge | `rat_ps`, WL at 50 % to a 50 mV split |
 | `benches/wat.sp` | both write directions, WWL rising and WL falling together with 50 ps edges | `wat_ps`, WWL at 50 % to the Q/QB crossing, the slower direction |
 | `layout/spacing.py` | the drawn GDS, no simulation | `q_s0_um`, `qb_s1_um` |
@@ -138,6 +139,49 @@ least 100 fC exactly when the cell survived the 100 fC strike. A case that holds
 prints 1000 fC, which this document writes as "more than 1000 fC". The bisection takes an upset
 to be monotonic in charge. The sweep of the pair strike below found no hold above the first upset.
 
+### Strike after an access
+
+An access leaves the weak S node of the cell away from its hold level for hundreds of nanoseconds
+(`study/strike_after_write.md`), so the cell is also struck soon after an access.
+`benches/seu_access.sp` holds 24 cells: each of the four sensitive nodes, after a write of its
+stored value from the opposite state (WWL high and WL low for 0.5 ns, bit lines driven) and after a
+read in the read bias (WL low for 0.5 ns, both bit lines at VDD), struck 1 ns, 10 ns and 100 ns
+after the word lines are back at their hold levels. Every measure goes to `seu_access.txt`, and
+`python -m hoist.post seu_access` judges each case. A case is upset when Q-QB or S1-S0 has the wrong
+sign 20 ns after its strike, and counts once. A run fails when a write case does not start in the
+opposite state, when the weak S node moves less than 0.1 VDD from the level of an untouched
+reference cell during the access, when a cell does not hold its value 0.1 ns before its strike
+(each pair at least 0.25 VDD on its side), or when a strike delivers a charge more than 1 % away
+from the one asked for. The deck forces 10 ps steps through the access and for 2 ns after each
+strike and allows 50 ps elsewhere, which halves its run time against 10 ps everywhere for the same
+figures (fs_m55 on the schematic: 47 s against 24 s, every pair level within 0.8 mV and the same 10
+upsets). `tests/test_seu_access.py` repeats that comparison on two cases at fs_m55 and holds every
+level within 5 mV.
+
+The least charge that upsets a case after an access, bisected within 5 fC up to 1000 fC by
+`study/access_margin.py` (run of 2026-12-24 on the tree of commit 37e4ade, `study/access_margin.py --jobs 1`: 13 bisections, 1484 ngspice CPU s in 1487 s):
+
+| netlist | corner | least upsetting charge | case | largest charge held | runs |
+|---|---|---|---|---|---|
+| extracted (RC) | tt_27 | more than 1000 fC | none | 1000 fC | 2 |
+| extracted (RC) | ss_m55 | more than 1000 fC | none | 1000 fC | 2 |
+| extracted (RC) | ss_125 | more than 1000 fC | none | 1000 fC | 2 |
+| extracted (RC) | ff_m55 | 873.4 fC | qb_read_1ns | 869.9 fC | 10 |
+| extracted (RC) | ff_125 | more than 1000 fC | none | 1000 fC | 2 |
+| extracted (RC) | sf_m55 | more than 1000 fC | none | 1000 fC | 2 |
+| extracted (RC) | sf_125 | more than 1000 fC | none | 1000 fC | 2 |
+| extracted (RC) | fs_m55 | 430.5 fC | qb_write_1ns | 427.0 fC | 10 |
+| extracted (RC) | fs_125 | 841.8 fC | qb_read_1ns | 838.3 fC | 10 |
+| schematic | fs_m55 | 18.8 fC | q_write_1ns | 15.6 fC | 10 |
+| schematic with 3 fF on S0 and S1 | fs_m55 | more than 1000 fC | none | 1000 fC | 2 |
+| schematic | ss_m55 | 78.1 fC | q_read_1ns | 75.0 fC | 10 |
+| schematic with 3 fF on S0 and S1 | ss_m55 | more than 1000 fC | none | 1000 fC | 2 |
+
+On the schematic the cell upsets well below the 100 fC of the row, because the schematic has no
+wiring. The Metal2 tracks of the drawing put about 3 fF on S0 and on S1, and the schematic with
+3 fF added there holds every case. The row is judged on the extracted cell, where the least charge
+is 430.5 fC at fs_m55 (QB of a stored 0, 1 ns after its write).
+
 The read bench simulates the stored-0 read only, because a second column more than doubles its run
 time. A bench with both columns was run once at the nine corners on the extracted cell, outside CI,
 and the stored-0 read was the slower by 1.1 to 2.1 ps at every corner.
@@ -156,13 +200,17 @@ ngspice wrote, so that the sizing search and `signoff` judge the same figure.
 | `hoist/post.py` | figures from a bench's data, for `signoff` post scripts and for hoist |
 | `hoist/benches.py` | one bench run with all of its figures |
 | `hoist/seu.py` | the strike search: critical charge of every sensitive node and pair, also run by `signoff` as the seu bench |
+| `hoist/seu_access.py` | the after-access measure of each case, and the bisection of the least charge that upsets a case |
 | `hoist/eqm.py` | the electric quality metric from one run of every bench at one corner |
 | `hoist/netlist.py` | reads and resizes the cell's subcircuit; the layout script reads its netlist with it too |
 | `hoist/record.py` | the search record, keyed by every searched value, bench, corner, supply and seed, and the pool of runs |
 | `hoist/judge.py` | screening, verification and the choice of a bitcell point against the guards and the locked bounds |
 | `hoist/loop.py` | the NSGA-II loop that both searches share |
-| `hoist/search.py` | the bitcell's sizing search and the `hoist search` and `hoist apply` commands |
+| `hoist/space.py` | the design space that both searches share: drawn first populations and the resized netlist of a point |
+| `hoist/sizing.py` | reading and writing sizing files |
+| `hoist/search.py` | the bitcell's sizing search, its netlists (schematic and extracted) and its resume of a finished search |
 | `hoist/sense_search.py` | the sense amplifier's sizing search, on the same record and runner |
+| `hoist/cli.py` | the `hoist search`, `hoist verify` and `hoist apply` commands |
 
 Each run has its own folder, with the kit's `.spiceinit` and one ngspice thread, so several runs
 can share the cores (`ngspice.run_many`). Runs are limited by counts only: the benches set the
@@ -200,15 +248,27 @@ The search holds each electrical row 10 % beyond its locked bound, as its own ta
 | wwtv | at least 275 mV | all nine |
 | hold_power | at most 0.9 nW | tt_27 |
 | seu_100fc | no flip at 100 fC at any single node | tt_27, ss_m55, ff_125 |
+| seu_access | no upset of the 24 after-access cases at 110 fC | fs_m55, ss_m55 |
 | q_s0_spacing, qb_s1_spacing | at least 1.62 um, no guard | the drawing |
 
 Each miss is normalised to its guarded bound. A run that fails, a wrong start, a write that never
-flips, a flip at 100 fC or a drawing that the layout script refuses adds a violation of 10, and the
-point takes the worst objectives seen so far, so it never reaches the front.
+flips, a flip at 100 fC, an after-access upset at 110 fC or a drawing that the layout script refuses
+adds a violation of 10, and the point takes the worst objectives seen so far, so it never reaches
+the front.
+
+The strike benches (the 100 fC strike, the critical charge and the after-access strikes) run on
+each point's drawing extracted with capacitance only, because the wiring on S0 and S1 decides the
+after-access strike and the schematic has none. Each point is drawn once into a folder of its own
+under `build/search/rhsp16t/netlists/points/`, with its resized netlist beside it, and extracted
+there by `signoff extract signoff/rhsp16t.toml rhsp16t -D gds=... -D netlist=... -D parasitics=c
+--out ... --to ...`, because two extractions into signoff's default folders would share a log
+folder and an output netlist. The other benches run on the resized schematic netlist, where they
+agree with the extracted cell within a few millivolts. Extraction takes about 4 s a point.
 
 Every third generation and after the last one, the non-dominated feasible points of the whole
 record are verified at all nine corners: RSNM and WWTV at the corner's own supply and at 1.08 V and
-1.32 V, the critical charge by bisection (at least 110 fC at every node), hold power at tt_27 and at
+1.32 V, the critical charge by bisection (at least 110 fC at every node), the after-access strikes
+at 110 fC (no upset), hold power at tt_27 and at
 ff_125, and RSNM at mean minus 3 sigma over 40 mismatch samples at tt_27, at 1.2 V and at 1.08 V
 (at least 110 mV each). RSNM and WWTV at the supply ends are held at 165 mV and 275 mV like the 1.2 V
 rows. A point that fails is marked, the corner and supply where it failed join the screening set of
@@ -227,7 +287,10 @@ seed, the budget and the run name to `sizing/rhsp16t.toml`, and `hoist apply rhs
 widths and lengths into the schematic.
 
 Every run is appended to `build/search/rhsp16t/record.jsonl` as it finishes, one entry for each
-point (all fourteen values), bench, corner, supply and sample seed. The search looks each entry up
+point (all fourteen values), bench, corner, supply, sample seed and netlist. The netlist is kept as
+its kind and the first 16 hex digits of the SHA-256 of the file simulated (`extracted:...` or
+`schematic:...`), so an entry measured on one netlist is never taken for another, and a run whose
+netlist no longer matches its key fails. The search looks each entry up
 there first, so a stopped search continued with `--resume` replays the same steps and runs only the
 missing entries, and a point that differs in one length, or a case that differs only in supply,
 runs afresh. The record's header keeps a digest of the benches, measures and layout script, and a
@@ -243,6 +306,23 @@ schematic there, never into `cells/`. Its first generation is the four seeded me
 changes only the later generations. With 4 candidates the stop rule needs every first member
 feasible, and all four were in the run of 2026-12-23 (235 runs, 143 s wall on 2 jobs while the
 machine ran other work). `.ci/run` fails when any step changes a tracked file.
+
+`bin/hoist verify rhsp16t` judges the front points of a finished search that passed verification
+again, when a bench has been added or moved to another netlist since the search ran. A point that
+failed stays failed. It runs the critical charge and the
+after-access strikes at 110 fC on each such point's extracted netlist at the sizing file's
+verification corners, takes the point's other figures from the sizing file, and applies the
+choice rule again. It appends a `[resume]` block to the sizing file with its runs and time, and a
+`[resume.choice]` that `hoist apply` takes when the choice has moved. The least after-access charge
+is bisected only for the chosen point, in `study/access_margin.py`, never in screening,
+verification or the short form, because a bisection costs about ten decks.
+
+The search of record was judged again this way on 2026-12-24 (`bin/hoist verify rhsp16t --jobs 5`,
+run `nsga2-seed1-p16-g12-resume` in `sizing/rhsp16t.toml`): 954 bench runs on the 53 points of its
+verified front, the critical charge and the after-access strikes at nine corners on each point's
+extracted netlist, 16822 ngspice CPU s in 3434 s wall on 5 jobs, while other studies shared the
+machine. Every point holds every single node at the 1000 fC ceiling and shows no after-access
+upset at 110 fC at any corner, so all 53 still pass, and the choice stands.
 
 `study/search_benchmark.py` compares NSGA-II with random draws from the first population's range
 at the same seed and budget (`study/search_benchmark.md`).
@@ -262,6 +342,8 @@ runs made earlier the same day.
 | rsnm_supply, every corner at 1.08 V and 1.32 V | at least 150 mV | 207.5 mV at sf_m55 and 1.08 V (worst), met | 145.3 mV at sf_125 and 1.08 V, missed | |
 | rsnm at sf_125 and 1.08 V | | 224.9 mV | 145.3 mV | |
 | rsnm_mc, 40 samples at tt_27 | mean minus 3 sigma at least 100 mV | 240.8 mV (mean 265.8 mV, sigma 8.3 mV), met | 161.9 mV | 171.4 mV |
+| seu_access, every corner | no upset of 24 cases | 0 at every corner (run of 2026-12-24 at commit 37e4ade in CI), met | | |
+| seu_access_cases, every corner | at least 24 | 24 at every corner, met | | |
 | rsnm_mc_supply, 40 samples at tt_27 and 1.08 V | mean minus 3 sigma at least 100 mV | 208.9 mV (mean 234.3 mV, sigma 8.5 mV), met | 137.2 mV | |
 | wwtv, every corner | at least 250 mV | 507.3 mV at ss_m55 (worst), met | 519.3 mV at ss_m55 | 492.4 mV at ss_m55 |
 | wwtv_supply, every corner at 1.08 V and 1.32 V | at least 250 mV | 399.8 mV at ss_m55 and 1.08 V (worst), met | 408.4 mV | |
@@ -546,18 +628,19 @@ Sense enable follows RSEL by 120 ps: the largest delay to a 50 mV split, 63.2 ps
 50 ps of margin for skew, rounded up. The least split of a correctly read bit is 162.7 mV (ss_m55).
 `pattern_reads` holds at every corner. At fs_m55 every cell struck at Q or QB flips. Those strikes
 come 1.7 to 9.7 ns after the last read of the row, while S0 and S1 are still near the levels that the
-access leaves, far from the settled hold levels that the cell's strike bench starts from. A lone
-cell written and struck at 100 fC flips up to 100 ns after the write at fs_m55 and holds from
-300 ns, and internal pull-ups P2 and P6 at 0.30 um in place of 0.15 um let the array read all 256
-bits there (`study/strike_after_write.md`). The cell is sized by the search, which does not yet
-measure such a strike, so `pattern/schematic` stays open in `signoff/pending` with 64 wrong bits.
+access leaves, far from the settled hold levels that the cell's strike bench starts from. The
+schematic has no wiring, and the cell's after-access bench upsets its schematic from 18.8 fC at
+fs_m55, while no after-access case of the extracted cell, with the Metal2 tracks on S0 and S1, upsets
+below 430.5 fC (see "Strike after an access" above). The pattern rows are therefore judged on the
+extracted array, and `pattern/schematic` stays open in `signoff/pending` with 64 wrong bits until
+the array is drawn.
 
 The planted fault `swapped_column` exchanges BL and BLB at the inputs of column 3's sense
 amplifier. With it the schematic reads 32 wrong bits at tt_27, ss_m55, ff_125 and sf_125, where
 the fault-free array reads none, and 88 at fs_m55 (sign-off run of 2026-12-23 on the tree of commit
 90c6f31). `signoff` refuses to count the fault caught while
 the pattern row also fails without it, so `sram8x8:faults:swapped_column` stays in `signoff/pending`
-until the fs_m55 case is closed.
+until the fault is judged on the extracted array.
 
 The split at sense enable and the delay from RSEL to a 50 mV split have a second method in `make
 test`: the pattern at tt_27 with ngspice `meas` on the raw points against the post script on the
@@ -571,22 +654,26 @@ tests/test_pattern.py -k meas`, run of 2026-12-23: 230.61 against 230.61 mV, hel
 layout, runs the search's short form, and then `make test`, which runs the unit tests, `signoff
 run` on every configuration and prints `signoff/pending`. It fails when a step changes a tracked
 file. The step times below were measured on a clean clone with an empty HOME, the run pinned to
-2 cores with `taskset -c 0,1` (run of 2026-12-23 at commit 90c6f31):
+2 cores with `taskset -c 0,1` (run of 2026-12-24 at commit 37e4ade, while a sizing resume ran on
+other cores of the machine):
 
 | step | time on 2 cores |
 |---|---|
 | tools | 0 s |
-| install | 25 s |
-| build | 1 s |
-| search short form | 125 s |
-| unit tests, with one pattern run at tt_27 for the second method | 273 s |
-| rhsp16t sign-off (DRC, LVS, RC, 9 corners at 1.2 V, the supply rows at 1.08 V and 1.32 V, two 40-sample runs, 2 faults) | 326 s |
-| sense_amp sign-off (9 corners, 40 samples with bisection, 1 fault) | 89 s |
-| sram8x8 sign-off on the schematic (5 pattern corners, then the same 5 with the fault planted) | 762 s |
-| total | 1601 s (26.7 min) |
+| install | 24 s |
+| build | 0 s |
+| search short form, strike benches on extracted netlists | 359 s |
+| unit tests, with one pattern run at tt_27 for the second method | 296 s |
+| rhsp16t sign-off (DRC, LVS, RC, 9 corners at 1.2 V, the supply rows at 1.08 V and 1.32 V, the after-access strikes, two 40-sample runs, 2 faults) | 609 s |
+| sense_amp sign-off (9 corners, 40 samples with bisection, 1 fault) | 104 s |
+| sram8x8 sign-off on the schematic (5 pattern corners, then the same 5 with the fault planted) | 885 s |
+| total | 2277 s (38.0 min) |
 
-The array's five pattern corners took 372 s on 2 cores and the planted fault another 389 s. One
-pattern run takes 95 s to 109 s on one core, and 263 s at ss_m55, which sets the length of the
-three waves. The total stays inside the 50 minutes that keep 10 minutes of margin under the
-60 minute limit, so the pattern bench was not shortened. Drawing and extracting the array will add
-DRC, LVS and extraction to its step.
+The after-access bench runs 50 s to 74 s a corner on one core after RC extraction, 547 s in all
+for the nine corners, which is most of the growth of the bitcell's step from 326 s. The short form
+grew from 125 s, because its strike benches now run on netlists that signoff extracts for each
+point, and its seven verified points each run the after-access bench at tt_27 and sf_125. The
+array's pattern took 95 s to 109 s a corner on one core in the earlier run, and 263 s at ss_m55,
+which sets the length of the three waves. The total stays inside the 50 minutes that keep
+10 minutes of margin under the 60 minute limit. Drawing and extracting the array will add DRC, LVS,
+extraction and the extracted pattern runs to its step.

@@ -16,7 +16,7 @@ The script runs one `signoff sim` for each bench, corner and supply, on the netl
 | option | use |
 |---|---|
 | `--jobs N` | signoff sims at once (default 2) |
-| `--benches LIST` | some of hold, rsnm, wwtv, seu and rsnm_mc, with commas between them |
+| `--benches LIST` | some of hold, rsnm, wwtv, seu, seu_access and rsnm_mc, with commas between them |
 | `--corners LIST` | some corners, passive ones included, with commas between them |
 | `--table [SUMMARY]` | print the tables of this document from a summary, and run nothing |
 
@@ -32,6 +32,7 @@ Every run is given its own `--out` folder. Without it, two sims of the same benc
 | rsnm | rsnm, rsnm_supply | nine and four passive | 1.08, 1.32 (passive also 1.2) |
 | wwtv | wwtv, wwtv_supply | nine and four passive | 1.08, 1.32 (passive also 1.2) |
 | seu | seu_100fc | nine and four passive | 1.08, 1.32 (passive also 1.2) |
+| seu_access | seu_access, seu_access_cases | nine and four passive | 1.08, 1.32 (passive also 1.2) |
 | rsnm_mc | rsnm_mc, rsnm_mc_supply (40 samples, mean minus 3 sigma) | tt_27 | 1.08, 1.32 |
 
 A full run is 122 sims. The strike bench takes most of the time, at 35 to 50 s a run against 2 to 6 s for hold, RSNM and WWTV, and each Monte Carlo run takes about 40 s on two cores. A full run took 13 minutes at `--jobs 2` beside a six-job sizing search.
@@ -118,6 +119,37 @@ Every row is met at both supply ends at every corner. RSNM is least at sf_m55 an
 The passive crossings give exactly the figures of their ss and ff partners at the same temperature and supply, as expected from the note above. They were run, and they add no case.
 
 An earlier full run at the first search's sizing, made with the same script on the same day, found RSNM at sf_125 and 1.08 V at 145.29 mV, the one miss, and hold power at tt_27 and 1.32 V at 1.12 nW, over the 1 nW of the 1.2 V row, which no locked row holds at the supply ends.
+
+### Strike after an access
+
+The after-access bench (`benches/seu_access.sp`) was added to the study after the run above, and
+run alone with `study/crossings.py --benches seu_access --jobs 3` on 2026-12-24, on the extracted
+cell (RC parasitics) at the same sizing, built from the tree of this landing (layout sha256
+7a5100b4e25f). The run made 30 sims in 887 s, 53 to 128 s each while a sizing resume shared the
+machine. The tables were printed by `study/crossings.py --table` from that run.
+
+| corner | after-access upsets at 1.08 V (of 24 cases) | after-access upsets at 1.32 V (of 24 cases) |
+|---|---|---|
+| tt_27 | 0 | 0 |
+| ss_m55 | 0 | 0 |
+| ss_125 | 0 | 0 |
+| ff_m55 | 0 | 0 |
+| ff_125 | 0 | 0 |
+| sf_m55 | 0 | 0 |
+| sf_125 | 0 | 0 |
+| fs_m55 | 0 | 0 |
+| fs_125 | 0 | 0 |
+
+| corner | 1.08 V | 1.2 V | 1.32 V |
+|---|---|---|---|
+| ss_m55_bcs | 0 | 0 | 0 |
+| ss_125_bcs | 0 | 0 | 0 |
+| ff_m55_wcs | 0 | 0 | 0 |
+| ff_125_wcs | 0 | 0 | 0 |
+
+Every case of the 24 holds the 100 fC strike at every corner, both supply ends and every passive
+crossing, and every run judged all 24 cases, so seu_access and seu_access_cases are met everywhere
+and no supply row is needed for them.
 
 ## Earlier run on the schematic
 

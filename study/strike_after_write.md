@@ -72,6 +72,48 @@ the window. Their cost, measured with the same benches on the schematic netlist:
 | hold power at ff_125 (nW) | 27.9 | 30.4 | 32.5 |
 | WAT at tt_27 (ps) | 31.9 | 32.2 | 32.5 |
 
-The cell's sizing is the search's choice, and the search does not measure a strike soon after an
-access. The pattern row stays open until the cell is sized with such a strike bench among its
-constraints. The figures above say that a wider internal pull-up would meet it at a small cost.
+The runs above were all made on the schematic netlist, which has no wiring. The next section shows
+that the extracted cell holds these strikes without a wider pull-up.
+
+## Least charge after an access
+
+`benches/seu_access.sp` (written by `benches/make_seu_access.py`) is the after-access bench of the
+cell's sign-off. Each of its 24 cells is written from the opposite state or read in the read bias,
+with word lines active for 0.5 ns, and struck at Q, S0, QB or S1 1 ns, 10 ns or 100 ns after the
+word lines are back at their hold levels. `study/access_margin.py` bisects the least charge that
+upsets each case, within 5 fC up to 1000 fC. Each run strikes only the cases still open, each at
+its own charge, and the least over the 24 cases is tabled with the case that sets it:
+
+    PYTHONPATH=. .venv/bin/python study/access_margin.py --jobs 4
+
+The extracted cell is the one that `signoff extract signoff/rhsp16t.toml` writes with RC
+parasitics at the sizing of `sizing/rhsp16t.toml`. The schematic rows use `build/netlist/rhsp16t.spice`, and the
+3 fF rows add a 3 fF capacitor from S0 and from S1 to VSS inside a copy of it, the wiring that the
+Metal2 tracks of the drawing put on those nodes. Run of 2026-12-24 on the tree of commit 37e4ade, `study/access_margin.py --jobs 1`: 13 bisections, 1484 ngspice CPU s in 1487 s:
+
+| netlist | corner | least upsetting charge | case | largest charge held | runs |
+|---|---|---|---|---|---|
+| extracted (RC) | tt_27 | more than 1000 fC | none | 1000 fC | 2 |
+| extracted (RC) | ss_m55 | more than 1000 fC | none | 1000 fC | 2 |
+| extracted (RC) | ss_125 | more than 1000 fC | none | 1000 fC | 2 |
+| extracted (RC) | ff_m55 | 873.4 fC | qb_read_1ns | 869.9 fC | 10 |
+| extracted (RC) | ff_125 | more than 1000 fC | none | 1000 fC | 2 |
+| extracted (RC) | sf_m55 | more than 1000 fC | none | 1000 fC | 2 |
+| extracted (RC) | sf_125 | more than 1000 fC | none | 1000 fC | 2 |
+| extracted (RC) | fs_m55 | 430.5 fC | qb_write_1ns | 427.0 fC | 10 |
+| extracted (RC) | fs_125 | 841.8 fC | qb_read_1ns | 838.3 fC | 10 |
+| schematic | fs_m55 | 18.8 fC | q_write_1ns | 15.6 fC | 10 |
+| schematic with 3 fF on S0 and S1 | fs_m55 | more than 1000 fC | none | 1000 fC | 2 |
+| schematic | ss_m55 | 78.1 fC | q_read_1ns | 75.0 fC | 10 |
+| schematic with 3 fF on S0 and S1 | ss_m55 | more than 1000 fC | none | 1000 fC | 2 |
+
+The schematic upsets at 18.8 fC at fs_m55 (Q of a stored 1, 1 ns after its write) and at 78.1 fC at
+ss_m55 (Q, 1 ns after a read), below the 100 fC of the row. The same schematic with 3 fF on S0 and
+S1 holds every case at 1000 fC at both corners, and no case of the extracted cell upsets below
+430.5 fC at any corner. The wiring on S0 and S1 is therefore what holds the cell after an access, and the
+after-access row is judged on the extracted cell, as every row of the cell is.
+
+The bisection is checked against a sweep of one case alone in 25 fC steps, QB of a stored 0 struck
+1 ns after its write at fs_m55 on the extracted cell. The sweep holds at 425 fC and first upsets at
+450 fC, and the bisection brackets the charge between 427.0 fC (held) and 430.5 fC (upset), inside
+that step.
