@@ -159,7 +159,7 @@ upsets). `tests/test_seu_access.py` repeats that comparison on two cases at fs_m
 level within 5 mV.
 
 The least charge that upsets a case after an access, bisected within 5 fC up to 1000 fC by
-`study/access_margin.py` (run of 2026-12-24 on the tree of commit 37e4ade, `study/access_margin.py --jobs 1`: 13 bisections, 1484 ngspice CPU s in 1487 s):
+`study/access_margin.py` (run of 2026-12-24 at commit fd1cd20, `study/access_margin.py --jobs 4`: 13 bisections, 1756 ngspice CPU s in 502 s on 4 workers):
 
 | netlist | corner | least upsetting charge | case | largest charge held | runs |
 |---|---|---|---|---|---|
@@ -342,7 +342,7 @@ runs made earlier the same day.
 | rsnm_supply, every corner at 1.08 V and 1.32 V | at least 150 mV | 207.5 mV at sf_m55 and 1.08 V (worst), met | 145.3 mV at sf_125 and 1.08 V, missed | |
 | rsnm at sf_125 and 1.08 V | | 224.9 mV | 145.3 mV | |
 | rsnm_mc, 40 samples at tt_27 | mean minus 3 sigma at least 100 mV | 240.8 mV (mean 265.8 mV, sigma 8.3 mV), met | 161.9 mV | 171.4 mV |
-| seu_access, every corner | no upset of 24 cases | 0 at every corner (run of 2026-12-24 at commit 37e4ade in CI), met | | |
+| seu_access, every corner | no upset of 24 cases | 0 at every corner (CI run of 2026-12-24 at commit fd1cd20), met | | |
 | seu_access_cases, every corner | at least 24 | 24 at every corner, met | | |
 | rsnm_mc_supply, 40 samples at tt_27 and 1.08 V | mean minus 3 sigma at least 100 mV | 208.9 mV (mean 234.3 mV, sigma 8.5 mV), met | 137.2 mV | |
 | wwtv, every corner | at least 250 mV | 507.3 mV at ss_m55 (worst), met | 519.3 mV at ss_m55 | 492.4 mV at ss_m55 |
@@ -654,23 +654,26 @@ tests/test_pattern.py -k meas`, run of 2026-12-23: 230.61 against 230.61 mV, hel
 layout, runs the search's short form, and then `make test`, which runs the unit tests, `signoff
 run` on every configuration and prints `signoff/pending`. It fails when a step changes a tracked
 file. The step times below were measured on a clean clone with an empty HOME, the run pinned to
-2 cores with `taskset -c 0,1` (run of 2026-12-24 at commit 37e4ade, while a sizing resume ran on
-other cores of the machine):
+2 cores with `taskset -c 0,1` (run of 2026-12-24 at commit fd1cd20, while `study/access_margin.py`
+ran on four other cores of the machine for the first 502 s):
 
 | step | time on 2 cores |
 |---|---|
 | tools | 0 s |
-| install | 24 s |
-| build | 0 s |
-| search short form, strike benches on extracted netlists | 359 s |
-| unit tests, with one pattern run at tt_27 for the second method | 296 s |
-| rhsp16t sign-off (DRC, LVS, RC, 9 corners at 1.2 V, the supply rows at 1.08 V and 1.32 V, the after-access strikes, two 40-sample runs, 2 faults) | 609 s |
-| sense_amp sign-off (9 corners, 40 samples with bisection, 1 fault) | 104 s |
-| sram8x8 sign-off on the schematic (5 pattern corners, then the same 5 with the fault planted) | 885 s |
-| total | 2277 s (38.0 min) |
+| install | 26 s |
+| build | 1 s |
+| search short form, strike benches on extracted netlists | 407 s |
+| unit tests, with one pattern run at tt_27 for the second method | 419 s |
+| rhsp16t sign-off (DRC, LVS, RC, 9 corners at 1.2 V, the supply rows at 1.08 V and 1.32 V, the after-access strikes, two 40-sample runs, 2 faults) | 793 s |
+| sense_amp sign-off (9 corners, 40 samples with bisection, 1 fault) | 130 s |
+| sram8x8 sign-off on the schematic (5 pattern corners, then the same 5 with the fault planted) | 905 s |
+| total | 2681 s (44.7 min) |
 
-The after-access bench runs 50 s to 74 s a corner on one core after RC extraction, 547 s in all
-for the nine corners, which is most of the growth of the bitcell's step from 326 s. The short form
+The after-access bench ran 64 s to 94 s a corner on one core after RC extraction, 734 s in all
+for the nine corners (read from the file times of its run folders), which is most of the growth
+of the bitcell's step from 326 s. An earlier run of the same day, on a tree of this work whose
+commits were not kept, took 2277 s in all with 296 s of unit tests and 609 s for the bitcell;
+the cause of the difference was not measured. The short form
 grew from 125 s, because its strike benches now run on netlists that signoff extracts for each
 point, and its seven verified points each run the after-access bench at tt_27 and sf_125. The
 array's pattern took 95 s to 109 s a corner on one core in the earlier run, and 263 s at ss_m55,

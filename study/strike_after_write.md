@@ -89,7 +89,7 @@ its own charge, and the least over the 24 cases is tabled with the case that set
 The extracted cell is the one that `signoff extract signoff/rhsp16t.toml` writes with RC
 parasitics at the sizing of `sizing/rhsp16t.toml`. The schematic rows use `build/netlist/rhsp16t.spice`, and the
 3 fF rows add a 3 fF capacitor from S0 and from S1 to VSS inside a copy of it, the wiring that the
-Metal2 tracks of the drawing put on those nodes. Run of 2026-12-24 on the tree of commit 37e4ade, `study/access_margin.py --jobs 1`: 13 bisections, 1484 ngspice CPU s in 1487 s:
+Metal2 tracks of the drawing put on those nodes. Run of 2026-12-24 at commit fd1cd20, `study/access_margin.py --jobs 4`: 13 bisections, 1756 ngspice CPU s in 502 s on 4 workers:
 
 | netlist | corner | least upsetting charge | case | largest charge held | runs |
 |---|---|---|---|---|---|
