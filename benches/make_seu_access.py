@@ -25,10 +25,11 @@ DRIVE_LEAD = 0.05
 LOOK_AHEAD = 0.1
 RECOVERY = 20.0
 
-# steps of 10 ps through the access and for 2 ns after each strike, and of at most 50 ps elsewhere
+# steps of 10 ps through the access and for 2 ns after each strike, and of at most 250 ps elsewhere,
+# a fourth of the shortest delay from the access to a strike
 FINE_STEP = 0.01
 FINE_SPAN = 2.0
-COARSE_STEP = "50p"
+COARSE_STEP = "250p"
 
 # Q, QB, S1, S0 seeds near the weak levels, as in the strike bench
 SEEDS = {1: ("{0.8*vdd}", "0", "{vdd}", "{0.2*vdd}"),
@@ -144,7 +145,7 @@ def deck(charges=None, only=None, fine=False):
     # step control
     if not fine:
         lines += ["* 10 ps steps through the access and each strike, forced by the corners of a dummy source,",
-                  "* which halves the run time against a 10 ps limit everywhere for the same figures"]
+                  "* with at most 250 ps elsewhere, a fraction of the run time of 10 ps steps everywhere for the same figures"]
         lines += breakpoints(kept) + [""]
     lines += [".option itl1=200 itl4=50", "", ".control"]
 
