@@ -149,15 +149,19 @@ def generator(path=GENERATOR):
     return module
 
 
-def striker(netlists, folder, corner=None, head=None, usage=None):
-    """A strike function that runs the open cases once per call, each at its own charge, in a new folder."""
+def striker(netlists, folder, corner=None, head=None, usage=None, fine=False):
+    """A strike function that runs the open cases once per call, each at its own charge, in a new folder.
+
+    fine runs every step at 10 ps, for a bisection, whose least upsetting charge moves with the step
+    limit of the holds by more than its 5 fC bracket.
+    """
     folder = Path(folder)
     make = generator()
 
     def strike(charges):
         where = seu.run_folder(folder)
         where.mkdir(parents=True)
-        (where / "bench.sp").write_text(make.deck(charges, only=list(charges)))
+        (where / "bench.sp").write_text(make.deck(charges, only=list(charges), fine=fine))
         deck = ngspice.compose(where / "bench.sp", netlists, corner, head=head)
         ngspice.run(deck, where, usage)
         judged = judge(read_figures(where / "seu_access.txt"), expected=list(charges))

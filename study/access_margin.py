@@ -54,7 +54,7 @@ def margin(kind, netlist, corner_name, corners, out):
     folder = out / kind / corner_name
     usage = []
     start = time.time()
-    strike = seu_access.striker([netlist], folder, corner=corners[corner_name], usage=usage)
+    strike = seu_access.striker([netlist], folder, corner=corners[corner_name], usage=usage, fine=True)
 
     def report(charges, flips):
         upset = sorted(case for case, flipped in flips.items() if flipped)
@@ -72,7 +72,7 @@ def margin(kind, netlist, corner_name, corners, out):
 
 def sweep(netlist, corners, out):
     """Strike one case alone in 25 fC steps up to the ceiling and give the first charge that upsets."""
-    strike = seu_access.striker([netlist], out / "sweep", corner=corners[SWEEP_CORNER])
+    strike = seu_access.striker([netlist], out / "sweep", corner=corners[SWEEP_CORNER], fine=True)
     charge = SWEEP_STEP_FC
     while charge <= seu_access.CEILING_FC + 1e-9:
         flipped = strike({SWEEP_CASE: charge})[SWEEP_CASE]
@@ -143,7 +143,8 @@ def main(argv=None):
         try:
             first = sweep(extracted, corners, args.out)
             bisected = seu_access.bisect(seu_access.striker([extracted], args.out / "sweep_bisect",
-                                                            corner=corners[SWEEP_CORNER]), [SWEEP_CASE])
+                                                            corner=corners[SWEEP_CORNER], fine=True),
+                                         [SWEEP_CASE])
         except (ngspice.SpiceError, MeasureError) as error:
             print(f"access_margin: {error}", file=sys.stderr)
             return 1

@@ -1,5 +1,6 @@
 """After-access strike bench: the deck, the judgement of each case, and the schematic at fs_m55"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -280,6 +281,17 @@ def test_real_striker_runs_only_the_open_cases(tmp_path):
     assert strike({"s1_read_1ns": 100.0}) == {"s1_read_1ns": False}
     text = (tmp_path / "strike01" / "bench.sp").read_text()
     assert "xs1_read_1ns " in text and "xq_write_1ns " not in text
+
+
+@pytest.mark.parametrize("fine, limit, forced", [(False, "250p", True), (True, "10p", False)])
+def test_striker_steps(tmp_path, fine, limit, forced):
+    # the study's bisection runs at 10 ps everywhere, the sign-off and the search at the forced steps
+    corner = ngspice.load_corners(LIMITS)["tt_27"]
+    strike = seu_access.striker([NETLIST], tmp_path, corner=corner, fine=fine)
+    assert strike({"s1_read_1ns": 100.0}) == {"s1_read_1ns": False}
+    text = (tmp_path / "strike01" / "bench.sp").read_text()
+    assert re.search(rf"^tran 1p \S+ 0 {limit}$", text, re.M)
+    assert ("vsteps steps 0 pwl(" in text) == forced
 
 
 def test_forced_steps_against_ten_picosecond_steps(tmp_path):
