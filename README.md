@@ -153,25 +153,44 @@ opposite state, when the weak S node moves less than 0.1 VDD from the level of a
 reference cell during the access, when a cell does not hold its value 0.1 ns before its strike
 (each pair at least 0.25 VDD on its side), or when a strike delivers a charge more than 1 % away
 from the one asked for. The deck forces 10 ps steps through the access and for 2 ns after each
-strike and allows 50 ps elsewhere, which halves its run time against 10 ps everywhere for the same
-figures (fs_m55 on the schematic: 47 s against 24 s, every pair level within 0.8 mV and the same 10
-upsets). `tests/test_seu_access.py` repeats that comparison on two cases at fs_m55 and holds every
-level within 5 mV.
+strike and allows steps of up to 250 ps elsewhere, a fourth of the shortest delay from an access to
+its strike. Runs of 2026-12-24, one core a run, compare it with other steps at fs_m55. On the
+schematic at commit dccd64f, 10 ps everywhere took 94 s and the deck 33 s, with every one of the 168
+pair and disturb levels within 0.9 mV and the same 10 upsets. On the extracted cell, the sign-off
+deck of the CI run at commit a02ae71 (at most 50 ps) took 109 s, and the same deck with at most
+250 ps took 82 s, with every level within 0.6 mV and no upset in either. `tests/test_seu_access.py`
+repeats the first comparison on two cases at fs_m55 and holds every level within 5 mV.
+
+The step limit of the holds does move the charge at which a case just upsets, because a cell struck
+near that charge sits close to its metastable point for longer than the 2 ns of forced steps.
+`study/access_steps.py` bisects the case that sets the least charge at each corner alone, at three
+limits (run of 2026-12-24 at commit 12d675a, `study/access_steps.py --jobs 2`):
+
+| corner | case | 10 ps everywhere | at most 50 ps | at most 250 ps |
+|---|---|---|---|---|
+| fs_m55 | qb_write_1ns | 419.9 fC | 430.5 fC | 434.0 fC |
+| ff_m55 | qb_read_1ns | 877.0 fC | 873.4 fC | 887.5 fC |
+| fs_125 | qb_read_1ns | 831.2 fC | 841.8 fC | 869.9 fC |
+
+The coarser limits put the least charge up to 38.7 fC too high, which is more than the 5 fC bracket
+of the bisection but far from the 100 fC of the row, so the sign-off and the search strike at the
+forced steps and the bisection below runs at 10 ps everywhere.
 
 The least charge that upsets a case after an access, bisected within 5 fC up to 1000 fC by
-`study/access_margin.py` (run of 2026-12-24 at commit fd1cd20, `study/access_margin.py --jobs 4`: 13 bisections, 1756 ngspice CPU s in 502 s on 4 workers):
+`study/access_margin.py` at 10 ps steps everywhere (run of 2026-12-24 at commit 2bf7c0f,
+`study/access_margin.py --jobs 6`: 13 bisections, 6166 ngspice CPU s in 1114 s on 6 workers):
 
 | netlist | corner | least upsetting charge | case | largest charge held | runs |
 |---|---|---|---|---|---|
 | extracted (RC) | tt_27 | more than 1000 fC | none | 1000 fC | 2 |
 | extracted (RC) | ss_m55 | more than 1000 fC | none | 1000 fC | 2 |
 | extracted (RC) | ss_125 | more than 1000 fC | none | 1000 fC | 2 |
-| extracted (RC) | ff_m55 | 873.4 fC | qb_read_1ns | 869.9 fC | 10 |
+| extracted (RC) | ff_m55 | 877.0 fC | qb_read_1ns | 873.4 fC | 10 |
 | extracted (RC) | ff_125 | more than 1000 fC | none | 1000 fC | 2 |
 | extracted (RC) | sf_m55 | more than 1000 fC | none | 1000 fC | 2 |
 | extracted (RC) | sf_125 | more than 1000 fC | none | 1000 fC | 2 |
-| extracted (RC) | fs_m55 | 430.5 fC | qb_write_1ns | 427.0 fC | 10 |
-| extracted (RC) | fs_125 | 841.8 fC | qb_read_1ns | 838.3 fC | 10 |
+| extracted (RC) | fs_m55 | 419.9 fC | qb_write_1ns | 416.4 fC | 10 |
+| extracted (RC) | fs_125 | 831.2 fC | qb_read_1ns | 827.7 fC | 10 |
 | schematic | fs_m55 | 18.8 fC | q_write_1ns | 15.6 fC | 10 |
 | schematic with 3 fF on S0 and S1 | fs_m55 | more than 1000 fC | none | 1000 fC | 2 |
 | schematic | ss_m55 | 78.1 fC | q_read_1ns | 75.0 fC | 10 |
@@ -180,7 +199,7 @@ The least charge that upsets a case after an access, bisected within 5 fC up to 
 On the schematic the cell upsets well below the 100 fC of the row, because the schematic has no
 wiring. The Metal2 tracks of the drawing put about 3 fF on S0 and on S1, and the schematic with
 3 fF added there holds every case. The row is judged on the extracted cell, where the least charge
-is 430.5 fC at fs_m55 (QB of a stored 0, 1 ns after its write).
+is 419.9 fC at fs_m55 (QB of a stored 0, 1 ns after its write).
 
 The read bench simulates the stored-0 read only, because a second column more than doubles its run
 time. A bench with both columns was run once at the nine corners on the extracted cell, outside CI,
@@ -631,7 +650,7 @@ come 1.7 to 9.7 ns after the last read of the row, while S0 and S1 are still nea
 access leaves, far from the settled hold levels that the cell's strike bench starts from. The
 schematic has no wiring, and the cell's after-access bench upsets its schematic from 18.8 fC at
 fs_m55, while no after-access case of the extracted cell, with the Metal2 tracks on S0 and S1, upsets
-below 430.5 fC (see "Strike after an access" above). The pattern rows are therefore judged on the
+below 419.9 fC (see "Strike after an access" above). The pattern rows are therefore judged on the
 extracted array, and `pattern/schematic` stays open in `signoff/pending` with 64 wrong bits until
 the array is drawn.
 

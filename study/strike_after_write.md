@@ -82,26 +82,29 @@ cell's sign-off. Each of its 24 cells is written from the opposite state or read
 with word lines active for 0.5 ns, and struck at Q, S0, QB or S1 1 ns, 10 ns or 100 ns after the
 word lines are back at their hold levels. `study/access_margin.py` bisects the least charge that
 upsets each case, within 5 fC up to 1000 fC. Each run strikes only the cases still open, each at
-its own charge, and the least over the 24 cases is tabled with the case that sets it:
+its own charge, and the least over the 24 cases is tabled with the case that sets it. The
+bisection runs the deck at 10 ps steps everywhere, because the coarser steps that the sign-off
+allows between its forced spans put this charge up to 38.7 fC too high (see "Step limit" below):
 
-    PYTHONPATH=. .venv/bin/python study/access_margin.py --jobs 4
+    PYTHONPATH=. .venv/bin/python study/access_margin.py --jobs 6
 
 The extracted cell is the one that `signoff extract signoff/rhsp16t.toml` writes with RC
-parasitics at the sizing of `sizing/rhsp16t.toml`. The schematic rows use `build/netlist/rhsp16t.spice`, and the
-3 fF rows add a 3 fF capacitor from S0 and from S1 to VSS inside a copy of it, the wiring that the
-Metal2 tracks of the drawing put on those nodes. Run of 2026-12-24 at commit fd1cd20, `study/access_margin.py --jobs 4`: 13 bisections, 1756 ngspice CPU s in 502 s on 4 workers:
+parasitics at the sizing of `sizing/rhsp16t.toml`. The schematic rows use
+`build/netlist/rhsp16t.spice`, and the 3 fF rows add a 3 fF capacitor from S0 and from S1 to VSS inside a copy of it, the wiring that the
+Metal2 tracks of the drawing put on those nodes. Run of 2026-12-24 at commit 2bf7c0f, `study/access_margin.py --jobs 6`: 13 bisections, 6166 ngspice CPU s in
+1114 s on 6 workers:
 
 | netlist | corner | least upsetting charge | case | largest charge held | runs |
 |---|---|---|---|---|---|
 | extracted (RC) | tt_27 | more than 1000 fC | none | 1000 fC | 2 |
 | extracted (RC) | ss_m55 | more than 1000 fC | none | 1000 fC | 2 |
 | extracted (RC) | ss_125 | more than 1000 fC | none | 1000 fC | 2 |
-| extracted (RC) | ff_m55 | 873.4 fC | qb_read_1ns | 869.9 fC | 10 |
+| extracted (RC) | ff_m55 | 877.0 fC | qb_read_1ns | 873.4 fC | 10 |
 | extracted (RC) | ff_125 | more than 1000 fC | none | 1000 fC | 2 |
 | extracted (RC) | sf_m55 | more than 1000 fC | none | 1000 fC | 2 |
 | extracted (RC) | sf_125 | more than 1000 fC | none | 1000 fC | 2 |
-| extracted (RC) | fs_m55 | 430.5 fC | qb_write_1ns | 427.0 fC | 10 |
-| extracted (RC) | fs_125 | 841.8 fC | qb_read_1ns | 838.3 fC | 10 |
+| extracted (RC) | fs_m55 | 419.9 fC | qb_write_1ns | 416.4 fC | 10 |
+| extracted (RC) | fs_125 | 831.2 fC | qb_read_1ns | 827.7 fC | 10 |
 | schematic | fs_m55 | 18.8 fC | q_write_1ns | 15.6 fC | 10 |
 | schematic with 3 fF on S0 and S1 | fs_m55 | more than 1000 fC | none | 1000 fC | 2 |
 | schematic | ss_m55 | 78.1 fC | q_read_1ns | 75.0 fC | 10 |
@@ -110,10 +113,31 @@ Metal2 tracks of the drawing put on those nodes. Run of 2026-12-24 at commit fd1
 The schematic upsets at 18.8 fC at fs_m55 (Q of a stored 1, 1 ns after its write) and at 78.1 fC at
 ss_m55 (Q, 1 ns after a read), below the 100 fC of the row. The same schematic with 3 fF on S0 and
 S1 holds every case at 1000 fC at both corners, and no case of the extracted cell upsets below
-430.5 fC at any corner. The wiring on S0 and S1 is therefore what holds the cell after an access, and the
-after-access row is judged on the extracted cell, as every row of the cell is.
+419.9 fC at any corner. The wiring on S0 and S1 is therefore what holds the cell after an access,
+and the after-access row is judged on the extracted cell, as every row of the cell is.
 
 The bisection is checked against a sweep of one case alone in 25 fC steps, QB of a stored 0 struck
-1 ns after its write at fs_m55 on the extracted cell. The sweep holds at 425 fC and first upsets at
-450 fC, and the bisection brackets the charge between 427.0 fC (held) and 430.5 fC (upset), inside
-that step.
+1 ns after its write at fs_m55 on the extracted cell, both at 10 ps steps. The sweep holds at
+400 fC and first upsets at 425 fC, and the bisection brackets the charge between 416.4 fC (held)
+and 419.9 fC (upset), inside that step.
+
+## Step limit
+
+The sign-off deck forces 10 ps steps through the access and for 2 ns after each strike, and allows
+up to 250 ps elsewhere. That holds every level of a strike at 100 fC within 0.9 mV of a run at 10 ps
+everywhere, but a cell struck near its least upsetting charge stays close to its metastable point
+for longer than the forced span, and there the step limit decides which way it falls.
+`study/access_steps.py` bisects the case that sets the least charge at each corner alone, at three
+limits, on the extracted cell that `study/access_margin.py` writes (run of 2026-12-24 at commit
+12d675a, `study/access_steps.py --jobs 2`, 313 ngspice CPU s in 169 s):
+
+| corner | case | 10 ps everywhere | at most 50 ps | at most 250 ps |
+|---|---|---|---|---|
+| fs_m55 | qb_write_1ns | 419.9 fC | 430.5 fC | 434.0 fC |
+| ff_m55 | qb_read_1ns | 877.0 fC | 873.4 fC | 887.5 fC |
+| fs_125 | qb_read_1ns | 831.2 fC | 841.8 fC | 869.9 fC |
+
+Each case alone at 10 ps gives the same charge as the full bisection above, where it shared its
+runs with the other open cases. The 50 ps limit, which the deck had before commit dccd64f, gave
+the figures of the earlier run of this study (430.5 fC at fs_m55), 10.5 fC too high. The least
+charge after an access is therefore 419.9 fC, 4.2 times the 100 fC of the row.
