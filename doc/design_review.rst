@@ -351,9 +351,9 @@ wrong bits at fs_m55. Each finding is kept with the test or run that covers it.
        short form. The search extracts with capacitance only. Every row is re-costed from
        measured times on 2 cores with 10 minutes of margin.
      - The CI table in the README, from ``.ci/run`` on a clean clone pinned to 2 cores (run of
-       2026-12-24 at commit fd1cd20): 2681 s in all, of which the bitcell's sign-off took 793 s
-       with 734 s of after-access runs, and the short form 407 s with its strike benches on
-       extracted netlists. The least after-access charge is bisected only by
+       2026-12-24 at commit 878b693): 3105 s in all, above the 50 minutes, of which the bitcell's
+       sign-off took 809 s with 601 s of after-access runs, and the short form 434 s with its
+       strike benches on extracted netlists. The least after-access charge is bisected only by
        ``study/access_margin.py`` on the chosen sizing (``study/strike_after_write.md``), and
        ``tests/test_search.py`` holds the search's after-access runs at one charge, 110 fC. The
        array is not drawn yet, so its ten extracted pattern runs are not measured: pending row

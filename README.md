@@ -361,7 +361,7 @@ runs made earlier the same day.
 | rsnm_supply, every corner at 1.08 V and 1.32 V | at least 150 mV | 207.5 mV at sf_m55 and 1.08 V (worst), met | 145.3 mV at sf_125 and 1.08 V, missed | |
 | rsnm at sf_125 and 1.08 V | | 224.9 mV | 145.3 mV | |
 | rsnm_mc, 40 samples at tt_27 | mean minus 3 sigma at least 100 mV | 240.8 mV (mean 265.8 mV, sigma 8.3 mV), met | 161.9 mV | 171.4 mV |
-| seu_access, every corner | no upset of 24 cases | 0 at every corner (CI run of 2026-12-24 at commit fd1cd20), met | | |
+| seu_access, every corner | no upset of 24 cases | 0 at every corner (CI run of 2026-12-24 at commit 878b693), met | | |
 | seu_access_cases, every corner | at least 24 | 24 at every corner, met | | |
 | rsnm_mc_supply, 40 samples at tt_27 and 1.08 V | mean minus 3 sigma at least 100 mV | 208.9 mV (mean 234.3 mV, sigma 8.5 mV), met | 137.2 mV | |
 | wwtv, every corner | at least 250 mV | 507.3 mV at ss_m55 (worst), met | 519.3 mV at ss_m55 | 492.4 mV at ss_m55 |
@@ -673,29 +673,29 @@ tests/test_pattern.py -k meas`, run of 2026-12-23: 230.61 against 230.61 mV, hel
 layout, runs the search's short form, and then `make test`, which runs the unit tests, `signoff
 run` on every configuration and prints `signoff/pending`. It fails when a step changes a tracked
 file. The step times below were measured on a clean clone with an empty HOME, the run pinned to
-2 cores with `taskset -c 0,1` (run of 2026-12-24 at commit fd1cd20, while `study/access_margin.py`
-ran on four other cores of the machine for the first 502 s):
+2 cores with `taskset -c 0,1` and nothing else running on the machine (run of 2026-12-24 at
+commit 878b693):
 
 | step | time on 2 cores |
 |---|---|
 | tools | 0 s |
-| install | 26 s |
+| install | 45 s |
 | build | 1 s |
-| search short form, strike benches on extracted netlists | 407 s |
-| unit tests, with one pattern run at tt_27 for the second method | 419 s |
-| rhsp16t sign-off (DRC, LVS, RC, 9 corners at 1.2 V, the supply rows at 1.08 V and 1.32 V, the after-access strikes, two 40-sample runs, 2 faults) | 793 s |
-| sense_amp sign-off (9 corners, 40 samples with bisection, 1 fault) | 130 s |
-| sram8x8 sign-off on the schematic (5 pattern corners, then the same 5 with the fault planted) | 905 s |
-| total | 2681 s (44.7 min) |
+| search short form, strike benches on extracted netlists | 434 s |
+| unit tests, with one pattern run at tt_27 for the second method | 522 s |
+| rhsp16t sign-off (DRC, LVS, RC, 9 corners at 1.2 V, the supply rows at 1.08 V and 1.32 V, the after-access strikes, two 40-sample runs, 2 faults) | 809 s |
+| sense_amp sign-off (9 corners, 40 samples with bisection, 1 fault) | 143 s |
+| sram8x8 sign-off on the schematic (5 pattern corners, then the same 5 with the fault planted) | 1151 s |
+| total | 3105 s (51.8 min) |
 
-The after-access bench ran 64 s to 94 s a corner on one core after RC extraction, 734 s in all
-for the nine corners (read from the file times of its run folders), which is most of the growth
-of the bitcell's step from 326 s. An earlier run of the same day, on a tree of this work whose
-commits were not kept, took 2277 s in all with 296 s of unit tests and 609 s for the bitcell;
-the cause of the difference was not measured. The short form
-grew from 125 s, because its strike benches now run on netlists that signoff extracts for each
-point, and its seven verified points each run the after-access bench at tt_27 and sf_125. The
-array's pattern took 95 s to 109 s a corner on one core in the earlier run, and 263 s at ss_m55,
-which sets the length of the three waves. The total stays inside the 50 minutes that keep
-10 minutes of margin under the 60 minute limit. Drawing and extracting the array will add DRC, LVS,
-extraction and the extracted pattern runs to its step.
+The after-access bench ran 63 s to 75 s a corner on one core after RC extraction, 601 s in all
+for the nine corners (read from the file times of its run folders). The machine's speed varies
+from run to run by more than the changes between them. The same checks at commit fd1cd20 took
+2681 s on an earlier run, and the tree of commit a02ae71, whose after-access deck
+allowed steps of up to 50 ps, took 3569 s on a run of the same day before this one, with 589 s for
+the short form, 520 s for the unit tests, 1042 s for the bitcell and 1237 s for the array. Raising
+that limit to 250 ps (commit dccd64f) cut about a quarter from each after-access run. The total is
+above the 50 minutes that keep 10 minutes of margin under the 60 minute limit. The largest steps
+are the array's pattern on the schematic, whose ten runs take three waves on 2 cores, and the unit
+tests, which run one at a time. Drawing and extracting the array will add DRC, LVS, extraction and
+the extracted pattern runs to its step, so that issue must win time back by measured changes.
