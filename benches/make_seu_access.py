@@ -1,6 +1,7 @@
 """After-access strike deck"""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -92,12 +93,15 @@ def breakpoints(kept):
     return [f"vsteps steps 0 pwl(0 0 {points})", "rsteps steps 0 1meg"]
 
 
-def deck(charges=None, only=None, fine=False):
+def deck(charges=None, only=None, fine=False, limit=COARSE_STEP):
     """The deck text, every case struck at CHARGE_FC or at its own charge from charges (fC).
 
     only keeps some cases, and the run stops after the last of them. fine runs every step at 10 ps
-    instead of forcing them only where they matter.
+    instead of forcing them only where they matter, and limit is the longest step between the
+    forced ones.
     """
+    if not re.fullmatch(r"\d+(\.\d+)?[pn]", limit):
+        raise ValueError(f"step limit {limit!r} is not a time in p or n")
     charges = dict(charges or {})
     unknown = sorted((set(charges) | set(only or ())) - set(CASES))
     if unknown:
@@ -145,7 +149,7 @@ def deck(charges=None, only=None, fine=False):
     # step control
     if not fine:
         lines += ["* 10 ps steps through the access and each strike, forced by the corners of a dummy source,",
-                  "* with at most 250 ps elsewhere, a fraction of the run time of 10 ps steps everywhere for the same figures"]
+                  f"* and steps of at most {limit} elsewhere, which hold every level of a 100 fC strike within 1 mV of 10 ps steps"]
         lines += breakpoints(kept) + [""]
     lines += [".option itl1=200 itl4=50", "", ".control"]
 
@@ -154,7 +158,7 @@ def deck(charges=None, only=None, fine=False):
     lines.append("save all " + currents[0])
     lines += ["+ " + " ".join(currents[index:index + 4]) for index in range(1, len(currents), 4)]
     stop = max(end_time(case[4]) for case in kept) + LOOK_AHEAD
-    lines += [f"tran 1p {stop:.3f}n 0 {'10p' if fine else COARSE_STEP}", ""]
+    lines += [f"tran 1p {stop:.3f}n 0 {'10p' if fine else limit}", ""]
 
     # measures of each case, written to the figures file rather than the log
     for index, name in enumerate(case[0] for case in kept):

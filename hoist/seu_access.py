@@ -149,11 +149,11 @@ def generator(path=GENERATOR):
     return module
 
 
-def striker(netlists, folder, corner=None, head=None, usage=None, fine=False):
+def striker(netlists, folder, corner=None, head=None, usage=None, fine=False, limit=None):
     """A strike function that runs the open cases once per call, each at its own charge, in a new folder.
 
     fine runs every step at 10 ps, for a bisection, whose least upsetting charge moves with the step
-    limit of the holds by more than its 5 fC bracket.
+    limit of the holds by more than its 5 fC bracket. limit replaces the deck's longest step.
     """
     folder = Path(folder)
     make = generator()
@@ -161,7 +161,8 @@ def striker(netlists, folder, corner=None, head=None, usage=None, fine=False):
     def strike(charges):
         where = seu.run_folder(folder)
         where.mkdir(parents=True)
-        (where / "bench.sp").write_text(make.deck(charges, only=list(charges), fine=fine))
+        options = {"limit": limit} if limit else {}
+        (where / "bench.sp").write_text(make.deck(charges, only=list(charges), fine=fine, **options))
         deck = ngspice.compose(where / "bench.sp", netlists, corner, head=head)
         ngspice.run(deck, where, usage)
         judged = judge(read_figures(where / "seu_access.txt"), expected=list(charges))

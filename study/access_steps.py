@@ -3,12 +3,11 @@
 
 import argparse
 import json
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from hoist import ngspice, seu, seu_access
+from hoist import ngspice, seu_access
 from hoist.measures import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,33 +20,10 @@ CASES = (("fs_m55", "qb_write_1ns"), ("ff_m55", "qb_read_1ns"), ("fs_125", "qb_r
 STEPS = ("10p", "50p", "250p")
 
 
-def with_step(text, step):
-    """The deck with the step limit of its one tran line set to step."""
-    text, count = re.subn(r"^(tran 1p \S+ 0) \S+$", rf"\1 {step}", text, flags=re.M)
-    if count != 1:
-        raise MeasureError(f"the deck holds {count} tran lines, not one")
-    return text
-
-
-def striker(netlist, folder, corner, step):
-    """A strike function for one case alone, its deck run with the given step limit."""
-    make = seu_access.generator()
-
-    def strike(charges):
-        where = seu.run_folder(folder)
-        where.mkdir(parents=True)
-        text = make.deck(charges, only=list(charges), fine=step == "10p")
-        (where / "bench.sp").write_text(with_step(text, step))
-        ngspice.run(ngspice.compose(where / "bench.sp", [netlist], corner), where)
-        judged = seu_access.judge(seu_access.read_figures(where / "seu_access.txt"), expected=list(charges))
-        return {case.name: case.upset for case in judged}
-
-    return strike
-
-
 def bisection(netlist, corners, out, corner, case, step):
     folder = out / f"{corner}_{case}_{step}"
-    searches = seu_access.bisect(striker(netlist, folder, corners[corner], step), cases=[case])
+    strike = seu_access.striker([netlist], folder, corner=corners[corner], fine=step == "10p", limit=step)
+    searches = seu_access.bisect(strike, cases=[case])
     print(f"access_steps: {case} at {corner} with {step} steps: held {searches[case].held:g} fC, "
           f"upset {searches[case].upset} fC", flush=True)
     return {"corner": corner, "case": case, "step": step, "held_fc": searches[case].held,

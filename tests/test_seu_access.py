@@ -77,6 +77,19 @@ def test_deck_refuses_an_unknown_case():
         make_seu_access.deck({"q_read_5ns": 100})
 
 
+@pytest.mark.parametrize("limit", [None, "50p", "1n"])
+def test_deck_takes_its_step_limit(limit):
+    text = make_seu_access.deck(only=["q_write_1ns"], **({"limit": limit} if limit else {}))
+    assert re.search(rf"^tran 1p \S+ 0 {limit or '250p'}$", text, re.M)
+    assert "vsteps steps 0 pwl(" in text
+
+
+@pytest.mark.parametrize("limit", ["", "fast", "50", "50 p", "-50p"])
+def test_deck_refuses_a_garbled_step_limit(limit):
+    with pytest.raises(ValueError, match="is not a time"):
+        make_seu_access.deck(only=["q_write_1ns"], limit=limit)
+
+
 # Judgement
 
 def test_holding_run_counts_every_case_and_no_upset(tmp_path):
@@ -283,11 +296,12 @@ def test_real_striker_runs_only_the_open_cases(tmp_path):
     assert "xs1_read_1ns " in text and "xq_write_1ns " not in text
 
 
-@pytest.mark.parametrize("fine, limit, forced", [(False, "250p", True), (True, "10p", False)])
-def test_striker_steps(tmp_path, fine, limit, forced):
+@pytest.mark.parametrize("fine, given, limit, forced", [(False, None, "250p", True), (False, "50p", "50p", True),
+                                                       (True, None, "10p", False)])
+def test_striker_steps(tmp_path, fine, given, limit, forced):
     # the study's bisection runs at 10 ps everywhere, the sign-off and the search at the forced steps
     corner = ngspice.load_corners(LIMITS)["tt_27"]
-    strike = seu_access.striker([NETLIST], tmp_path, corner=corner, fine=fine)
+    strike = seu_access.striker([NETLIST], tmp_path, corner=corner, fine=fine, limit=given)
     assert strike({"s1_read_1ns": 100.0}) == {"s1_read_1ns": False}
     text = (tmp_path / "strike01" / "bench.sp").read_text()
     assert re.search(rf"^tran 1p \S+ 0 {limit}$", text, re.M)

@@ -2,13 +2,10 @@
 
 import importlib.util
 import json
-import re
 from pathlib import Path
 
 import pytest
 
-from hoist import seu_access
-from hoist.measures import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURES = Path(__file__).resolve().parent / "fixtures" / "crossings"
@@ -185,20 +182,6 @@ def test_margin_bisection_against_the_sweep_step(first, upset, agree):
 
 
 # Step limit of the after-access bisection
-
-def test_access_steps_sets_the_step_limit():
-    steps = study("access_steps")
-    deck = seu_access.generator().deck(only=["q_write_1ns"])
-    assert re.search(r"^tran 1p \S+ 0 250p$", deck, re.M)
-    text = steps.with_step(deck, "50p")
-    assert re.search(r"^tran 1p \S+ 0 50p$", text, re.M) and " 0 250p" not in text
-
-
-@pytest.mark.parametrize("tran", ["", "tran 1p 20n 0 250p\ntran 1p 20n 0 250p\n"])
-def test_access_steps_refuses_a_deck_without_one_tran_line(tran):
-    with pytest.raises(MeasureError, match="tran lines, not one"):
-        study("access_steps").with_step("* deck\n" + tran, "50p")
-
 
 def test_access_steps_refuses_a_missing_netlist(tmp_path, capsys):
     assert study("access_steps").main(["--netlist", str(tmp_path / "absent.spice"), "--out", str(tmp_path)]) == 2

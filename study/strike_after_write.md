@@ -90,9 +90,10 @@ allows between its forced spans put this charge up to 38.7 fC too high (see "Ste
 
 The extracted cell is the one that `signoff extract signoff/rhsp16t.toml` writes with RC
 parasitics at the sizing of `sizing/rhsp16t.toml`. The schematic rows use
-`build/netlist/rhsp16t.spice`, and the 3 fF rows add a 3 fF capacitor from S0 and from S1 to VSS inside a copy of it, the wiring that the
-Metal2 tracks of the drawing put on those nodes. Run of 2026-12-24 at commit 2bf7c0f, `study/access_margin.py --jobs 6`: 13 bisections, 6166 ngspice CPU s in
-1114 s on 6 workers:
+`build/netlist/rhsp16t.spice`, and the 3 fF rows add a 3 fF capacitor from S0 and from S1 to VSS
+inside a copy of it, the wiring that the Metal2 tracks of the drawing put on those nodes. Run of
+2026-12-24 at commit 2bf7c0f, `study/access_margin.py --jobs 6`: 13 bisections, 6166 ngspice CPU s
+in 1114 s on 6 workers:
 
 | netlist | corner | least upsetting charge | case | largest charge held | runs |
 |---|---|---|---|---|---|
@@ -129,7 +130,8 @@ everywhere, but a cell struck near its least upsetting charge stays close to its
 for longer than the forced span, and there the step limit decides which way it falls.
 `study/access_steps.py` bisects the case that sets the least charge at each corner alone, at three
 limits, on the extracted cell that `study/access_margin.py` writes (run of 2026-12-24 at commit
-12d675a, `study/access_steps.py --jobs 2`, 313 ngspice CPU s in 169 s):
+12d675a, `study/access_steps.py --jobs 2`, 313 ngspice CPU s in 169 s, and again with the same
+figures after the step limit moved into the deck generator):
 
 | corner | case | 10 ps everywhere | at most 50 ps | at most 250 ps |
 |---|---|---|---|---|
