@@ -16,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(PERIPHERY:%=$(BUILD)/netlist/%.spice) \
 	$(ARRAY:%=$(BUILD)/netlist/%.spice)
-LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds)
+LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds) $(ARRAY:%=$(BUILD)/gds/%.gds)
 
 .PHONY: all venv netlist layout signoff test unit pending clean
 .DELETE_ON_ERROR:
@@ -46,6 +46,9 @@ $(BUILD)/gds/%.gds: layout/%.py layout/devices.py hoist/netlist.py $(BUILD)/netl
 	mkdir -p $(@D)
 	$(PYTHON) layout/$*.py $(BUILD)/netlist/$*.spice $@
 
+# the array layout draws every block from its own script
+$(BUILD)/gds/sram8x8.gds: layout/rhsp16t.py layout/sense_amp.py layout/column.py layout/row_driver.py
+
 # the array netlist holds every cell below it
 $(BUILD)/netlist/sram8x8.spice: $(CELLS:%=cells/%.sch) $(PERIPHERY:%=cells/%.sch) $(wildcard cells/*.sym)
 
@@ -62,7 +65,7 @@ signoff: netlist layout
 
 unit: netlist layout
 	start=$$(date +%s); \
-	PYTHONPATH=. $(PYTHON) -m pytest -q tests; \
+	PYTHONPATH=. $(PYTHON) -m pytest -q -n 2 --dist loadfile tests; \
 	echo "== unit tests took $$(( $$(date +%s) - start )) s"
 
 pending:
