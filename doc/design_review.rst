@@ -305,13 +305,13 @@ crossings study. Each finding is kept with the test or run that covers it.
      - high
      - The delay is measured on the extracted array from the WL driver's input to a 50 mV split at
        every pattern corner, and the bench prints the least split over all reads.
-     - On the schematic the pattern bench measures RSEL to a 50 mV split on every read, at most
-       63.2 ps (ss_m55), and the delay is set to 120 ps (``doc/sram8x8.rst``, run of
-       2026-12-23). The measurement after extraction comes with the layout: pending row
-       ``sram8x8:spec:pattern``. The test with sense enable 10 % early is not written. At 108 ps
-       the split at ss_m55 would still be near 140 mV, judged from the measured split rising
-       from 50 mV at 63 ps to 163 mV at 120 ps, so such a test would not count reads wrong at
-       this delay.
+     - On the extracted array the pattern bench measures RSEL to a 50 mV split on every read, at
+       most 115.3 ps (ss_m55), against 63.2 ps on the schematic, and the delay is set to 170 ps
+       (``doc/sram8x8.rst``, ``signoff run`` on the tree of commit 4dded82, 2026-12-24). The
+       schematic's 120 ps read 30 wrong bits at sf_125 after extraction. The test with sense
+       enable 10 % early is not written. At 153 ps the split at ss_m55 would still be well above
+       50 mV, which it reaches at 115 ps, so such a test would not count reads wrong at this
+       delay.
    * - T5
      - The CI table already summed to the 60 minute limit, and supply rows for the strike, the
        sense amplifier and the array would have taken CI near 95 minutes on 2 cores.
@@ -366,10 +366,14 @@ wrong bits at fs_m55. Each finding is kept with the test or run that covers it.
      - high
      - Q, QB, S0 and S1 of every cell are labelled in the array's top cell with names unique to
        the cell, the pattern strikes those labels, and the schematic fallback is dropped.
-     - Not built yet: the array layout comes with its own issue, and its rows stay open as
-       ``sram8x8:spec:pattern`` and ``sram8x8:faults:swapped_column``, whose reasons now say that
-       the schematic misses for want of the S-node wiring and that the rows are judged on the
-       extracted array.
+     - ``layout/sram8x8.py`` labels Q, QB, S0 and S1 of every cell under the name that the
+       schematic's net takes once flattened (``xr3c5_q``), so the one deck line
+       ``xdut.xr3c5.q`` reaches it on the matched extraction and, through the label, under a
+       layout fault. ``tests/test_array_layout.py`` holds every net that the pattern deck strikes
+       or seeds to a label on Metal2 of the drawn array. The swapped_column fault is a layout
+       patch whose extraction fails LVS, and signoff counts it caught by the pattern row after
+       extraction (``signoff run signoff/sram8x8.toml`` on the tree of commit 4dded82,
+       2026-12-24), where the fault-free array reads 0 wrong bits of 256 at all five corners.
    * - U3
      - Two points extracted at once by ``signoff extract`` share one log folder and one output
        netlist, so the second stops and becomes a failed run. Run in turn, a deck started after

@@ -11,7 +11,8 @@ The schematic ``cells/sram8x8.sch`` is written by ``cells/make_sram8x8.py`` from
 so edit the script and run it again rather than the schematic. Every cell is its own instance,
 ``xr<row>c<column>``, so that the pattern can strike each cell's Q, QB, S0 and S1 by name (for
 example ``xdut.xr3c5.q``). The column nets are ``bl<column>`` and ``blb<column>``, and the row nets
-``wl<row>`` and ``wwl<row>``. The array is not drawn yet, so it is signed off on its schematic.
+``wl<row>`` and ``wwl<row>``. The array is drawn whole by ``layout/sram8x8.py`` and signed off on
+its extracted netlist.
 
 Ports
 -----
@@ -83,6 +84,56 @@ The WL driver is active low because WL gates the PMOS read access, and a single 
 select at the same sense as WSEL. The second stages of both drivers carry the gates of eight cells
 and the word-line wire.
 
+Layout
+------
+
+``layout/sram8x8.py`` draws the array flat from the blocks' own layout scripts and the project's
+device primitives. It reads every block's devices from the array netlist, draws each block alone,
+and places copies of the drawings without their labels. No kit cell or PCell is placed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - block
+     - script
+     - placement
+   * - rhsp16t
+     - ``layout/rhsp16t.py``
+     - 8 x 8 at the cell's own width and height, odd rows mirrored about a horizontal line
+   * - row_driver
+     - ``layout/row_driver.py``
+     - WL and WWL driver of a row, to the left of the row in the row's orientation
+   * - column
+     - ``layout/column.py``
+     - precharge over the write driver, below each column at the column pitch
+   * - sense_amp
+     - ``layout/sense_amp.py``
+     - below the column periphery
+
+The script takes the pitch, the rails, the word-line pins and the bit-line positions from the
+cell's drawing, so a new cell sizing re-tiles with no edit. A unit test draws the array at the
+committed sizing (8.330 um x 5.070 um cells) and at the paper's ratios (7.990 um x 5.660 um). Rows
+share their rails by abutment, and a strip of ptap and Metal1 joins the two VSS rails at each
+shared edge. BL and BLB run through each column in Metal2, and in the 1 um gap above the sense
+amplifier BLB steps over to the amplifier's input. Each word line runs in Metal3 from its driver
+across the row and drops through Via1 and Via2 onto every cell's pin. PCB and WE run in Metal3
+across the column periphery and SAE in a Metal3 bus under the sense amplifiers. The Metal1 rails
+of every row and block reach two 1 um Metal2 straps on the right, VSS and VDD, and VSS is the one
+net that taps the substrate.
+
+Every port is labelled on its metal in the top cell, and so are ``bl<column>``, ``blb<column>``,
+``wl<row>``, ``wwl<row>`` and Q, QB, S0 and S1 of every cell. A cell's nets carry the name that the
+schematic's net takes once flattened (``xr3c5_q`` for ``xr3c5.Q``), so the pattern's strikes reach
+them both on the netlist that matched the schematic and on a netlist whose labels alone name the
+nets, as under a planted layout fault.
+
+The drawing is 76.080 um x 56.975 um. signoff gives 4334.7 um2 as ``sram8x8.area_um2``,
+against the stretch bound of 2500 um2, which the 64 cells alone (2702.9 um2) already exceed.
+The kit's DRC deck finds no error, and LVS matches the schematic with its pins and device sizes.
+The array is extracted with capacitance only (``parasitics = "c"``), because the pattern's ten runs
+set the length of CI.
+
 Operation
 ---------
 
@@ -129,32 +180,42 @@ SAE follows RSEL by a fixed delay. That delay is a timing requirement of the arr
 word line, its driver and the periphery on the bit line all add to the cell's own read access. The
 pattern bench measures, on every read, the time from RSEL at VDD/2 to the first 50 mV of split
 between BL and BLB, and prints the largest as ``split_delay_ps``. The table gives it for the five
-pattern corners on the schematic, from the runs named below it.
+pattern corners on the extracted array and, for comparison, on the schematic.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 30
+   :widths: 20 25 25
 
    * - corner
-     - RSEL to a 50 mV split (ps)
+     - extracted (ps)
+     - schematic (ps)
    * - tt_27
+     - 90.5
      - 49.3
    * - ss_m55
+     - 115.3
      - 63.2
    * - ff_125
+     - 71.9
      - 41.8
    * - sf_125
+     - 90.2
      - 51.3
    * - fs_m55
+     - 86.8
      - 49.0
 
-The figures come from ``signoff run signoff/sram8x8.toml`` on the schematic, in the CI run of
-2026-12-23 at commit 90c6f31, pinned to 2 cores.
+The extracted figures come from ``signoff run signoff/sram8x8.toml`` on the tree of commit
+4dded82 (2026-12-24), and the schematic ones from the CI run of 2026-12-23 at commit 90c6f31. The
+word-line wire and the bit-line wiring add 27 to 52 ps to every corner.
 
-The sense-enable delay is the largest of these plus 50 ps of margin for skew between SAE and the
-select lines across the array, rounded up to 120 ps. The least split at sense enable over all reads
-is printed as ``least_split_mv`` and stays far above the 50 mV that a bit needs. The next issue
-measures the delay again on the extracted array.
+The sense-enable delay is the largest extracted figure plus 50 ps of margin for skew between SAE
+and the select lines across the array, rounded up to 170 ps. With the schematic's 120 ps, the
+first runs on the extracted array (2026-12-24, before the delay was changed, not committed) read
+30 wrong bits at sf_125, where columns 0 and 7 left their high output at 1.071 V to 1.077 V, just
+under 0.9 VDD, at the end of sense enable, and the least split at ss_m55 was 61.1 mV. At 170 ps
+the least split at sense enable over all reads is 135.3 mV (ss_m55), and every bit is read with
+both outputs past their thresholds.
 
 Pattern test
 ------------
@@ -164,19 +225,65 @@ every word, holds while every cell is struck with 100 fC, reads every word again
 strike, and repeats this with the inverse pattern. In the checkerboard hold every cell holding 1 is
 struck at Q and every cell holding 0 at QB. In the inverse hold the strikes are at S0 and S1. Each
 hold strikes one node type at a time, 1 ns apart, and each strike is the double exponential of the
-cell's strike bench. ``python -m hoist.post pattern`` reads the waveforms, finds every write from
-WSEL and WE, and for every SAE pulse compares the latch outputs with the word last written to the
-selected row. A bit is wrong when the latch reads it wrongly, leaves its outputs between 0.1 and
-0.9 VDD, or when its split at sense enable is below 50 mV. The post script also writes
-``pattern_reads.txt`` in the run folder, with one line for each read.
+cell's strike bench. The strikes and the start seeds name each cell's nets as ``xdut.xr3c5.q``,
+which signoff turns into the labelled net ``xr3c5_q`` of the extracted array.
+``python -m hoist.post pattern`` reads the waveforms, finds every write from WSEL and WE, and for
+every SAE pulse compares the latch outputs with the word last written to the selected row. A bit is
+wrong when the latch reads it wrongly, leaves its outputs between 0.1 and 0.9 VDD, or when its
+split at sense enable is below 50 mV. The post script also writes ``pattern_reads.txt`` in the run
+folder, with one line for each read.
 
 The split of column 0 on the first read after the first hold, and the time from RSEL to its first
 50 mV, are also measured by ngspice ``meas`` on the raw simulation points (``split_check`` and
-``split_delay_check``). A unit test runs the bench at tt_27 and holds them to the post script's
-figures within 2 mV and 2 ps. The post script refuses a run whose bit lines are already split by
+``split_delay_check``). A unit test extracts the array with ``signoff extract``, runs the bench on
+it at tt_27 and holds them to the post script's figures within 2 mV and 2 ps. The post script refuses a run whose bit lines are already split by
 50 mV when a row is selected.
 
-The same run gave these results, and the time of each corner's run on one core:
+The deck solves with KLU and lets the time step grow to 250 ps between breakpoints, which cut the
+extracted run at ss_m55 to a quarter with the same figures. The runs of 2026-12-24 with the earlier
+120 ps sense delay, each on one core, were:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 25 15 20 20
+
+   * - corner
+     - solver, longest step
+     - run time (s)
+     - least split (mV)
+     - split delay (ps)
+   * - ss_m55
+     - Sparse (the kit's default), 50 ps
+     - 862
+     - 61.052
+     - 113.96
+   * - ss_m55
+     - KLU, 50 ps
+     - 243
+     - 61.052
+     - 113.96
+   * - ss_m55
+     - KLU, 250 ps
+     - 208
+     - 61.052
+     - 113.96
+   * - ff_125
+     - Sparse, 50 ps
+     - 300
+     - 162.354
+     - 71.89
+   * - ff_125
+     - KLU, 50 ps
+     - 235
+     - 162.354
+     - 71.89
+
+The Sparse runs are ``signoff sim`` runs of the drawn array before the change, and the KLU runs are
+copies of their decks with only the option and the step changed (not committed). The kit's
+``.spiceinit`` leaves KLU off because it does not yet serve every simulation, so the agreement above
+is the reason it is used here.
+
+The sign-off run named above gave these results, each corner on its own core:
 
 .. list-table::
    :header-rows: 1
@@ -190,38 +297,39 @@ The same run gave these results, and the time of each corner's run on one core:
    * - tt_27
      - 0
      - 256
-     - 226.9
-     - 109
+     - 188.3
+     - 207
    * - ss_m55
      - 0
      - 256
-     - 162.7
-     - 263
+     - 135.3
+     - 190
    * - ff_125
      - 0
      - 256
-     - 281.7
-     - 95
+     - 249.7
+     - 204
    * - sf_125
      - 0
      - 256
-     - 229.7
-     - 96
+     - 197.3
+     - 196
    * - fs_m55
-     - 64
+     - 0
      - 256
-     - -221.1
-     - 109
+     - 185.4
+     - 200
 
-The least split of a correctly read bit is 162.7 mV at ss_m55. At fs_m55 the least split is
-negative, because the 64 cells struck at Q or QB have flipped and read back inverted, as the next
-section explains.
+The planted fault ``swapped_column`` places column 3's sense amplifier mirrored about its own axis,
+so BL reaches its BLB input and BLB its BL input. Its extraction fails LVS, so only the labels name
+the nets, and the pattern reads the 32 bits of that column wrong.
 
 Strikes soon after an access
 ----------------------------
 
-At fs_m55 every cell that is struck at Q or QB flips, while the strikes at S0 and S1 are held and
-every other corner reads all 256 bits correctly. The Q and QB strikes come 1.7 to 9.7 ns after the
+On the schematic, every cell that is struck at Q or QB at fs_m55 flips (64 wrong bits in the CI
+run of 2026-12-23 at commit 90c6f31), while the strikes at S0 and S1 are held and every other
+corner reads all 256 bits correctly. The Q and QB strikes come 1.7 to 9.7 ns after the
 last read of the cell's row. The cell's strike row does not show this, because its bench starts the
 cell from its settled hold levels. A read or a write leaves S0 of a stored 1 near the PMOS
 threshold, because only PMOS devices reach it, and S0 then sinks to its hold level over
@@ -266,6 +374,7 @@ with P2 and P6 at 0.30 um in place of 0.15 um, the fs_m55 pattern reads 0 wrong 
 5 mV of WWTV and 8 % of hold power on the schematic. ``study/strike_after_write.md`` gives these
 runs.
 
-The cell's sizing is the search's choice, and the search does not measure a strike soon after an
-access, so ``pattern/schematic`` stays open in ``signoff/pending`` with 64 wrong bits at fs_m55
-until the cell is sized with such a strike among its constraints.
+The drawn cell holds these strikes. Its Metal2 tracks put wiring on S0 and S1 that slows the
+disturbance, and the cell's after-access row holds it after extraction. The extracted array reads
+0 wrong bits of 256 at fs_m55 (see the pattern results above), so the schematic is no longer
+signed off and its row has left ``signoff/pending``.

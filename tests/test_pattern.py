@@ -1,13 +1,15 @@
 """Array pattern measure and bench"""
 
 import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from hoist import benches, measures, ngspice, pattern, post
+from hoist import measures, ngspice, pattern, post
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -198,21 +200,40 @@ def test_committed_deck_matches_its_generator():
 
 # second method
 
+def extracted_array(folder):
+    """The array extracted with capacitance, as signoff simulates it, in a folder of this test's own."""
+    gds = ROOT / "build" / "gds" / "sram8x8.gds"
+    assert gds.exists(), "run make layout first"
+    assert shutil.which("signoff"), "signoff is not on the PATH"
+    result = subprocess.run(["signoff", "extract", "signoff/sram8x8.toml", "sram8x8", "-j", "1",
+                             "--out", str(folder / "extract"), "--to", str(folder / "extracted")],
+                            cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout.strip().splitlines()[-1] if result.stdout.strip() else result.stderr.strip())
+    netlist = folder / "extracted" / "sram8x8.spice"
+    assert result.returncode == 0 and netlist.is_file(), result.stderr.strip() or result.stdout.strip()
+    return netlist
+
+
 def test_split_and_delay_against_meas_on_the_same_run(tmp_path):
-    netlist = ROOT / "build" / "netlist" / "sram8x8.spice"
-    assert netlist.exists(), "run make netlist first"
     corner = ngspice.load_corners(ROOT / "signoff" / "sram8x8.limits.toml")["tt_27"]
-    print("running the pattern at tt_27, about 2 minutes")
-    figures = benches.evaluate("pattern", [netlist], corner, tmp_path)
+    netlist = extracted_array(tmp_path)
+
+    # name each cell's nets as the extraction does, xdut.xr0c0.q as xdut.xr0c0_q
+    bench = tmp_path / "pattern.sp"
+    bench.write_text(re.sub(r"(?i)\bxdut\.(xr\d+c\d+)\.", r"xdut.\1_", (ROOT / "benches" / "pattern.sp").read_text()))
+    print("running the pattern at tt_27 on the extracted array, about 4 minutes")
+    run = tmp_path / "run"
+    figures = ngspice.run(ngspice.compose(bench, [netlist], corner), run)
+    figures.update(post.BENCHES["pattern"](run))
 
     # meas prints its trig and targ times on the same line as the delay
-    log = (tmp_path / "run.log").read_text()
+    log = (run / "run.log").read_text()
     match = re.search(r"^split_delay_check\s*=\s*(\S+)", log, re.M)
     assert match, "no split_delay_check in the log"
     meas_delay = float(match.group(1))
 
     # meas reads column 0 on the ninth read from the raw points, the post script from the linearized data
-    found = pattern.reads(pattern.unpack(measures.load_table(tmp_path / "pattern.dat", pattern.VECTORS)))
+    found = pattern.reads(pattern.unpack(measures.load_table(run / "pattern.dat", pattern.VECTORS)))
     read = found[8]
     split, delay = read.splits[0], read.split_times[0] - read.select
     print(f"split by post script {1e3 * split:.2f} mV, by meas {1e3 * figures['split_check']:.2f} mV")

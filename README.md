@@ -9,7 +9,8 @@ value. Writes go through the NMOS access pair on WWL, reads through the PMOS acc
 Every device is a thin-oxide sg13_lv_nmos or sg13_lv_pmos at 1.2 V. The cell is drawn in xschem,
 laid out by a klayout.db script from the project's own device primitives, and signed off on its
 extracted netlist over nine corners. The latch sense amplifier that the array reads through is
-drawn, sized and signed off the same way. The 8x8 array is drawn in xschem and held on its schematic by the pattern test.
+drawn, sized and signed off the same way. The 8x8 array is drawn whole with its periphery and
+signed off on its extracted netlist by a write, strike and read pattern.
 
 ## Set-up
 
@@ -33,7 +34,7 @@ everything that failed is listed in `signoff/pending`, which `make test` prints 
 | path | contents |
 |---|---|
 | `cells/` | xschem schematics, each device with its `group` attribute |
-| `layout/` | klayout.db device primitives, cell layout scripts and the spacing check |
+| `layout/` | klayout.db device primitives, the layout scripts of the cells, the periphery blocks and the array, and the spacing check |
 | `benches/` | ngspice testbenches that `signoff` runs on the extracted cells |
 | `hoist/` | the Python tool: schematic reader, deck writer, ngspice runner and measures |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
@@ -627,45 +628,61 @@ The 8x8 array, `cells/sram8x8.sch`, holds 64 cells, one word a row, with a prech
 driver and a sense amplifier in each column and a WL driver and a WWL driver in each row. The
 schematic and the pattern deck are written by scripts (`cells/make_sram8x8.py`,
 `benches/make_pattern.py`), so edit those and run them again. `doc/sram8x8.rst` is the datasheet:
-ports, periphery, cycle timing, the sense-enable delay and the pattern results.
+ports, periphery, layout, cycle timing, the sense-enable delay and the pattern results.
 
-The array is not drawn yet, so `signoff run signoff/sram8x8.toml` holds the pattern rows on the
-schematic. The pattern writes a checkerboard and its inverse, reads every word before and 20 ns
+`layout/sram8x8.py` draws the array flat. It tiles the signed-off cell from the cell's own drawing,
+with odd rows mirrored so that neighbouring rows share their rails, places the row drivers
+(`layout/row_driver.py`) to the left, and the column periphery (`layout/column.py`, precharge over
+write driver) and the sense amplifiers below. Each word line runs in Metal3 and drops onto every
+cell's pin. The Metal1 rails reach two Metal2 supply straps on the right. Every port is labelled on
+its metal, and so are the bit lines, the word lines and Q, QB, S0 and S1 of every cell, under the
+name that the schematic's net takes once flattened (`xr3c5_q`). The pattern strikes those nets, and
+under a planted layout fault, whose extraction fails LVS, the labels alone name them. A new cell
+sizing re-tiles with no edit: a unit test draws the array at the committed sizing and at the
+paper's ratios.
+
+`signoff run signoff/sram8x8.toml` runs the kit's DRC deck, LVS, C extraction and the pattern at
+five corners on the extracted array, then the pattern again with the fault planted. The array is
+extracted with capacitance only (`parasitics = "c"`): with "c" the ten pattern runs already take
+the largest step of CI (see below), and resistance would add a node on every wire piece, so "rc"
+was not run. The pattern writes a checkerboard and its inverse, reads every word before and 20 ns
 after 100 fC strikes on every cell, and counts a bit wrong when the latch reads it wrongly or its
-bit-line split at sense enable is below 50 mV. `python -m hoist.post pattern` takes the figures
-from the waveforms. Results of the sign-off in the CI run of 2026-12-23 at commit 90c6f31, on the
-schematic, pinned to 2 cores:
+bit-line split at sense enable is below 50 mV. Results of that run on the tree of commit 4dded82
+(2026-12-24, each corner on its own core):
 
 | corner | tt_27 | ss_m55 | ff_125 | sf_125 | fs_m55 |
 |---|---|---|---|---|---|
-| wrong bits of 256 | 0 | 0 | 0 | 0 | 64 |
-| RSEL to a 50 mV split (ps) | 49.3 | 63.2 | 41.8 | 51.3 | 49.0 |
-| least split at sense enable (mV) | 226.9 | 162.7 | 281.7 | 229.7 | -221.1 |
-| pattern run on one core (s) | 109 | 263 | 95 | 96 | 109 |
+| wrong bits of 256 | 0 | 0 | 0 | 0 | 0 |
+| RSEL to a 50 mV split (ps) | 90.5 | 115.3 | 71.9 | 90.2 | 86.8 |
+| least split at sense enable (mV) | 188.3 | 135.3 | 249.7 | 197.3 | 185.4 |
+| pattern run on one core (s) | 207 | 190 | 204 | 196 | 200 |
 
-Sense enable follows RSEL by 120 ps: the largest delay to a 50 mV split, 63.2 ps at ss_m55, plus
-50 ps of margin for skew, rounded up. The least split of a correctly read bit is 162.7 mV (ss_m55).
-`pattern_reads` holds at every corner. At fs_m55 every cell struck at Q or QB flips. Those strikes
-come 1.7 to 9.7 ns after the last read of the row, while S0 and S1 are still near the levels that the
-access leaves, far from the settled hold levels that the cell's strike bench starts from. The
-schematic has no wiring, and the cell's after-access bench upsets its schematic from 18.8 fC at
-fs_m55, while no after-access case of the extracted cell, with the Metal2 tracks on S0 and S1, upsets
-below 419.9 fC (see "Strike after an access" above). The pattern rows are therefore judged on the
-extracted array, and `pattern/schematic` stays open in `signoff/pending` with 64 wrong bits until
-the array is drawn.
+| figure | value |
+|---|---|
+| array area (`sram8x8.area_um2`, stretch row at most 2500 um2) | 4334.7 um2 (76.080 um x 56.975 um), missed: the 64 cells alone cover 2702.9 um2 |
+| least split at sense enable | 135.3 mV (ss_m55) |
+| sense-enable delay | 170 ps: the largest delay to a 50 mV split, 115.3 ps at ss_m55, plus 50 ps of margin for skew, rounded up |
 
-The planted fault `swapped_column` exchanges BL and BLB at the inputs of column 3's sense
-amplifier. With it the schematic reads 32 wrong bits at tt_27, ss_m55, ff_125 and sf_125, where
-the fault-free array reads none, and 88 at fs_m55 (sign-off run of 2026-12-23 on the tree of commit
-90c6f31). `signoff` refuses to count the fault caught while
-the pattern row also fails without it, so `sram8x8:faults:swapped_column` stays in `signoff/pending`
-until the fault is judged on the extracted array.
+On the schematic the delays were 41.8 ps to 63.2 ps and the sense-enable delay 120 ps. At 120 ps
+the extracted array read 30 wrong bits at sf_125, with the high output of columns 0 and 7 just
+under 0.9 VDD at the end of sense enable, so the delay was set again from the extracted figures.
+The extracted array holds the strikes at fs_m55 that flip every struck Q and QB of the schematic
+(64 wrong bits there), because the Metal2 tracks on S0 and S1 hold the cell after an access (see
+"Strike after an access" above).
+
+The planted fault `swapped_column` places column 3's sense amplifier mirrored about its own axis,
+so BL reaches its BLB input and BLB its BL input. The pattern then reads the 32 bits of column 3
+wrong at tt_27 (`signoff sim` of the faulty drawing, 2026-12-24), and signoff counts the fault
+caught at every corner of the run named above.
 
 The split at sense enable and the delay from RSEL to a 50 mV split have a second method in `make
-test`: the pattern at tt_27 with ngspice `meas` on the raw points against the post script on the
-linearized data, for column 0 on the first read after the first hold (`pytest -s
-tests/test_pattern.py -k meas`, run of 2026-12-23: 230.61 against 230.61 mV, held within 2 mV, and
-48.50 against 48.50 ps, held within 2 ps).
+test`: the pattern at tt_27 on the array extracted by `signoff extract`, with ngspice `meas` on the
+raw points against the post script on the linearized data, for column 0 on the first read after
+the first hold (`pytest -s tests/test_pattern.py -k meas`, run of 2026-12-24 on the tree of commit
+4dded82 with this test: 215.21 against 215.21 mV, held within 2 mV, and 80.89 against 80.89 ps,
+held within 2 ps). The test ran on the schematic before. With the 170 ps sense-enable delay the
+schematic reads 12 wrong bits at tt_27 (rows 0, 3 and 4, every cell struck at Q), because its cells
+lack the S-node wiring, so it no longer serves as the test's netlist.
 
 ## Continuous integration
 
