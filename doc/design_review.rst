@@ -351,13 +351,13 @@ wrong bits at fs_m55. Each finding is kept with the test or run that covers it.
        short form. The search extracts with capacitance only. Every row is re-costed from
        measured times on 2 cores with 10 minutes of margin.
      - The CI table in the README, from ``.ci/run`` on a clean clone pinned to 2 cores (run of
-       2026-12-24 at commit 878b693): 3105 s in all, above the 50 minutes, of which the bitcell's
-       sign-off took 809 s with 601 s of after-access runs, and the short form 434 s with its
-       strike benches on extracted netlists. The least after-access charge is bisected only by
-       ``study/access_margin.py`` on the chosen sizing (``study/strike_after_write.md``), and
-       ``tests/test_search.py`` holds the search's after-access runs at one charge, 110 fC. The
-       array is not drawn yet, so its ten extracted pattern runs are not measured: pending row
-       ``sram8x8:spec:pattern``.
+       2026-12-24 at commit 2eeffbc): 2995 s in all, within the 50 minutes by 5 s, of which the
+       array's sign-off took 1105 s with its ten pattern runs on the extracted array, the
+       bitcell's 888 s and the short form 498 s with its strike benches on extracted netlists.
+       The pattern deck's KLU solver and 250 ps steps and the unit tests on two workers made the
+       room. The least after-access charge is bisected only by ``study/access_margin.py`` on the
+       chosen sizing (``study/strike_after_write.md``), and ``tests/test_search.py`` holds the
+       search's after-access runs at one charge, 110 fC.
    * - U2
      - If extraction left the cell nets out of reach, the plan struck the schematic, which reads
        64 wrong bits at fs_m55 because it lacks the S-node wiring, so the pattern row and the

@@ -643,9 +643,10 @@ paper's ratios.
 
 `signoff run signoff/sram8x8.toml` runs the kit's DRC deck, LVS, C extraction and the pattern at
 five corners on the extracted array, then the pattern again with the fault planted. The array is
-extracted with capacitance only (`parasitics = "c"`): with "c" the ten pattern runs already take
-the largest step of CI (see below), and resistance would add a node on every wire piece, so "rc"
-was not run. The pattern writes a checkerboard and its inverse, reads every word before and 20 ns
+extracted with capacitance only (`parasitics = "c"`). With "rc" the extracted netlist holds 8541
+resistors and 24398 capacitors, against 6622 capacitors with "c", and the pattern at tt_27 had not
+finished when signoff stopped it at its 30 minute limit (`signoff sim` of a copy of the
+configuration with "rc", 2026-12-24), against 207 s with "c". Ten such runs do not fit in CI. The pattern writes a checkerboard and its inverse, reads every word before and 20 ns
 after 100 fC strikes on every cell, and counts a bit wrong when the latch reads it wrongly or its
 bit-line split at sense enable is below 50 mV. Results of that run on the tree of commit 4dded82
 (2026-12-24, each corner on its own core):
@@ -687,32 +688,33 @@ lack the S-node wiring, so it no longer serves as the test's netlist.
 ## Continuous integration
 
 `.ci/run` checks the tools, installs the Python packages into `.venv`, builds every netlist and
-layout, runs the search's short form, and then `make test`, which runs the unit tests, `signoff
-run` on every configuration and prints `signoff/pending`. It fails when a step changes a tracked
-file. The step times below were measured on a clean clone with an empty HOME, the run pinned to
-2 cores with `taskset -c 0,1` and nothing else running on the machine (run of 2026-12-24 at
-commit 878b693):
+layout, runs the search's short form, and then `make test`, which runs the unit tests on two
+workers (pytest-xdist), `signoff run` on every configuration and prints `signoff/pending`. It fails
+when a step changes a tracked file. The step times below were measured on a clean clone of commit
+2eeffbc with an empty HOME, the run pinned to 2 cores with `taskset -c 0,1` (run of 2026-12-24):
 
 | step | time on 2 cores |
 |---|---|
 | tools | 0 s |
-| install | 45 s |
+| install | 36 s |
 | build | 1 s |
-| search short form, strike benches on extracted netlists | 434 s |
-| unit tests, with one pattern run at tt_27 for the second method | 522 s |
-| rhsp16t sign-off (DRC, LVS, RC, 9 corners at 1.2 V, the supply rows at 1.08 V and 1.32 V, the after-access strikes, two 40-sample runs, 2 faults) | 809 s |
-| sense_amp sign-off (9 corners, 40 samples with bisection, 1 fault) | 143 s |
-| sram8x8 sign-off on the schematic (5 pattern corners, then the same 5 with the fault planted) | 1151 s |
-| total | 3105 s (51.8 min) |
+| search short form, strike benches on extracted netlists | 498 s |
+| unit tests on two workers, with one pattern run on the extracted array at tt_27 | 299 s |
+| rhsp16t sign-off (DRC, LVS, RC, 9 corners at 1.2 V, the supply rows at 1.08 V and 1.32 V, the after-access strikes, two 40-sample runs, 2 faults) | 888 s |
+| sense_amp sign-off (9 corners, 40 samples with bisection, 1 fault) | 168 s |
+| sram8x8 sign-off (DRC 29 s, LVS, C extraction, 5 pattern corners on the extracted array in 575 s, then the same 5 with the fault planted in 528 s) | 1105 s |
+| total | 2995 s (49.9 min) |
 
-The after-access bench ran 63 s to 75 s a corner on one core after RC extraction, 601 s in all
-for the nine corners (read from the file times of its run folders). The machine's speed varies
-from run to run by more than the changes between them. The same checks at commit fd1cd20 took
-2681 s on an earlier run, and the tree of commit a02ae71, whose after-access deck
-allowed steps of up to 50 ps, took 3569 s on a run of the same day before this one, with 589 s for
-the short form, 520 s for the unit tests, 1042 s for the bitcell and 1237 s for the array. Raising
-that limit to 250 ps (commit dccd64f) cut about a quarter from each after-access run. The total is
-above the 50 minutes that keep 10 minutes of margin under the 60 minute limit. The largest steps
-are the array's pattern on the schematic, whose ten runs take three waves on 2 cores, and the unit
-tests, which run one at a time. Drawing and extracting the array will add DRC, LVS, extraction and
-the extracted pattern runs to its step, so that issue must win time back by measured changes.
+The total is within the 50 minutes that keep 10 minutes of margin under the 60 minute limit, with
+5 s to spare. Two measured changes made room for the extracted array. The pattern deck solves with
+KLU and allows 250 ps steps, which cut its extracted run at ss_m55 from 862 s to 208 s on one core
+with the same figures (`doc/sram8x8.rst`, "Pattern test"), so the array's step took 1105 s
+against 1151 s for the schematic's ten runs at commit 878b693. The unit tests run on two workers,
+299 s against 522 s at commit 878b693, although the pattern test now runs on the extracted array.
+The machine's speed varies from run to run by about a tenth: the short form took 434 s and the
+bitcell 809 s at commit 878b693, with the same code. The five pattern corners take three waves on
+2 cores, and the third holds one run, so one core waits about 190 s in each half of the array's
+step.
+
+Every pattern run takes about 200 s on one core, at every corner. The after-access bench of the
+bitcell ran 63 s to 75 s a corner on one core at commit 878b693, 601 s in all for the nine corners.
