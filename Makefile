@@ -52,26 +52,16 @@ $(BUILD)/gds/sram8x8.gds: layout/rhsp16t.py layout/sense_amp.py layout/column.py
 # the array netlist holds every cell below it
 $(BUILD)/netlist/sram8x8.spice: $(CELLS:%=cells/%.sch) $(PERIPHERY:%=cells/%.sch) $(wildcard cells/*.sym)
 
-# sign off every configuration at once, so that one run fills a core that another's last wave leaves idle;
-# OPEN and PASS exit 0, FAIL and ERROR do not
+# sign off every configuration; OPEN and PASS exit 0, FAIL and ERROR do not
 signoff: netlist layout
 	for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		rm -f $(BUILD)/$$name.signoff.txt $(BUILD)/$$name.signoff.err $(BUILD)/$$name.signoff.time; \
-		( start=$$(date +%s); signoff run $$config > $(BUILD)/$$name.signoff.txt 2> $(BUILD)/$$name.signoff.err; \
-		  echo "$$(( $$(date +%s) - start ))" > $(BUILD)/$$name.signoff.time ) & \
-	done; \
-	wait; \
-	failed=0; \
-	for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
-		cat $(BUILD)/$$name.signoff.txt $(BUILD)/$$name.signoff.err; \
-		echo "== $$config took $$(cat $(BUILD)/$$name.signoff.time) s, alongside the others"; \
-		tail -n 1 $(BUILD)/$$name.signoff.txt | grep -q -E '^SIGNOFF (PASS|OPEN)' \
-			|| { echo "== $$config did not pass" >&2; failed=1; }; \
-	done; \
-	exit $$failed
+		start=$$(date +%s); \
+		signoff run $$config | tee $(BUILD)/$$(basename $$config .toml).signoff.txt; \
+		echo "== $$config took $$(( $$(date +%s) - start )) s"; \
+		tail -n 1 $(BUILD)/$$(basename $$config .toml).signoff.txt | grep -q -E '^SIGNOFF (PASS|OPEN)' \
+			|| { echo "== $$config did not pass" >&2; exit 1; }; \
+	done
 
 unit: netlist layout
 	start=$$(date +%s); \
