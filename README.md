@@ -716,5 +716,11 @@ bitcell 809 s at commit 878b693, with the same code. The five pattern corners ta
 2 cores, and the third holds one run, so one core waits about 190 s in each half of the array's
 step.
 
+Running the three sign-offs at once, so that one fills the core that another's last wave leaves
+idle, was tried at commit 95b9910 and taken back. That run took 4351 s (72.5 min) in all, with 2936 s
+for the three sign-offs together against 2161 s one after the other above, but the unchanged short
+form took 888 s and the unit tests 468 s in it, so the machine was running slower by half or more
+and the effect of the change could not be told apart.
+
 Every pattern run takes about 200 s on one core, at every corner. The after-access bench of the
 bitcell ran 63 s to 75 s a corner on one core at commit 878b693, 601 s in all for the nine corners.
