@@ -351,7 +351,8 @@ wrong bits at fs_m55. Each finding is kept with the test or run that covers it.
        short form. The search extracts with capacitance only. Every row is re-costed from
        measured times on 2 cores with 10 minutes of margin.
      - The CI table in the README, from ``.ci/run`` on a clean clone pinned to 2 cores (run of
-       2026-12-24 at commit 2eeffbc): 2995 s in all, within the 50 minutes by 5 s, of which the
+       2026-12-24 at commit 2eeffbc): 2995 s in all, within the 50 minutes by 5 s (3400 s on a
+       later run of the same code at commit 812d228, above them), of which the
        array's sign-off took 1105 s with its ten pattern runs on the extracted array, the
        bitcell's 888 s and the short form 498 s with its strike benches on extracted netlists.
        The pattern deck's KLU solver and 250 ps steps and the unit tests on two workers made the

@@ -705,13 +705,17 @@ when a step changes a tracked file. The step times below were measured on a clea
 | sram8x8 sign-off (DRC 29 s, LVS, C extraction, 5 pattern corners on the extracted array in 575 s, then the same 5 with the fault planted in 528 s) | 1105 s |
 | total | 2995 s (49.9 min) |
 
-The total is within the 50 minutes that keep 10 minutes of margin under the 60 minute limit, with
-5 s to spare. Two measured changes made room for the extracted array. The pattern deck solves with
+That total is within the 50 minutes that keep 10 minutes of margin under the 60 minute limit, with
+5 s to spare. The same checks on a clean clone of commit 812d228, whose code is that of 2eeffbc,
+took 3400 s (56.7 min) later the same day, with 468 s for the short form, 371 s for the unit
+tests, 1005 s for the bitcell, 184 s for the sense amplifier and 1329 s for the array, so the
+budget holds only on a run at the machine's usual speed, and a block that adds CI time must first
+win time back. Two measured changes made room for the extracted array. The pattern deck solves with
 KLU and allows 250 ps steps, which cut its extracted run at ss_m55 from 862 s to 208 s on one core
 with the same figures (`doc/sram8x8.rst`, "Pattern test"), so the array's step took 1105 s
 against 1151 s for the schematic's ten runs at commit 878b693. The unit tests run on two workers,
 299 s against 522 s at commit 878b693, although the pattern test now runs on the extracted array.
-The machine's speed varies from run to run by about a tenth: the short form took 434 s and the
+The machine's speed varies from run to run by a tenth or more: the short form took 434 s and the
 bitcell 809 s at commit 878b693, with the same code. The five pattern corners take three waves on
 2 cores, and the third holds one run, so one core waits about 190 s in each half of the array's
 step.
