@@ -48,6 +48,7 @@ def cases():
 
 
 CASES = [case[0] for case in cases()]
+PLOTTED = "q_write_1ns"
 
 
 def strike_time(delay):
@@ -159,6 +160,13 @@ def deck(charges=None, only=None, fine=False, limit=COARSE_STEP):
     lines += ["+ " + " ".join(currents[index:index + 4]) for index in range(1, len(currents), 4)]
     stop = max(end_time(case[4]) for case in kept) + LOOK_AHEAD
     lines += [f"tran 1p {stop:.3f}n 0 {'10p' if fine else limit}", ""]
+
+    # waveforms of one case for the datasheet
+    plotted = next((case for case in kept if case[0] == PLOTTED), None)
+    if plotted:
+        name, _, _, access, _ = plotted
+        nodes = " ".join(f"v(x{name}.{node})" for node in ("q", "qb", "s0", "s1"))
+        lines += [f"wrdata seu_access.dat v(wl{access}) v(wwl{access}) {nodes}", ""]
 
     # measures of each case, written to the figures file rather than the log
     for index, name in enumerate(case[0] for case in kept):

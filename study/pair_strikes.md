@@ -33,6 +33,22 @@ Every pair that combines a pull-down on the Q side ({Q, nb}) with a pull-up on t
 
 The pairs that include nb need about four times the charge of Q+S0. The likely reason is that the strike must first pull nb below Q before N5 conducts, while P5 keeps supplying nb. Q+nd is close to Q+S0, most likely because the falling Q also turns off N2, which holds nd at 0.
 
+## Extracted cell
+
+The strike bench of the sign-off prints the pair critical charge (`qcrit_pair_fc`) of Q with S0 when 1 is stored and of QB with S1 when 0 is stored, and no row gates it. It is the charge on each of the two nodes, and it is what the 1.62 um spacing guards against. The figures below come from `signoff run signoff/rhsp16t.toml` on the extracted netlist (RC parasitics) at 1.2 V, at the sizing of the search with lengths (`sizing/rhsp16t.toml`), run on 2026-12-23. The supply ends are tabled in `study/crossings.md`.
+
+| corner | pair Qcrit, 1 stored (fC) | pair Qcrit, 0 stored (fC) |
+|---|---|---|
+| tt_27 | 9.77 | 10.16 |
+| ss_m55 | 8.20 | 8.98 |
+| ss_125 | 8.98 | 9.77 |
+| ff_m55 | 10.55 | 10.94 |
+| ff_125 | 10.94 | 11.33 |
+| sf_m55 | 7.42 | 7.42 |
+| sf_125 | 9.38 | 9.77 |
+| fs_m55 | 9.77 | 10.55 |
+| fs_125 | 10.16 | 10.94 |
+
 ## Notes
 
 The bisection assumes that upset is monotonic in charge. Two further checks were run once with the same decks, outside the script. A sweep from 5 fC to 200 fC in 5 fC steps showed a single threshold for each case, and reducing the maximum time step from 10 ps to 1 ps did not move any threshold.

@@ -46,3 +46,14 @@ within the 1 ns precharge of the stepped bench.
 The offset and stepped benches also need tight tolerances (reltol 1e-5). At the kit's defaults the
 stepped split of seeds 1 to 3 lay within 0.32 mV of the tight bisection, but the decision of seed 4
 changed three times (at -0.5, 0.5 and 1.0 mV), from integration error alone.
+
+## Offset of the drawing
+
+`layout/sense_amp.py` draws the amplifier mirror-symmetric about a vertical axis, with Metal2
+tracks for SAE, OUT, OUTB and SAE again between the device rows, so that each output runs beside
+one SAE track at the same spacing and the rising SAE kicks both alike. Every column carries a Metal1
+pad that spans both output tracks, so the two halves differ only in their Via1 cuts and track ends.
+
+The drawing's own offset is 2.1 mV, from `signoff sim signoff/sense_amp.toml offset --samples 0`
+on the extracted netlist without mismatch at the searched sizing (run of 2026-12-23). A first
+drawing with a single SAE track beside OUT gave -19.7 mV at the search's starting sizing.

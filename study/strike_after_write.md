@@ -125,7 +125,15 @@ and 419.9 fC (upset), inside that step.
 ## Step limit
 
 The sign-off deck forces 10 ps steps through the access and for 2 ns after each strike, and allows
-up to 250 ps elsewhere. That holds every level of a strike at 100 fC within 0.9 mV of a run at 10 ps
+up to 250 ps elsewhere, a fourth of the shortest delay from an access to its strike. Runs of
+2026-12-24, one core a run, compare it with other steps at fs_m55. On the schematic at commit
+dccd64f, 10 ps everywhere took 94 s and the deck 33 s, with every one of the 168 pair and disturb
+levels within 0.9 mV and the same 10 upsets. On the extracted cell, the sign-off deck of the CI run
+at commit a02ae71 (at most 50 ps) took 109 s, and the same deck with at most 250 ps took 82 s, with
+every level within 0.6 mV and no upset in either. `tests/test_seu_access.py` repeats the first
+comparison on two cases at fs_m55 and holds every level within 5 mV.
+
+The forced steps hold every level of a strike at 100 fC within 0.9 mV of a run at 10 ps
 everywhere, but a cell struck near its least upsetting charge stays close to its metastable point
 for longer than the forced span, and there the step limit decides which way it falls.
 `study/access_steps.py` bisects the case that sets the least charge at each corner alone, at three
@@ -143,3 +151,7 @@ Each case alone at 10 ps gives the same charge as the full bisection above, wher
 runs with the other open cases. The 50 ps limit, which the deck had before commit dccd64f, gave
 the figures of the earlier run of this study (430.5 fC at fs_m55), 10.5 fC too high. The least
 charge after an access is therefore 419.9 fC, 4.2 times the 100 fC of the row.
+
+The coarser limits put the least charge up to 38.7 fC too high, which is more than the 5 fC bracket
+of the bisection but far from the 100 fC of the row. The sign-off and the search therefore strike
+at the forced steps, and the bisection runs at 10 ps everywhere.

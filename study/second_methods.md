@@ -1,0 +1,74 @@
+# Second methods
+
+Every figure that hoist or a post script takes itself is compared with a second method by a unit
+test in `make test`. This file gives the results of those tests at the runs named below, and the
+cases where the two methods differ by more than their agreement.
+
+## Bitcell
+
+At tt_27 on the schematic netlist at the sizing of the search with lengths (`sizing/rhsp16t.toml`)
+unless the line says otherwise, run of 2026-12-23:
+
+| figure | second method | agreement | result |
+|---|---|---|---|
+| hold_power_nw | transient average from the same state | 2 % | 0.1761 against 0.1761 nW |
+| rsnm_mv | largest nested square by direct search on the unrotated curves | 2 mV | 273.25 against 273.39 mV |
+| wwtv_mv | DC sweep of the word lines, crossings found by ngspice `meas` | 20 mV | 623.8 against 681.4 mV, missed |
+| qcrit_pair_fc | sweep from 0 to 20 fC in 0.5 fC steps in an ngspice control loop | 0.5 fC | 4.30 against 4.5 fC, both stored values |
+| q_s0_um, qb_s1_um | hand value from the drawn Activ coordinates of the committed layout | 0.01 um | 1.820 against 1.82 um, and 3.337 against 3.337 um for Q alone to S0 alone |
+| rat_ps | C x 50 mV / I_read, with C from an AC run of the 64-cell bit line and I_read from a DC operating point | 20 % | 60.84 against 57.67 ps (C 50.63 fF, I_read 43.90 uA) |
+| wat_ps | the same run timed by ngspice `meas` on its own vectors | 0.5 ps | 31.86 against 31.86 ps, both directions |
+| rsnm_mc_mv in the search | the formula on three samples, worked out in the test | exact | 170 mV from 190, 200 and 210 mV, and 160 mV at 1.08 V |
+| least margin of the choice | the normalised margins worked out in the test | exact | 10 over 150 mV at the supply ends, 8 over 100 mV against 8 over 150 mV |
+| hypervolume in the benchmark | inclusion and exclusion of two boxes, and one box against the reference point | exact | 1.5 and 35 x 225 x 0.4 x 15 |
+| ngspice CPU time of a run | the CPU time of all children of the test process, from getrusage | 0.02 s | 0.203 against 0.203 s for two runs |
+| eqm | hand calculation of the formula on round figures | exact | 2500 |
+| cell width at a longer channel | hand: 8 gates across the cell, each longer by the step | 0.006 um | 9.350 against 7.990 + 8 x 0.17 um, and 10.950 at 0.50 um |
+| Monte Carlo sigma in `study/crossings.py` | the sigma that `signoff sim` prints for the same run | 0.005 mV | 8.463 against 8.46 mV at tt_27 and 1.08 V |
+
+The RAT hand figure is 5.2 % below the bench at the sizing of the search with lengths. It was 15.2 %
+above the bench at the first search's sizing and 17.7 % below it at the paper's ratios. The hand
+figure takes the read current at one DC bias point, while in the bench the current changes as WL
+falls and the bit line moves, so the estimate holds only to the 20 % that the test allows.
+
+The WWTV comparison is a listed miss (`tests/test_benches.py`, marked xfail). The 20 ns ramp crosses
+about 1 ns after the DC trip point, because the write takes that long to complete near the trip, so
+the ramp figure reads 58 mV lower (60 mV at the first search's sizing and 76 mV at the paper's
+ratios). With the ramp stretched to 2 us the same bench and measure give 678.8 mV, within 3 mV of
+the DC sweep, and that case is kept as a passing test. The ramp figure is the lower, so the 20 ns
+row is the stricter of the two.
+
+## Read bench with both stored values
+
+The read bench simulates the stored-0 read only, because a second column more than doubles its run
+time. A bench with both columns was run once at the nine corners on the extracted cell, outside CI,
+and the stored-0 read was the slower by 1.1 to 2.1 ps at every corner.
+
+## Sense amplifier
+
+At tt_27 on the schematic netlist at the searched sizing (`sizing/sense_amp.toml`), run of
+2026-12-23:
+
+| figure | second method | agreement | result |
+|---|---|---|---|
+| offset_mv by bisection | the stepped split on the same sample (seed 1) | 0.5 mV | 0.195 against 0.250 mV |
+| cin_ff | the charge that a 10 mV ramp of BL over 10 ns draws, against a flat copy | 5 % | 2.1334 against 2.1328 fF |
+| delay_ps | ngspice `meas` on the same resolve run, SAE at VDD/2 to the falling output at VDD/2 | 0.5 ps | 179.74 against 179.74 ps and 174.62 against 174.62 ps |
+| 3 sigma offset in the search | the formula on three and five samples, worked out in the test | exact | 50.1 mV, both signs |
+| area_um2 in the search | the area that `signoff` reports for the same drawing | 0.01 um2 | 45.22 against 45.224 um2 |
+
+The resolve bench takes its supply from the header. At tt_27 its delay is 179.7 ps at 1.2 V and
+220.2 ps at 1.08 V on the schematic.
+
+## Array
+
+The split at sense enable and the delay from RSEL to a 50 mV split are checked on the pattern at
+tt_27 on the array extracted by `signoff extract`. ngspice `meas` on the raw points is held against
+the post script on the linearized data, for column 0 on the first read after the first hold (`pytest
+-s tests/test_pattern.py -k meas`). In the run of 2026-12-24 on the tree of commit 4dded82 with this
+test, the split was 215.21 against 215.21 mV, held within 2 mV, and the delay 80.89 against 80.89
+ps, held within 2 ps.
+
+The test ran on the schematic before. With the 170 ps sense-enable delay the schematic reads 12
+wrong bits at tt_27 (rows 0, 3 and 4, every cell struck at Q), because its cells lack the S-node
+wiring, so it no longer serves as the test's netlist.
