@@ -407,6 +407,11 @@ wrong bits at fs_m55. Each finding is kept with the test or run that covers it.
      - The datasheet comparison is the step after the three ``signoff run`` steps in
        ``.ci/run``, reading that run's reports. WAT gets a stretch row in the project's own
        configuration.
-     - Not built yet: the datasheets and the comparison step come with the views issue, and
-       their rows stay open as ``views:datasheet:rhsp16t``, ``views:datasheet:sense_amp`` and
-       ``views:datasheet:sram8x8``.
+     - The ``datasheets`` step of ``.ci/run`` runs ``make check-datasheets`` after ``make
+       test`` has run the three sign-offs. ``hoist/datasheet_check.py`` reads that run's
+       reports apart from the generator and holds 191, 50 and 51 figures of ``doc/rhsp16t.rst``,
+       ``doc/sense_amp.rst`` and ``doc/sram8x8.rst`` within 1 %. ``tests/test_datasheet.py``
+       covers a figure just past 1 % in each sense, a missing row, an unreadable table and a
+       missing report. The ``write_access`` stretch row of ``signoff/rhsp16t.toml`` runs the WAT
+       bench, and ``doc/rhsp16t.rst`` gives the EQM at tt_27 from ``signoff run
+       signoff/rhsp16t.toml`` at commit 5d76ced (2026-12-24).

@@ -1,0 +1,190 @@
+RHSP16T bitcell
+===============
+
+The RHSP16T is a radiation-hardened polar bitcell of sixteen transistors, from "Soft Error-Tolerant
+and Highly Stable Low-Power SRAM for Satellite Applications" (Applied Sciences, 2025, section 2).
+It stores its value on two storage nodes, Q and QB, that carry NMOS diffusion only, and two
+internal nodes, S1 and S0, that carry PMOS diffusion only. A particle strike can therefore upset
+only one node of each pair for a given stored value, and the other pair restores it. Writes go
+through an NMOS access pair on WWL and reads through a PMOS access pair on WL. Every device is a
+thin-oxide sg13_lv_nmos or sg13_lv_pmos at 1.2 V.
+
+Every figure below is measured by ``signoff run signoff/rhsp16t.toml`` on the cell extracted from
+its layout with resistance and capacitance.
+
+Ports
+-----
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - BL, BLB
+     - inout
+     - bit lines, precharged to VDD in hold and read
+   * - WL
+     - input
+     - read word line, active low (PMOS access)
+   * - WWL
+     - input
+     - write word line, active high (NMOS access)
+   * - VDD
+     - supply
+     - 1.2 V supply
+   * - VSS
+     - supply
+     - ground, which also taps the substrate
+
+Operation
+---------
+
+In hold, WL is high, WWL is low and both bit lines are precharged to VDD. To read, you release
+the precharged bit lines and pull WL low. A stored 1 discharges BLB and a stored 0 discharges BL
+through the PMOS read path, so the sense amplifier sees a split of either sign. To write, you
+drive BL to the data and BLB to its complement, then raise WWL and pull WL low together. The
+cell writes through both access pairs at once.
+
+.. list-table:: Device sizes
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - W / L (um)
+   * - access_n
+     - N8, N1
+     - 0.45 / 0.13
+   * - access_p
+     - P8, P1
+     - 0.45 / 0.13
+   * - pulldown
+     - N6, N4
+     - 0.395 / 0.13
+   * - pullup_stack
+     - N5, P5, N3, P4
+     - 0.15 / 0.29
+   * - internal_pullup
+     - P6, P2
+     - 0.15 / 0.13
+   * - read_stack
+     - P7, P3
+     - 0.49 / 0.14
+   * - read_partner
+     - N7, N2
+     - 0.425 / 0.13
+
+The pull-up stack is drawn at L = 0.29 um because the longer channel holds the read margin at the
+low supply and lowers the leakage when hot.
+
+Layout
+------
+
+The NMOS devices lie in the lower row and the PMOS devices in one NWell in the upper row. The cell
+is split into two mirrored halves. The left half holds every diffusion on Q, S1, nb and nc, and
+the right half every diffusion on QB, S0, na and nd, so that a single strike cannot reach a pair
+of nodes that upsets the cell together. Diffusion on Q or nb must lie at least 1.62 um from
+diffusion on S0 or nd, and QB or na from S1 or nc. BL and BLB run vertically in Metal2 at the
+cell edges. Q, QB, S0 and S1 are labelled on their Metal2 tracks so that a testbench can probe
+them after extraction.
+
+Operating conditions
+--------------------
+
+.. list-table:: Operating range
+   :header-rows: 1
+
+   * - Parameter
+     - Least
+     - Nominal
+     - Greatest
+     - Unit
+   * - supply (VDD)
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - temperature
+     - -55
+     - 27
+     - 125
+     - C
+
+Each row of the specification is measured at these corners. Res and cap name the kit's corners
+of the wiring, and typ is the kit's typical section.
+
+.. datasheet:: corners
+
+Specification
+-------------
+
+A binding row must hold at every corner it names. The critical charge search stops at 1000 fC, so
+a node that holds at that charge is given as more than 1000 fC.
+
+.. datasheet:: binding
+
+Stretch rows are measured and reported, but gate nothing.
+
+.. datasheet:: stretch
+
+Figures by corner
+-----------------
+
+.. datasheet:: by_corner
+
+The supply rows repeat RSNM and WWTV at both ends of the supply range.
+
+.. datasheet:: by_supply
+
+The mismatch rows run 40 samples of local mismatch at the typical corner. Their figure is the
+mean minus 3 sigma.
+
+.. datasheet:: monte_carlo
+
+Read and write margins
+----------------------
+
+RSNM is the side of the smaller of the two squares that fit between the butterfly curves, found
+by the rotated-square method.
+
+.. datasheet:: butterfly
+
+WWTV is VDD minus WWL at the later of the Q/QB and S1/S0 crossings while WWL rises over 20 ns.
+The figure is the lower of the two write directions.
+
+.. datasheet:: write_trip
+
+Strikes after an access
+-----------------------
+
+An access leaves the weak S node away from its hold level for hundreds of nanoseconds, so the
+cell is also struck with 100 fC at each sensitive node 1 ns, 10 ns and 100 ns after a write and
+after a read. A case is upset when Q-QB or S1-S0 has the wrong sign 20 ns after its strike.
+
+.. datasheet:: strike
+
+Electric quality metric
+-----------------------
+
+The EQM is Qcrit x RSNM x WWTV / (hold power x WAT x RAT x area), taken at tt_27 from the figures
+of the same run. Qcrit is the least critical charge of a single node, and enters the metric as
+1000 fC when every node holds at the ceiling, so the metric is then a lower bound.
+
+.. datasheet:: eqm
+
+Layout checks
+-------------
+
+.. datasheet:: layout
+
+Planted faults
+--------------
+
+Each fault is planted in a copy of the project, and the row named must fail on it.
+
+.. datasheet:: faults
+
+Run
+---
+
+.. datasheet:: run
