@@ -414,4 +414,5 @@ wrong bits at fs_m55. Each finding is kept with the test or run that covers it.
        covers a figure just past 1 % in each sense, a missing row, an unreadable table and a
        missing report. The ``write_access`` stretch row of ``signoff/rhsp16t.toml`` runs the WAT
        bench, and ``doc/rhsp16t.rst`` gives the EQM at tt_27 from ``signoff run
-       signoff/rhsp16t.toml`` at commit 5d76ced (2026-12-24).
+       signoff/rhsp16t.toml`` at commit 5d76ced (2026-12-24). In ``.ci/run`` on a clean clone of
+       commit 357bb95 the step held all 292 figures after the three sign-offs, in 1 s.
