@@ -81,8 +81,6 @@ def parse(path):
 
     reads = []
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if line.startswith("#"):
-            continue
         match = READ.fullmatch(line.strip())
         if not match:
             raise CheckError(f"{path}:{number}: unparsed line {line.strip()[:60]!r}")
