@@ -596,24 +596,6 @@ def save(plt, fig, path):
     plt.close(fig)
 
 
-def rotated_squares(forced, out_a, out_b):
-    """Opposite corners (Q, QB) of the largest square in each lobe, by the rotated-square method."""
-    root = math.sqrt(2.0)
-    qa, qba, qb, qbb = forced, out_a, out_b, forced
-    ua, va = (qba - qa) / root, (qa + qba) / root
-    ub, vb = (qbb - qb) / root, (qb + qbb) / root
-    order_a, order_b = np.argsort(ua), np.argsort(ub)
-    grid = np.linspace(max(ua.min(), ub.min()), min(ua.max(), ub.max()), 4001)
-    upper_a = np.interp(grid, ua[order_a], va[order_a])
-    upper_b = np.interp(grid, ub[order_b], vb[order_b])
-    corners = []
-    for index in (int(np.argmax(upper_a - upper_b)), int(np.argmin(upper_a - upper_b))):
-        u = grid[index]
-        ends = [((v - u) / root, (v + u) / root) for v in (upper_a[index], upper_b[index])]
-        corners.append(ends)
-    return corners
-
-
 def butterfly_plot(run, out):
     corner = worst_corner(run, "rsnm")
     folder = run.spec_folder("rsnm", corner)
@@ -630,7 +612,7 @@ def butterfly_plot(run, out):
     fig, axes = plt.subplots(figsize=FIGURE_SIZE)
     axes.plot(forced, out_a, label="QB against forced Q")
     axes.plot(out_b, forced, label="Q against forced QB")
-    for (first, second), lobe in zip(rotated_squares(forced, out_a, out_b), (upper, lower)):
+    for (first, second), lobe in zip(measures.rsnm_squares(forced, out_a, out_b), (upper, lower)):
         left, bottom = min(first[0], second[0]), min(first[1], second[1])
         width = abs(first[0] - second[0])
         style = "-" if math.isclose(1e3 * lobe, side, rel_tol=1e-3) else "--"

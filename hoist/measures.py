@@ -76,11 +76,8 @@ def _butterfly(forced, out_a, out_b, inner=None):
     return curve_a, curve_b, top
 
 
-def rsnm_rotated(forced, out_a, out_b, inner=None, points=4001):
-    """Return the two lobe squares (V) by the rotated-square method.
-
-    Curve A gives QB against a forced Q, curve B gives Q against a forced QB.
-    """
+def _lobes(forced, out_a, out_b, inner, points):
+    """The rotated grid, both curves along the diagonal on it, and their gap, with a lobe on each side."""
     (qa, qba), (qb_, qbb), _ = _butterfly(forced, out_a, out_b, inner)
 
     # rotate by 45 degrees: u across the diagonal, v along it
@@ -96,13 +93,34 @@ def rsnm_rotated(forced, out_a, out_b, inner=None, points=4001):
     if not high > low:
         raise MeasureError("butterfly curves do not overlap")
     grid = np.linspace(low, high, points)
-    gap = np.interp(grid, ua[order_a], va[order_a]) - np.interp(grid, ub[order_b], vb[order_b])
+    along_a = np.interp(grid, ua[order_a], va[order_a])
+    along_b = np.interp(grid, ub[order_b], vb[order_b])
+    gap = along_a - along_b
 
     # a lobe on each side, else the pair crosses only once
-    upper, lower = gap.max(), -gap.min()
-    if upper <= 0 or lower <= 0:
+    if gap.max() <= 0 or -gap.min() <= 0:
         raise MeasureError("butterfly curves have no second crossing, so the cell is not bistable")
-    return upper / ROOT2, lower / ROOT2
+    return grid, along_a, along_b, gap
+
+
+def rsnm_rotated(forced, out_a, out_b, inner=None, points=4001):
+    """Return the two lobe squares (V) by the rotated-square method.
+
+    Curve A gives QB against a forced Q, curve B gives Q against a forced QB.
+    """
+    *_, gap = _lobes(forced, out_a, out_b, inner, points)
+    return gap.max() / ROOT2, -gap.min() / ROOT2
+
+
+def rsnm_squares(forced, out_a, out_b, inner=None, points=4001):
+    """Opposite corners (Q, QB) of the square in each lobe that rsnm_rotated measures, upper lobe first."""
+    grid, along_a, along_b, gap = _lobes(forced, out_a, out_b, inner, points)
+    squares = []
+    for index in (int(np.argmax(gap)), int(np.argmin(gap))):
+        across = grid[index]
+        squares.append([((along - across) / ROOT2, (along + across) / ROOT2)
+                        for along in (along_a[index], along_b[index])])
+    return squares
 
 
 def _upper_left(curve_y, curve_x, step):

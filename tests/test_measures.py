@@ -51,13 +51,27 @@ def test_direct_search_agrees(name):
     assert direct == pytest.approx(rotated, abs=0.5e-3)
 
 
+@pytest.mark.parametrize("name", ["rsnm_upper_small", "rsnm_lower_small"])
+def test_squares_have_the_measured_sides(name):
+    forced, out_a, out_b = butterfly(name)
+    lobes = measures.rsnm_rotated(forced, out_a, out_b)
+    for ((qa, qba), (qb, qbb)), lobe in zip(measures.rsnm_squares(forced, out_a, out_b), lobes):
+        print(f"{name}: square from ({qa:.4f}, {qba:.4f}) to ({qb:.4f}, {qbb:.4f}) V, lobe {lobe * 1e3:.2f} mV")
+        assert abs(qb - qa) == pytest.approx(lobe, abs=1e-6)
+        assert abs(qbb - qba) == pytest.approx(lobe, abs=1e-6)
+
+        # one corner on each half-cell curve
+        assert qba == pytest.approx(np.interp(qa, forced, out_a), abs=1e-3)
+        assert qb == pytest.approx(np.interp(qbb, forced, out_b), abs=1e-3)
+
+
 def test_lobe_just_open_is_measured():
     # QB to Q switches 0.5 mV below the high level of the other half cell
     assert measures.rsnm_mv(*butterfly("rsnm_barely_bistable")) == pytest.approx(0.5, abs=0.1)
 
 
 @pytest.mark.parametrize("name", ["rsnm_one_lobe", "rsnm_barely_monostable"])
-@pytest.mark.parametrize("method", [measures.rsnm_rotated, measures.rsnm_direct])
+@pytest.mark.parametrize("method", [measures.rsnm_rotated, measures.rsnm_direct, measures.rsnm_squares])
 def test_single_crossing_fails(name, method):
     with pytest.raises(measures.MeasureError, match="no second crossing"):
         method(*butterfly(name))
