@@ -24,6 +24,9 @@ SELECT_HOLD = 0.1
 # holds, and 250 ps reads the same figures as 50 ps.
 LONGEST_STEP = 250
 
+# the top row of the drawn array, farthest from the sense amplifiers
+FARTHEST_ROW = ROWS - 1
+
 # Q, QB, S1, S0 seeds near the weak levels for stored 1 and stored 0, as in hold.sp
 NODES = ("q", "qb", "s1", "s0")
 SEEDS = {1: ("{0.8*vdd}", "0", "{vdd}", "{0.2*vdd}"),
@@ -123,6 +126,15 @@ def plan(delay=SENSE_DELAY):
     return schedule
 
 
+def column_plan(delay=SENSE_DELAY):
+    """Write the farthest row with a word, read it, write its inverse and read it."""
+    schedule = Schedule(delay)
+    for word in (checkerboard, inverse):
+        schedule.write(FARTHEST_ROW, word)
+        schedule.read(FARTHEST_ROW)
+    return schedule
+
+
 def strike_lines(schedule):
     """Two EXP sources a struck node whose difference carries the strike, as in seu.sp."""
     lines = []
@@ -161,21 +173,38 @@ def vectors():
     return [f"v({name})" for name in names]
 
 
-def bench(delay=SENSE_DELAY):
-    schedule = plan(delay)
+def rises(wave, until):
+    """Rising edges of wave that start no later than until (ns)."""
+    return sum(1 for (time, level), (_, after) in zip(wave.points, wave.points[1:])
+               if not level and after and time <= until)
+
+
+def checked_read(schedule, index):
+    """meas lines for column 0's split at sense enable and its select-to-50 mV delay on one read, which must
+    find a 1 in column 0, so that BL stays high and the split rises."""
+    select, row = schedule.reads[index]
+    return [
+        "let half = v(vdd)[0] / 2",
+        "let column_split = v(xdut.bl0) - v(xdut.blb0)",
+        f"meas tran sense_at when v(sae)=$&half rise={index + 1}",
+        "meas tran split_check find column_split at=$&sense_at",
+        f"meas tran select_at when v(rsel{row})=$&half rise={rises(schedule.rsel[row], select)}",
+        f"meas tran split_delay_check trig v(rsel{row}) val=$&half rise={rises(schedule.rsel[row], select)} "
+        f"targ column_split val={LEAST_SPLIT} rise=1 td=$&select_at",
+    ]
+
+
+def deck(schedule, title, about, checked, data):
     ports = ([f"rsel{row}" for row in range(ROWS)] + [f"wsel{row}" for row in range(ROWS)] + ["pcb", "we"]
              + [f"d{column}" for column in range(COLUMNS)] + ["sae"]
              + [f"out{column}" for column in range(COLUMNS)] + [f"outb{column}" for column in range(COLUMNS)]
              + ["vdd", "0"])
-    stop = schedule.time
-    # every SAE pulse is a read, and the first read after the first hold follows one read of each row
-    first_after = ROWS
+    struck = strike_lines(schedule)
     lines = [
-        "* 8x8 RHSP16T array write, strike and read pattern",
+        title,
         STAMP,
         "",
-        f"* checkerboard then its inverse: write every word, read it, strike every cell in hold,",
-        f"* and read every word again from {RECOVERY:g} ns after the last strike",
+        *about,
         "xdut " + " ".join(ports) + " sram8x8",
         "vdd vdd 0 {vdd}",
         "",
@@ -183,13 +212,13 @@ def bench(delay=SENSE_DELAY):
         *[f"cout{column} out{column} 0 5f" for column in range(COLUMNS)],
         *[f"coutb{column} outb{column} 0 5f" for column in range(COLUMNS)],
         "",
-        f"* select, precharge, write, data and sense inputs, with sense enable {delay * 1e3:g} ps after select",
+        f"* select, precharge, write, data and sense inputs, with sense enable {schedule.delay * 1e3:g} ps after select",
         *[wave.source() for wave in schedule.waves()],
         "",
-        f".param charge={CHARGE}",
-        ".param per_fc={1e-15/150e-12}",
-        *strike_lines(schedule),
-        "",
+    ]
+    if struck:
+        lines += [f".param charge={CHARGE}", ".param per_fc={1e-15/150e-12}", *struck, ""]
+    lines += [
         *seed_lines(),
         "",
         "* KLU in place of the kit's default solver: the same figures in three quarters of the time",
@@ -197,21 +226,13 @@ def bench(delay=SENSE_DELAY):
         "",
         ".control",
         "save " + " ".join(vectors()),
-        f"tran 10p {stop:g}n 0 {LONGEST_STEP}p",
+        f"tran 10p {schedule.time:g}n 0 {LONGEST_STEP}p",
         "",
-        "* split of column 0 at sense enable, and the time from select to its first 50 mV, on the first read",
-        "* after the first hold, for the comparison",
-        "let half = v(vdd)[0] / 2",
-        "let column_split = v(xdut.bl0) - v(xdut.blb0)",
-        f"meas tran sense_at when v(sae)=$&half rise={first_after + 1}",
-        "meas tran split_check find column_split at=$&sense_at",
-        "meas tran select_at when v(rsel0)=$&half rise=3",
-        f"meas tran split_delay_check trig v(rsel0) val=$&half rise=3 targ column_split val={LEAST_SPLIT} rise=1 "
-        "td=$&select_at",
+        *checked,
         "",
         "* The interp option mangled the saved subset in this ngspice, so the data is linearized here.",
         "linearize",
-        "wrdata pattern.dat " + " ".join(vectors()),
+        f"wrdata {data} " + " ".join(vectors()),
         ".endc",
         "",
         ".end",
@@ -219,10 +240,34 @@ def bench(delay=SENSE_DELAY):
     return "\n".join(lines) + "\n"
 
 
+def bench(delay=SENSE_DELAY):
+    schedule = plan(delay)
+    about = [f"* checkerboard then its inverse: write every word, read it, strike every cell in hold,",
+             f"* and read every word again from {RECOVERY:g} ns after the last strike"]
+    # the first read after the first hold follows one read of each row
+    checked = ["* split of column 0 at sense enable, and the time from select to its first 50 mV, on the first read",
+               "* after the first hold, for the comparison", *checked_read(schedule, ROWS)]
+    return deck(schedule, "* 8x8 RHSP16T array write, strike and read pattern", about, checked, "pattern.dat")
+
+
+def column_bench(delay=SENSE_DELAY):
+    schedule = column_plan(delay)
+    about = [f"* row {FARTHEST_ROW}, farthest from the sense amplifiers: write a word, read it, write its inverse",
+             "* and read it, so that every column reads both values"]
+    # column 0 of the farthest row holds 1 in the inverse word
+    checked = ["* split of column 0 at sense enable, and the time from select to its first 50 mV, on the read of",
+               "* the inverse word, for the comparison", *checked_read(schedule, 1)]
+    return deck(schedule, "* 8x8 RHSP16T array short column read", about, checked, "column_read.dat")
+
+
+DECKS = {"pattern.sp": bench, "column_read.sp": column_bench}
+
+
 def main(argv):
-    target = Path(argv[1]) if len(argv) > 1 else ROOT / "benches" / "pattern.sp"
-    target.write_text(bench())
-    print(f"make_pattern: wrote {target}")
+    folder = Path(argv[1]) if len(argv) > 1 else ROOT / "benches"
+    for name, write in DECKS.items():
+        (folder / name).write_text(write())
+        print(f"make_pattern: wrote {folder / name}")
     return 0
 
 

@@ -26,9 +26,10 @@ DRIVE_LEAD = 0.05
 LOOK_AHEAD = 0.1
 RECOVERY = 20.0
 
-# steps of 10 ps through the access and for 2 ns after each strike, and of at most 250 ps elsewhere,
-# a fourth of the shortest delay from the access to a strike
-FINE_STEP = 0.01
+# Breakpoints every 20 ps through the access and for 2 ns after each strike keep the steps there
+# at 10 ps or less, because ngspice restarts at a tenth of the gap after each breakpoint. Elsewhere
+# a step is at most 250 ps, a fourth of the shortest delay from the access to a strike.
+FINE_STEP = 0.02
 FINE_SPAN = 2.0
 COARSE_STEP = "250p"
 
@@ -149,10 +150,10 @@ def deck(charges=None, only=None, fine=False, limit=COARSE_STEP):
 
     # step control
     if not fine:
-        lines += ["* 10 ps steps through the access and each strike, forced by the corners of a dummy source,",
-                  f"* and steps of at most {limit} elsewhere, which hold every level of a 100 fC strike within 1 mV of 10 ps steps"]
+        lines += [f"* steps of 10 ps or less through the access and each strike, forced by the corners of a dummy source",
+                  f"* {FINE_STEP * 1e3:g} ps apart, and of at most {limit} elsewhere"]
         lines += breakpoints(kept) + [""]
-    lines += [".option itl1=200 itl4=50", "", ".control"]
+    lines += [".option itl1=200 itl4=50 klu", "", ".control"]
 
     # run
     currents = [f"@i{kind}_{case[0]}[current]" for case in kept for kind in ("fast", "slow")]

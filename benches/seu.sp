@@ -49,14 +49,29 @@ islow_pzero_s1 xpzero.s1 0 exp(0 {charge_pair_zero*per_fc} {at} 200p 1 1)
 .nodeset v(xs1.q)=0 v(xs1.qb)={0.8*vdd} v(xs1.s1)={0.2*vdd} v(xs1.s0)={vdd}
 .nodeset v(xpzero.q)=0 v(xpzero.qb)={0.8*vdd} v(xpzero.s1)={0.2*vdd} v(xpzero.s0)={vdd}
 
-.option itl1=200 itl4=50
+* Breakpoints every 25 ps from 0.9 ns to 3 ns hold the step near 10 ps through the strike,
+* because ngspice restarts at a tenth of the gap after each breakpoint, and let the 20 ns
+* recovery run at up to 250 ps a step.
+vsteps steps 0 pwl(0 0 0.900n 0 0.925n 1 0.950n 0 0.975n 1 1.000n 0 1.025n 1 1.050n 0
++ 1.075n 1 1.100n 0 1.125n 1 1.150n 0 1.175n 1 1.200n 0 1.225n 1 1.250n 0
++ 1.275n 1 1.300n 0 1.325n 1 1.350n 0 1.375n 1 1.400n 0 1.425n 1 1.450n 0
++ 1.475n 1 1.500n 0 1.525n 1 1.550n 0 1.575n 1 1.600n 0 1.625n 1 1.650n 0
++ 1.675n 1 1.700n 0 1.725n 1 1.750n 0 1.775n 1 1.800n 0 1.825n 1 1.850n 0
++ 1.875n 1 1.900n 0 1.925n 1 1.950n 0 1.975n 1 2.000n 0 2.025n 1 2.050n 0
++ 2.075n 1 2.100n 0 2.125n 1 2.150n 0 2.175n 1 2.200n 0 2.225n 1 2.250n 0
++ 2.275n 1 2.300n 0 2.325n 1 2.350n 0 2.375n 1 2.400n 0 2.425n 1 2.450n 0
++ 2.475n 1 2.500n 0 2.525n 1 2.550n 0 2.575n 1 2.600n 0 2.625n 1 2.650n 0
++ 2.675n 1 2.700n 0 2.725n 1 2.750n 0 2.775n 1 2.800n 0 2.825n 1 2.850n 0
++ 2.875n 1 2.900n 0 2.925n 1 2.950n 0 2.975n 1 3.000n 0)
+rsteps steps 0 1meg
+.option itl1=200 itl4=50 klu
 
 .control
 save all @ifast_q[current] @islow_q[current] @ifast_qb[current] @islow_qb[current]
 + @ifast_s0[current] @islow_s0[current] @ifast_s1[current] @islow_s1[current]
 + @ifast_pone_q[current] @islow_pone_q[current] @ifast_pone_s0[current] @islow_pone_s0[current]
 + @ifast_pzero_qb[current] @islow_pzero_qb[current] @ifast_pzero_s1[current] @islow_pzero_s1[current]
-tran 1p 21n 0 10p
+tran 1p 21n 0 250p
 
 * both storage pairs just before the strike and 20 ns after it
 let pairs = v(xq.q) - v(xq.qb)

@@ -90,7 +90,8 @@ First review
      - ``sizing/sense_amp.toml``, run nsga2-seed1-p16-g12: 192 evaluations screened with 8 stepped
        seeds, and 40 bisection samples only for the 103 verified points, in 25870 CPU s. In that
        run a stepped sample cost 11.8 CPU s and a bisection 1.63 CPU s, so the screening was not
-       the cheaper step it was meant to be. The README says so.
+       the cheaper step it was meant to be. This is recorded in Sizing runs of record, under
+       Sense amplifier sizing.
    * - R9
      - The pair critical charge is below 10 fC, so a 5 fC sweep passes a bisection that is off by
        a factor of 2.

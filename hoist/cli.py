@@ -44,7 +44,7 @@ def parser():
     searching.add_argument("--screen-seeds", type=int, default=8,
                            help="sense_amp: stepped offset samples in screening (default 8)")
     searching.add_argument("--short", action="store_true",
-                           help="CI short form: 4 candidates, 2 generations, screening at tt_27, verification at "
+                           help="CI short form: 4 candidates, 1 generation, screening at tt_27, verification at "
                                 "tt_27 and sf_125 with 8 samples, written into a copy of the schematic")
 
     # verify

@@ -47,11 +47,20 @@ def offset_steps(folder):
     return sense.stepped_offset(*columns)
 
 
-def pattern(folder):
-    columns = measures.load_table(Path(folder) / "pattern.dat", array.VECTORS, least_rows=100)
+def array_reads(folder, name):
+    """Figures of an array deck's reads from NAME.dat, with one line a read in NAME_reads.txt."""
+    columns = measures.load_table(Path(folder) / f"{name}.dat", array.VECTORS, least_rows=100)
     found = array.reads(array.unpack(columns))
-    (Path(folder) / "pattern_reads.txt").write_text(array.report(found))
+    (Path(folder) / f"{name}_reads.txt").write_text(array.report(found))
     return array.summary(found)
+
+
+def pattern(folder):
+    return array_reads(folder, "pattern")
+
+
+def column_read(folder):
+    return array_reads(folder, "column_read")
 
 
 def seu_access(folder):
@@ -59,7 +68,7 @@ def seu_access(folder):
 
 
 BENCHES = {"rsnm": rsnm, "wwtv": wwtv, "rat": rat, "wat": wat, "resolve": resolve, "offset_steps": offset_steps,
-           "pattern": pattern, "seu_access": seu_access}
+           "pattern": pattern, "column_read": column_read, "seu_access": seu_access}
 
 
 def main(argv):

@@ -854,7 +854,9 @@ def run_search(args, run_entry=None, say=print):
     return search, choice, stopped
 
 
-SHORT = dict(population=4, generations=2, screen="tt_27", verify="tt_27,sf_125", samples=8)
+# The short form's one generation is its four seeded members, so that CI runs every stage end to end
+# once, and the loop over later generations is held by the unit tests.
+SHORT = dict(population=4, generations=1, screen="tt_27", verify="tt_27,sf_125", samples=8)
 
 
 def main(args, run_entry=None):

@@ -1,6 +1,7 @@
 """Strike soon after a write"""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -56,7 +57,11 @@ def edits():
 
 # the bench as written strikes at 1 ns, looks 0.1 ns before and 20 ns after
 TIMES = {".param at=1n": ".param at={strike:g}n", "at=0.9n": "at={before:g}n", "at=21n": "at={after:g}n",
-         "tran 1p 21n 0 10p": "tran 1p {stop:g}n 0 10p"}
+         "tran 1p 21n 0 250p": "tran 1p {stop:g}n 0 10p"}
+
+# The bench forces its fine steps with breakpoints around a strike at 1 ns. The study moves the
+# strike, so it drops them and steps at 10 ps throughout, as the bench did when the study was run.
+FORCED_STEPS = re.compile(r"^\* Breakpoints every .*?^rsteps steps 0 1meg\n", re.M | re.S)
 
 
 def deck(settle):
@@ -67,6 +72,9 @@ def deck(settle):
     # run a little past the last measure, which fails on the very last point
     times = {"strike": strike, "before": strike - 0.1, "after": strike + RECOVERY_NS,
              "stop": strike + RECOVERY_NS + 0.1}
+    text, dropped = FORCED_STEPS.subn("", text)
+    if dropped != 1:
+        raise SystemExit(f"strike_after_write: {BENCH} no longer holds its forced steps")
     changes = dict(edits())
     changes.update({old: new.format(**times) for old, new in TIMES.items()})
     for old, new in changes.items():

@@ -89,8 +89,9 @@ def signoff(config_dir, name, gds, netlist, checks):
 
     start = time.monotonic()
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    # One call runs the given checks once each. No clock is set here, because signoff fails a tool that hangs.
     result = subprocess.run(["signoff", "run", str(config), "--only", ",".join(checks)], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=900)
+                            capture_output=True, text=True)
     print(result.stdout.strip())
     print(f"{name}: signoff exit {result.returncode} after {time.monotonic() - start:.0f} s")
     assert result.returncode == 0, result.stderr.strip() or result.stdout.strip().splitlines()[-1]

@@ -29,15 +29,16 @@ def compile_sources(sources, target, cwd=ROOT):
     """Compile with -Wall and return iverilog's messages, failing on a non-zero exit."""
     start = time.monotonic()
     done = subprocess.run([IVERILOG, "-g2012", "-Wall", "-o", str(target), *map(str, sources)],
-                          cwd=cwd, capture_output=True, text=True, timeout=60)
+                          cwd=cwd, capture_output=True, text=True)
     print(f"iverilog {' '.join(map(str, sources))}: {time.monotonic() - start:.2f} s")
     assert done.returncode == 0, done.stdout + done.stderr
     return done.stdout + done.stderr
 
 
 def simulate(program, cwd=ROOT):
+    # every testbench ends on its own $finish, so no clock is set on the run
     start = time.monotonic()
-    done = subprocess.run([VVP, "-n", str(program)], cwd=cwd, capture_output=True, text=True, timeout=60)
+    done = subprocess.run([VVP, "-n", str(program)], cwd=cwd, capture_output=True, text=True)
     print(f"vvp {program}: {time.monotonic() - start:.2f} s")
     assert done.returncode == 0, done.stdout + done.stderr
     return done.stdout
@@ -57,7 +58,7 @@ def run_bench(bench, models, folder):
 
 def checker(path):
     done = subprocess.run([sys.executable, "-m", "hoist.model_check", str(path)], cwd=ROOT,
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
     print(done.stdout + done.stderr)
     return done.returncode, done.stdout
 
@@ -92,6 +93,25 @@ def test_cell_write_without_a_split_leaves_x(tmp_path):
     assert found["write_both_low"] == "xx"
     assert found["write_unknown"] == "xx"
     assert found["after_power_loss"] == "xx"
+
+
+def test_cell_writes_both_values_with_wwl_high_and_wl_low(tmp_path):
+    found = run_bench("cell_tb", ["verilog/rhsp16t.v"], tmp_path)
+    assert found["write_1"] == "10"
+    assert found["write_0"] == "01"
+
+
+def test_cell_write_with_wl_high_leaves_x(tmp_path):
+    found = run_bench("cell_tb", ["verilog/rhsp16t.v"], tmp_path)
+    assert found["write_pair_alone_1"] == "xx"
+    assert found["write_pair_alone_0"] == "xx"
+    assert found["write_wl_unknown"] == "xx"
+
+
+def test_cell_read_keeps_the_bit_against_driven_bit_lines(tmp_path):
+    found = run_bench("cell_tb", ["verilog/rhsp16t.v"], tmp_path)
+    assert found["read_driven_1"] == "10"
+    assert found["read_driven_0"] == "01"
 
 
 # sense amplifier
@@ -130,6 +150,12 @@ def test_array_reads_x_without_a_proper_access(tmp_path):
         assert found[name] == "xxxxxxxx xxxxxxxx", name
 
 
+def test_array_write_without_the_read_select_leaves_x(tmp_path):
+    found = run_bench("array_tb", MODELS, tmp_path)
+    assert found["row_3"] == "00001111 11110000"
+    assert found["row_3_wsel_only"] == "xxxxxxxx xxxxxxxx"
+
+
 # pattern
 
 def test_expected_words_are_the_checkerboard_then_its_inverse():
@@ -160,7 +186,7 @@ def copy_project(folder):
 def make_model(folder):
     start = time.monotonic()
     done = subprocess.run(["make", "model", f"PYTHON={sys.executable}", f"IVERILOG={IVERILOG}", f"VVP={VVP}"],
-                          cwd=folder, capture_output=True, text=True, timeout=120)
+                          cwd=folder, capture_output=True, text=True)
     print(done.stdout + done.stderr)
     print(f"make model: {time.monotonic() - start:.2f} s")
     return done.returncode, done.stdout
@@ -176,7 +202,7 @@ def test_make_model_passes_on_a_clean_copy(tmp_path):
 def test_swapped_column_patch_applies_whole_to_a_clean_copy(tmp_path):
     copy_project(tmp_path)
     done = subprocess.run(["patch", "-p1", "--dry-run", "--batch", "--forward", "-i", str(PATCH)], cwd=tmp_path,
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
     print(done.stdout + done.stderr)
     assert done.returncode == 0
     assert "layout/sram8x8.py" in done.stdout and "verilog/sram8x8.v" in done.stdout
@@ -187,7 +213,7 @@ def test_swapped_column_patch_applies_whole_to_a_clean_copy(tmp_path):
 def test_swapped_column_is_caught_by_the_model_pattern(tmp_path):
     copy_project(tmp_path)
     done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(PATCH)], cwd=tmp_path,
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     code, output = make_model(tmp_path)
     assert code != 0

@@ -165,6 +165,104 @@ def test_post_refuses_a_missing_file(tmp_path, capsys):
     assert "no such data file" in capsys.readouterr().err
 
 
+# short column read
+
+def column_figures(**changes):
+    found = pattern.figures(data.waveforms(plan=make_pattern.column_plan, words=data.column_expected, **changes))
+    print(found)
+    return found
+
+
+def column_reads(columns):
+    return pattern.reads(pattern.unpack(columns))
+
+
+def test_column_read_reads_the_farthest_row_at_both_values():
+    schedule = make_pattern.column_plan()
+    assert [row for _, row in schedule.reads] == [7, 7]
+    words = [[data.column_expected(index)(7, column) for column in range(8)] for index in range(2)]
+    assert words[0] == [1 - bit for bit in words[1]]
+
+
+def test_clean_column_read_reads_every_bit_right():
+    found = column_figures()
+    assert found["bit_errors"] == 0
+    assert found["bits_read"] == 16
+    assert found["least_split_mv"] == pytest.approx(75.0, abs=0.5)
+
+
+@pytest.mark.parametrize("column", range(8))
+def test_each_column_is_decided_from_its_own_outputs(column):
+    # a latch that reads one column wrongly marks that column and no other
+    found = column_reads(data.waveforms(plan=make_pattern.column_plan, words=data.column_expected,
+                                        flips={(1, column)}))
+    assert not any(found[0].wrong(index) for index in range(8))
+    assert [found[1].wrong(index) for index in range(8)] == [index == column for index in range(8)]
+
+
+def outputs_from(columns, source, target):
+    """Route OUT and OUTB of column source to column target, as a wrong output map would."""
+    changed = list(columns)
+    out, outb = 1 + 3 + 5 * 8, 1 + 3 + 6 * 8
+    changed[out + target], changed[outb + target] = columns[out + source], columns[outb + source]
+    return changed
+
+
+@pytest.mark.parametrize("source, target", [(3, 4), (4, 3)])
+def test_column_read_from_the_neighbour_is_wrong_at_both_values(source, target):
+    # the neighbour holds the other value on both reads, 1 then 0 and 0 then 1
+    columns = outputs_from(data.waveforms(plan=make_pattern.column_plan, words=data.column_expected), source, target)
+    found = column_reads(columns)
+    assert [read.values[target] for read in found] == [read.expected[source] for read in found]
+    assert [read.wrong(target) for read in found] == [True, True]
+    assert pattern.summary(found)["bit_errors"] == 2
+
+
+def test_every_column_read_from_out0_is_wrong_on_half_the_bits():
+    columns = data.waveforms(plan=make_pattern.column_plan, words=data.column_expected)
+    for column in range(1, 8):
+        columns = outputs_from(columns, 0, column)
+    assert pattern.figures(columns)["bit_errors"] == 8
+
+
+@pytest.mark.parametrize("split, errors", [(0.0499, 1), (0.0501, 0)])
+def test_column_read_split_just_past_50_mv(split, errors):
+    found = column_figures(splits={(1, 6): split})
+    assert found["bit_errors"] == errors
+    assert found["least_split_mv"] == pytest.approx(1e3 * split, abs=0.05)
+
+
+@pytest.mark.parametrize("first, second", [(0.060, 0.070), (0.070, 0.060)])
+def test_column_read_least_split_in_both_orders(first, second):
+    assert column_figures(splits={(0, 2): first, (1, 5): second})["least_split_mv"] == pytest.approx(60.0, abs=0.05)
+
+
+def test_column_read_post_writes_its_own_read_list(tmp_path, capsys):
+    data.write(tmp_path / "column_read.dat", data.waveforms(plan=make_pattern.column_plan,
+                                                            words=data.column_expected, flips={(0, 2)}))
+    assert post.main(["post", "column_read", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(printed["bit_errors"]) == 1
+    assert float(printed["bits_read"]) == 16
+    reads = (tmp_path / "column_read_reads.txt").read_text().splitlines()
+    assert len(reads) == 1 + 2
+    assert reads[1].split()[1:4] == ["7", "01010101", "01110101"]
+    assert not (tmp_path / "pattern_reads.txt").exists()
+
+
+def test_column_read_post_refuses_a_garbled_line(tmp_path, capsys):
+    (tmp_path / "column_read.dat").write_text((CASES / "pattern" / "garbled.dat").read_text())
+    assert post.main(["post", "column_read", str(tmp_path)]) == 1
+    assert "unreadable line" in capsys.readouterr().err
+
+
+def test_column_read_post_refuses_a_missing_file(tmp_path, capsys):
+    # a pattern.dat beside it must not stand in
+    data.write(tmp_path / "pattern.dat", data.waveforms())
+    assert post.main(["post", "column_read", str(tmp_path)]) == 1
+    assert "no such data file" in capsys.readouterr().err
+
+
 # bench
 
 def test_reads_start_20_ns_after_the_last_strike():
@@ -194,8 +292,13 @@ def test_struck_node_holds_the_sensitive_level():
         assert node in (("q", "s0") if stored else ("qb", "s1"))
 
 
-def test_committed_deck_matches_its_generator():
-    assert (ROOT / "benches" / "pattern.sp").read_text() == make_pattern.bench()
+@pytest.mark.parametrize("name", sorted(make_pattern.DECKS))
+def test_committed_deck_matches_its_generator(name):
+    assert (ROOT / "benches" / name).read_text() == make_pattern.DECKS[name]()
+
+
+def test_column_read_deck_has_no_strike():
+    assert "ifast" not in make_pattern.column_bench()
 
 
 # second method
@@ -219,12 +322,13 @@ def test_split_and_delay_against_meas_on_the_same_run(tmp_path):
     netlist = extracted_array(tmp_path)
 
     # name each cell's nets as the extraction does, xdut.xr0c0.q as xdut.xr0c0_q
-    bench = tmp_path / "pattern.sp"
-    bench.write_text(re.sub(r"(?i)\bxdut\.(xr\d+c\d+)\.", r"xdut.\1_", (ROOT / "benches" / "pattern.sp").read_text()))
-    print("running the pattern at tt_27 on the extracted array, about 4 minutes")
+    bench = tmp_path / "column_read.sp"
+    bench.write_text(re.sub(r"(?i)\bxdut\.(xr\d+c\d+)\.", r"xdut.\1_",
+                            (ROOT / "benches" / "column_read.sp").read_text()))
+    print("running the short column read at tt_27 on the extracted array")
     run = tmp_path / "run"
     figures = ngspice.run(ngspice.compose(bench, [netlist], corner), run)
-    figures.update(post.BENCHES["pattern"](run))
+    figures.update(post.BENCHES["column_read"](run))
 
     # meas prints its trig and targ times on the same line as the delay
     log = (run / "run.log").read_text()
@@ -232,13 +336,14 @@ def test_split_and_delay_against_meas_on_the_same_run(tmp_path):
     assert match, "no split_delay_check in the log"
     meas_delay = float(match.group(1))
 
-    # meas reads column 0 on the ninth read from the raw points, the post script from the linearized data
-    found = pattern.reads(pattern.unpack(measures.load_table(run / "pattern.dat", pattern.VECTORS)))
-    read = found[8]
+    # meas reads column 0 on the read of the inverse word from the raw points, the post script from the
+    # linearized data
+    found = pattern.reads(pattern.unpack(measures.load_table(run / "column_read.dat", pattern.VECTORS)))
+    read = found[1]
     split, delay = read.splits[0], read.split_times[0] - read.select
     print(f"split by post script {1e3 * split:.2f} mV, by meas {1e3 * figures['split_check']:.2f} mV")
     print(f"select to 50 mV by post script {1e12 * delay:.2f} ps, by meas {1e12 * meas_delay:.2f} ps")
-    assert read.row == 0
+    assert read.row == make_pattern.FARTHEST_ROW and read.expected[0] == 1
     assert split == pytest.approx(figures["split_check"], abs=2e-3)
     assert delay == pytest.approx(meas_delay, abs=2e-12)
     assert figures["bit_errors"] == 0

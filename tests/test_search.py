@@ -656,7 +656,7 @@ def test_short_form_leaves_cells_unchanged(tmp_path):
     assert cli.main(["search", "rhsp16t", "--short", "--seed", "7", "--jobs", "2", "--folder", str(tmp_path)],
                        run_entry=Stub()) == 0
     assert SCHEMATIC.read_bytes() == before
-    run_folder = tmp_path / "runs" / "nsga2-seed7-p4-g2"
+    run_folder = tmp_path / "runs" / "nsga2-seed7-p4-g1"
     copy = run_folder / "rhsp16t.sch"
     widths, lengths = search.read_choice(run_folder / "sizing.toml", list(search.RATIOS))
     print(f"short form choice W {widths} L {lengths}")
@@ -681,7 +681,7 @@ def test_short_form_stops_on_a_thin_first_generation(tmp_path, capsys):
                        run_entry=hungry) == 3
     out = capsys.readouterr().out
     assert "has 3 feasible members, fewer than 4; search stopped" in out
-    assert not (tmp_path / "runs" / "nsga2-seed1-p4-g2" / "sizing.toml").read_text().count("[choice]")
+    assert not (tmp_path / "runs" / "nsga2-seed1-p4-g1" / "sizing.toml").read_text().count("[choice]")
 
 
 # Apply

@@ -135,6 +135,21 @@ def test_strike_after_write_refuses_a_deck_without_its_times(tmp_path, monkeypat
         module.deck(20)
 
 
+def test_strike_after_write_steps_at_10_ps_without_the_forced_steps():
+    text = study("strike_after_write").deck(20)
+    assert "vsteps" not in text and "rsteps" not in text
+    assert "tran 1p 41.7n 0 10p" in text
+
+
+def test_strike_after_write_refuses_a_deck_without_its_forced_steps(tmp_path, monkeypatch):
+    module = study("strike_after_write")
+    bench = tmp_path / "seu.sp"
+    bench.write_text(module.BENCH.read_text().replace("rsteps steps 0 1meg", "rsteps steps 0 2meg"))
+    monkeypatch.setattr(module, "BENCH", bench)
+    with pytest.raises(SystemExit, match="no longer holds its forced steps"):
+        module.deck(20)
+
+
 def test_strike_after_write_writes_each_cell_from_the_opposite_state():
     text = study("strike_after_write").deck(20)
     assert "xq blone blbone wl wwl vdd 0 rhsp16t" in text
@@ -186,3 +201,52 @@ def test_margin_bisection_against_the_sweep_step(first, upset, agree):
 def test_access_steps_refuses_a_missing_netlist(tmp_path, capsys):
     assert study("access_steps").main(["--netlist", str(tmp_path / "absent.spice"), "--out", str(tmp_path)]) == 2
     assert "is missing" in capsys.readouterr().err
+
+
+# Back-to-back reads
+
+def test_back_to_back_reads_one_row_the_stated_times_in_a_row():
+    module = study("back_to_back")
+    for hold in (True, False):
+        schedule = module.plan(reads=6, hold=hold)
+        rows = [row for _, row in schedule.reads]
+        assert rows == [7] * 12 + [0] * 12
+        for first in range(0, 24, 6):
+            selects = [select for select, _ in schedule.reads[first:first + 6]]
+            assert selects == pytest.approx([selects[0] + step * module.make_pattern.CYCLE for step in range(6)])
+
+        # one write of each word before its run of reads, and none inside a run
+        writes = [time for wave in schedule.wsel for (time, level), (_, after) in zip(wave.points, wave.points[1:])
+                  if after and not level]
+        assert len(writes) == 4
+        for first in range(0, 24, 6):
+            assert not [time for time in writes if schedule.reads[first][0] < time < schedule.reads[first + 5][0]]
+    text = module.deck(hold=True)
+    assert "tran 10p 109n 0 250p" in text and "rise=12" in text
+    assert "wrdata back_to_back_nodes.dat v(pcb) v(xdut.xr7c0.s0)" in text
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_back_to_back_pick_takes_the_least_over_reads_in_both_orders(reverse):
+    records = [{"row": 7, "word": "checkerboard", "position": position, "split_mv": split}
+               for position, split in ((1, 107.4), (2, 95.9), (3, 102.6), (1, 133.1), (2, 118.5), (3, 96.2))]
+    picked = study("back_to_back").pick(records[::-1] if reverse else records)
+    assert picked["first"] == 107.4 and picked["later"] == 95.9 and picked["position"] == 2
+    assert picked["least"] == 95.9
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no such data file"),
+    ("0 1.2 0 0\n", "back_to_back.dat:1: 4 fields, expected 118"),
+    ("not a number\n", "back_to_back.dat:1: unreadable line"),
+])
+def test_back_to_back_missing_or_garbled_data_fails(tmp_path, monkeypatch, capsys, text, message):
+    from hoist import measures
+    module = study("back_to_back")
+    if text is not None:
+        (tmp_path / module.DATA).write_text(text)
+    with pytest.raises(measures.MeasureError, match=message):
+        module.measure(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert module.post() == 1
+    assert message in capsys.readouterr().err

@@ -14,9 +14,13 @@ module rhsp16t (
     reg q;
     reg bl_drive, blb_drive;
 
-    // write through the NMOS access pair
+    // Write only with WWL high and WL low, because the transistor cell writes through both access pairs and a
+    // write through the NMOS pair alone is not defined at every corner. Release both word lines in the same
+    // time step, since WL rising ahead of WWL falling leaves X.
     always_latch begin
         if (VDD !== 1'b1 || VSS !== 1'b0)
+            q = 1'bx;
+        else if (WWL === 1'b1 && WL !== 1'b0)
             q = 1'bx;
         else if (WWL === 1'b1)
             q = ((BL === 1'b0 || BL === 1'b1) && BLB === ~BL) ? BL : 1'bx;

@@ -193,6 +193,42 @@ the largest delay over all reads at each corner.
 
 .. datasheet:: read
 
+Reads of one row in consecutive cycles leave less split, because each read leaves the cell's low
+storage node higher for the next one. The split drops on the second read and then holds. The table
+gives the least split over six back-to-back reads of rows 0 and 7, after a 20 ns wait and in the
+cycle after the write, from the study "Back-to-back reads" (section Results). Its runs were made on
+2026-12-25 at commit 446e605 with the uncommitted column read generator, on cores 2, 3 and 4 of an
+8-core machine, with ``study/back_to_back.py --jobs 3`` and the same with ``--no-hold``. No read
+falls below the 50 mV of the least-split rule.
+
+.. list-table:: Back-to-back reads, least split at sense enable (mV)
+   :header-rows: 1
+
+   * - Corner
+     - First read after the wait
+     - Later reads after the wait
+     - Reads after a write, no wait
+   * - tt_27
+     - 197.4
+     - 181.3
+     - 180.7
+   * - ss_m55
+     - 140.0
+     - 121.2
+     - 95.9
+   * - ff_125
+     - 253.0
+     - 241.3
+     - 239.9
+   * - sf_125
+     - 200.8
+     - 190.2
+     - 186.5
+   * - fs_m55
+     - 189.1
+     - 176.2
+     - 174.9
+
 Layout checks
 -------------
 

@@ -32,17 +32,24 @@ def expected(index):
     return make_pattern.checkerboard if index < 16 else make_pattern.inverse
 
 
-def waveforms(delay=DELAY, splits=None, flips=(), drop=None, stop=None, highs=None, early=None):
-    """Columns of pattern.dat for a working array.
+def column_expected(index):
+    """The word that read index of the short column read should find, the checkerboard then its inverse."""
+    return make_pattern.checkerboard if index < 1 else make_pattern.inverse
+
+
+def waveforms(delay=DELAY, splits=None, flips=(), drop=None, stop=None, highs=None, early=None,
+              plan=None, words=expected):
+    """Columns of pattern.dat, or of another array deck's data with plan and words, for a working array.
 
     splits maps (read, column) to the split at sense enable (V), flips holds (read, column)
     pairs that the latch reads wrongly, drop is a read whose sense enable never comes, and
     stop cuts the data at that time (s). highs maps (read, column) to the level of the latch
     output that ends high, as a share of VDD, and early maps a read to a split (V) that its
-    column 0 already has when the row is selected.
+    column 0 already has when the row is selected. plan is the generator's schedule (the pattern's
+    own by default) and words gives the pattern that each read should find.
     """
     splits, highs, early = splits or {}, highs or {}, early or {}
-    schedule = make_pattern.plan(delay)
+    schedule = (plan or make_pattern.plan)(delay)
     time = np.arange(0.0, 1e-9 * schedule.time + STEP / 2, STEP)
     if stop is not None:
         time = time[time <= stop]
@@ -61,7 +68,7 @@ def waveforms(delay=DELAY, splits=None, flips=(), drop=None, stop=None, highs=No
             sae_wave.pulse(select + delay, select + delay + make_pattern.SAE_WIDTH)
         window = (time >= start) & (time <= end + 1e-9 * 0.05)
         for column in range(columns):
-            bit = expected(index)(row, column)
+            bit = words(index)(row, column)
             rate = splits.get((index, column), RATE * 1e-9 * delay) / (1e-9 * delay)
             falling = VDD - rate * (time - start)
             line = blb if bit else bl

@@ -26,13 +26,13 @@ module array_tb;
         .VDD(vdd), .VSS(vss)
     );
 
-    // write one row in the order of the pattern bench
-    task write(input integer row, input [7:0] word);
+    // write one row in the order of the pattern bench, with or without its read select
+    task write(input integer row, input [7:0] word, input read_select);
         begin
             data = word;
             #0.05 pcb = 1'b1;
             #0.05 we = 1'b1;
-            #0.05 rsel[row] = 1'b1;
+            #0.05 rsel[row] = read_select;
             wsel[row] = 1'b1;
             #0.5 rsel[row] = 1'b0;
             wsel[row] = 1'b0;
@@ -70,8 +70,8 @@ module array_tb;
 
     initial begin
         #1;
-        write(0, 8'b01010101);
-        write(1, 8'b10101010);
+        write(0, 8'b01010101, 1'b1);
+        write(1, 8'b10101010, 1'b1);
         read("row_0", 8'b00000001, 1'b1);
         read("row_1", 8'b00000010, 1'b1);
         read("rows_0_and_1", 8'b00000011, 1'b1);
@@ -80,6 +80,10 @@ module array_tb;
         read("row_1_no_precharge", 8'b00000010, 1'b1);
         read_against_precharge("row_1_precharge_on", 1);
         read("row_1_again", 8'b00000010, 1'b1);
+        write(3, 8'b00001111, 1'b1);
+        read("row_3", 8'b00001000, 1'b1);
+        write(3, 8'b11110000, 1'b0);
+        read("row_3_wsel_only", 8'b00001000, 1'b1);
         $finish(0);
     end
 

@@ -19,16 +19,23 @@ module cell_tb;
 
     rhsp16t dut (.BL(bl), .BLB(blb), .WL(wl), .WWL(wwl), .VDD(vdd_net), .VSS(vss));
 
-    task write(input bl_level, input blb_level);
+    // drive the bit lines and hold the word lines at the given levels for 1 ns
+    task access(input bl_level, input blb_level, input wwl_level, input wl_level);
         begin
             bl_value = bl_level;
             blb_value = blb_level;
             drive = 1'b1;
-            #1 wwl = 1'b1;
+            #1 wwl = wwl_level;
+            wl = wl_level;
             #1 wwl = 1'b0;
+            wl = 1'b1;
             #1 drive = 1'b0;
             #1;
         end
+    endtask
+
+    task write(input bl_level, input blb_level);
+        access(bl_level, blb_level, 1'b1, 1'b0);
     endtask
 
     task read(input [8*24-1:0] name);
@@ -61,6 +68,31 @@ module cell_tb;
         vdd = 1'b0;
         #1 vdd = 1'b1;
         #1 read("after_power_loss");
+
+        // write both values through both pairs
+        write(1'b1, 1'b0);
+        read("write_1");
+        write(1'b0, 1'b1);
+        read("write_0");
+
+        // write through the NMOS pair alone
+        write(1'b0, 1'b1);
+        access(1'b1, 1'b0, 1'b1, 1'b1);
+        read("write_pair_alone_1");
+        write(1'b1, 1'b0);
+        access(1'b0, 1'b1, 1'b1, 1'b1);
+        read("write_pair_alone_0");
+        write(1'b1, 1'b0);
+        access(1'b0, 1'b1, 1'b1, 1'bx);
+        read("write_wl_unknown");
+
+        // read against driven bit lines of the other value
+        write(1'b1, 1'b0);
+        access(1'b0, 1'b1, 1'b0, 1'b0);
+        read("read_driven_1");
+        write(1'b0, 1'b1);
+        access(1'b1, 1'b0, 1'b0, 1'b0);
+        read("read_driven_0");
         $finish(0);
     end
 
