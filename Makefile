@@ -73,7 +73,7 @@ signoff: netlist layout lef
 
 unit: netlist layout
 	start=$$(date +%s); \
-	PYTHONPATH=. $(PYTHON) -m pytest -q -n 2 --dist loadfile tests; \
+	PYTHONPATH=. $(PYTHON) -m pytest -q -n 2 --dist loadfile --durations=10 tests; \
 	echo "== unit tests took $$(( $$(date +%s) - start )) s"
 
 # behavioural models through the pattern, with the Debian Icarus Verilog and not the one on PATH

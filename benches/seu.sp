@@ -49,20 +49,23 @@ islow_pzero_s1 xpzero.s1 0 exp(0 {charge_pair_zero*per_fc} {at} 200p 1 1)
 .nodeset v(xs1.q)=0 v(xs1.qb)={0.8*vdd} v(xs1.s1)={0.2*vdd} v(xs1.s0)={vdd}
 .nodeset v(xpzero.q)=0 v(xpzero.qb)={0.8*vdd} v(xpzero.s1)={0.2*vdd} v(xpzero.s0)={vdd}
 
-* Breakpoints every 25 ps from 0.9 ns to 3 ns hold the step near 10 ps through the strike,
+* Breakpoints every 20 ps from 0.9 ns to 3 ns hold the step at 10 ps or less through the strike,
 * because ngspice restarts at a tenth of the gap after each breakpoint, and let the 20 ns
 * recovery run at up to 250 ps a step.
-vsteps steps 0 pwl(0 0 0.900n 0 0.925n 1 0.950n 0 0.975n 1 1.000n 0 1.025n 1 1.050n 0
-+ 1.075n 1 1.100n 0 1.125n 1 1.150n 0 1.175n 1 1.200n 0 1.225n 1 1.250n 0
-+ 1.275n 1 1.300n 0 1.325n 1 1.350n 0 1.375n 1 1.400n 0 1.425n 1 1.450n 0
-+ 1.475n 1 1.500n 0 1.525n 1 1.550n 0 1.575n 1 1.600n 0 1.625n 1 1.650n 0
-+ 1.675n 1 1.700n 0 1.725n 1 1.750n 0 1.775n 1 1.800n 0 1.825n 1 1.850n 0
-+ 1.875n 1 1.900n 0 1.925n 1 1.950n 0 1.975n 1 2.000n 0 2.025n 1 2.050n 0
-+ 2.075n 1 2.100n 0 2.125n 1 2.150n 0 2.175n 1 2.200n 0 2.225n 1 2.250n 0
-+ 2.275n 1 2.300n 0 2.325n 1 2.350n 0 2.375n 1 2.400n 0 2.425n 1 2.450n 0
-+ 2.475n 1 2.500n 0 2.525n 1 2.550n 0 2.575n 1 2.600n 0 2.625n 1 2.650n 0
-+ 2.675n 1 2.700n 0 2.725n 1 2.750n 0 2.775n 1 2.800n 0 2.825n 1 2.850n 0
-+ 2.875n 1 2.900n 0 2.925n 1 2.950n 0 2.975n 1 3.000n 0)
+vsteps steps 0 pwl(0 0 0.900n 0 0.920n 1 0.940n 0 0.960n 1 0.980n 0 1.000n 1 1.020n 0
++ 1.040n 1 1.060n 0 1.080n 1 1.100n 0 1.120n 1 1.140n 0 1.160n 1 1.180n 0
++ 1.200n 1 1.220n 0 1.240n 1 1.260n 0 1.280n 1 1.300n 0 1.320n 1 1.340n 0
++ 1.360n 1 1.380n 0 1.400n 1 1.420n 0 1.440n 1 1.460n 0 1.480n 1 1.500n 0
++ 1.520n 1 1.540n 0 1.560n 1 1.580n 0 1.600n 1 1.620n 0 1.640n 1 1.660n 0
++ 1.680n 1 1.700n 0 1.720n 1 1.740n 0 1.760n 1 1.780n 0 1.800n 1 1.820n 0
++ 1.840n 1 1.860n 0 1.880n 1 1.900n 0 1.920n 1 1.940n 0 1.960n 1 1.980n 0
++ 2.000n 1 2.020n 0 2.040n 1 2.060n 0 2.080n 1 2.100n 0 2.120n 1 2.140n 0
++ 2.160n 1 2.180n 0 2.200n 1 2.220n 0 2.240n 1 2.260n 0 2.280n 1 2.300n 0
++ 2.320n 1 2.340n 0 2.360n 1 2.380n 0 2.400n 1 2.420n 0 2.440n 1 2.460n 0
++ 2.480n 1 2.500n 0 2.520n 1 2.540n 0 2.560n 1 2.580n 0 2.600n 1 2.620n 0
++ 2.640n 1 2.660n 0 2.680n 1 2.700n 0 2.720n 1 2.740n 0 2.760n 1 2.780n 0
++ 2.800n 1 2.820n 0 2.840n 1 2.860n 0 2.880n 1 2.900n 0 2.920n 1 2.940n 0
++ 2.960n 1 2.980n 0 3.000n 1)
 rsteps steps 0 1meg
 .option itl1=200 itl4=50 klu
 

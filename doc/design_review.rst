@@ -417,3 +417,68 @@ wrong bits at fs_m55. Each finding is kept with the test or run that covers it.
        bench, and ``doc/rhsp16t.rst`` gives the EQM at tt_27 from ``signoff run
        signoff/rhsp16t.toml`` at commit 5d76ced (2026-12-24). In ``.ci/run`` on a clean clone of
        commit 357bb95 the step held all 292 figures after the three sign-offs, in 1 s.
+
+Review of the tiled array with replica timing
+---------------------------------------------
+
+The plan's clocked 8x16 memory with replica timing, the CI budget that it needs and the move of
+swapped_column to the short column read were reviewed before the 8x16 was drawn. V1, V2 and V4
+concern the 8x16 memory, whose first part builds the tests and runs that cover them. Until then its
+rows stand in ``signoff/pending`` under ``next:tiled_array:replica``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - V1
+     - early_sense raised the replica's k fourfold, but the replica column holds 8 cells, so the
+       fault could not be drawn at k = 4 and at k = 8 the split stays above the 50 mV row.
+     - high
+     - The fault moves the RBL inverter's threshold so that VDD - VT falls to a quarter of its
+       drawn value, and the faulted split is stated at each locked corner.
+     - Not built yet. The 8x16 memory's first part adds the fault, which must fail
+       spec:sense_split, with the faulted split at each locked corner.
+   * - V2
+     - The rising edge of CLK both changes the captured address and opens the word-line enable,
+       so the old row's word line can overlap the new one.
+     - high
+     - The word-line enable is launched through a dummy flip-flop and decoder path, and the
+       pattern bench prints the least gap between one word line closing and the next opening.
+     - Not built yet. The 8x16 memory's first part adds the printed gap and a bench case with the
+       address changing on every edge.
+   * - V3
+     - The CI budget did not close, the same commit took 3466 s and 2066 s on different days,
+       and column_read was not costed.
+     - high
+     - The target is a ratio against e7e41ff measured in one session: the present CI at 0.55.
+       column_read is costed, and swapped_column moves to it.
+     - RATIO_ROW
+   * - V4
+     - The write pulse was sized from WAT on ideal bit lines, up to the Q and QB crossing, at a
+       corner that is not the worst, so a far cell could be left half written.
+     - medium
+     - The delay chain is sized on the memory from CLK to the later of the far cell's Q and QB
+       crossing and its S-node crossing, at the worst of all nine corners at 1.08 V.
+     - Not built yet. The 8x16 memory's first part adds the write margin to its pattern and to the
+       crossings study.
+   * - V5
+     - With swapped_column moved to column_read, a generator bug that took every column's
+       decision from OUT0 would read 0 wrong bits on a good array, and the run that covered U2
+       was gone.
+     - medium
+     - column_read is written by the pattern's generator and read by the pattern's measure with
+       the same output map, a unit test holds each column's decision to its own OUT and OUTB in
+       both orders, and one pattern run with swapped_column planted is kept outside CI.
+     - ``tests/test_pattern.py``: a wrong latch in each of the eight columns marks that column and
+       no other, a column that takes its neighbour's outputs is wrong on both reads (1 against 0
+       and 0 against 1, in both orders), and every column taken from OUT0 reads 8 wrong bits of
+       16. In ``signoff run signoff/sram8x8.toml`` at commit 8c8e8e4 with the pending rows of
+       column_read removed (2026-12-25), swapped_column read 2 wrong bits of 16 at each of the
+       five corners, both in column 3, and the fault-free array read none. The pattern with
+       swapped_column planted, run once outside CI on a clean clone of commit 8c8e8e4
+       (2026-12-25), read 32 wrong bits of 256 at each of the five corners, every one in column 3.

@@ -105,8 +105,10 @@ is upset when Q-QB or S1-S0 has the wrong sign 20 ns after its strike, and count
 when a write case does not start in the opposite state, when the weak S node moves less than 0.1 VDD
 from the level of an untouched reference cell during the access, when a cell does not hold its value
 0.1 ns before its strike (each pair at least 0.25 VDD on its side), or when a strike delivers a
-charge more than 1 % away from the one asked for. The deck forces 10 ps steps through the access and
-for 2 ns after each strike, and allows steps of up to 250 ps elsewhere.
+charge more than 1 % away from the one asked for. The deck places breakpoints 20 ps apart through
+the access and for 2 ns after each strike, which keeps the steps there at 10 ps or less, and allows
+steps of up to 250 ps elsewhere. The strike bench places them 25 ps apart from 0.9 ns to 3 ns. Both decks and
+the read-access deck solve with KLU, which the shared bit lines of the read-access deck need most.
 
 Sign-off rows
 ~~~~~~~~~~~~~

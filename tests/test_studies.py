@@ -250,3 +250,44 @@ def test_back_to_back_missing_or_garbled_data_fails(tmp_path, monkeypatch, capsy
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert module.post() == 1
     assert message in capsys.readouterr().err
+
+
+# Planted fault wide_s_pullups
+
+def sampled_clone(root, figures):
+    """A clone folder with the post logs of WWTV samples, figures mapping seed to WWTV (mV)."""
+    for seed, value in figures.items():
+        folder = root / "build/study/wide_s_pullups/samples_1.08/spec/wwtv" / f"ss_m55_vdd_1.08_sample_{seed}"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"wwtv_mv = {value}\n")
+    return root
+
+
+@pytest.mark.parametrize("good", [{1: 371.4, 2: 380.0}, {1: 380.0, 2: 371.4}])
+def test_wide_s_pullups_pairs_the_worst_sample_in_both_orders(tmp_path, capsys, good):
+    module = study("wide_s_pullups")
+    worst = min(good, key=good.get)
+    faulted = {seed: value - (1.0 if seed == worst else 5.0) for seed, value in good.items()}
+    module.sample_tables(sampled_clone(tmp_path / "good", good), sampled_clone(tmp_path / "faulted", faulted))
+    line = next(line for line in capsys.readouterr().out.splitlines() if line.startswith("| ss_m55 1.08"))
+    cells = [cell.strip() for cell in line.strip("|").split("|")]
+    assert cells[1:5] == ["2", str(worst), "371.40", "370.40"]
+
+
+def test_wide_s_pullups_names_a_sample_without_a_figure(tmp_path, capsys):
+    module = study("wide_s_pullups")
+    good = sampled_clone(tmp_path / "good", {1: 371.4, 2: 380.0, 3: 376.0})
+    faulted = sampled_clone(tmp_path / "faulted", {1: 370.4, 2: 379.0, 3: 375.0})
+    (faulted / "build/study/wide_s_pullups/samples_1.08/spec/wwtv/ss_m55_vdd_1.08_sample_2/post.log").write_text(
+        "wwtv: stored 0 cell starts in the wrong state\n")
+    module.sample_tables(good, faulted)
+    out = capsys.readouterr().out
+    assert "no figure from faulted ss_m55_vdd_1.08 seed 2" in out
+    assert "| ss_m55 1.08 | 2 |" in out
+
+
+def test_wide_s_pullups_refuses_garbled_wwtv_data(tmp_path):
+    module = study("wide_s_pullups")
+    (tmp_path / "wwtv.dat").write_text("0 1.2 0 garbled\n")
+    with pytest.raises(Exception, match="(?i)unreadable|garbled|vectors|rows|column"):
+        module.split_trip(tmp_path)

@@ -44,7 +44,9 @@ In hold, WL is high, WWL is low and both bit lines are precharged to VDD. To rea
 the precharged bit lines and pull WL low. A stored 1 discharges BLB and a stored 0 discharges BL
 through the PMOS read path, so the sense amplifier sees a split of either sign. To write, you
 drive BL to the data and BLB to its complement, then raise WWL and pull WL low together. The
-cell writes through both access pairs at once.
+cell writes through both access pairs at once. The Verilog model ``verilog/rhsp16t.v`` therefore
+writes only while WWL is high and WL is low, and it gives X on the stored bit when WWL is high and
+WL is not low.
 
 .. list-table:: Device sizes
    :header-rows: 1
@@ -183,6 +185,17 @@ Planted faults
 Each fault is planted in a copy of the project, and the row named must fail on it.
 
 .. datasheet:: faults
+
+The fault wide_s_pullups draws P2 and P6 at 0.45 um, and the WWTV row does not catch it. The
+write trips when S0 has risen nearly to S1, with both S nodes still 111 to 277 mV below VDD, so
+P2 and P6 have almost no gate drive at the trip and the wider devices move WWTV by only 0.5 to
+8.2 mV. Three attempts to catch the fault with the cell's own benches on the extracted cell are
+recorded in the study "Planted fault wide_s_pullups", section "Attempts". At 1.08 V and 1.32 V at
+every corner, WWTV fell from 399.85 to 397.17 mV at the worst point (ss_m55, 1.08 V). The worst
+of 40 mismatch samples at ss_m55 and 1.08 V fell from 371.43 to 370.41 mV. The S1/S0 crossing
+alone moved by at most 8.6 mV, and no other row of the cell failed. The faulted cell reads
+slightly faster and takes 13 % more hold power at tt_27 (0.195 nW against the 1 nW bound). Every
+figure stays far inside its bound, so the miss remains an open item.
 
 Run
 ---

@@ -171,6 +171,11 @@ pattern. The checkerboard hold strikes Q of every stored 1 and QB of every store
 inverse hold strikes S0 and S1. A bit is wrong when the latch reads it wrongly, leaves its outputs
 between 0.1 and 0.9 VDD, or when its split at sense enable is below 50 mV.
 
+``benches/column_read.sp`` is the short column read. It writes a checkerboard word into row 7, the
+row farthest from the sense amplifiers, reads it, writes the inverse word and reads that, so every
+column reads both values. The pattern's generator writes it and the pattern's measure reads it,
+with the same map from each column to its OUT and OUTB.
+
 .. datasheet:: binding
 
 Stretch rows are measured and reported, but gate nothing.
@@ -197,7 +202,7 @@ Reads of one row in consecutive cycles leave less split, because each read leave
 storage node higher for the next one. The split drops on the second read and then holds. The table
 gives the least split over six back-to-back reads of rows 0 and 7, after a 20 ns wait and in the
 cycle after the write, from the study "Back-to-back reads" (section Results). Its runs were made on
-2026-12-25 at commit 446e605 with the uncommitted column read generator, on cores 2, 3 and 4 of an
+2026-12-25 at commit 446e605 with the pattern generator that commit 8c8e8e4 holds, on cores 2, 3 and 4 of an
 8-core machine, with ``study/back_to_back.py --jobs 3`` and the same with ``--no-hold``. No read
 falls below the 50 mV of the least-split rule.
 
@@ -239,7 +244,15 @@ Planted faults
 
 The planted fault ``swapped_column`` places the sense amplifier of column 3 mirrored about its own
 axis, so BL reaches its BLB input. Its extraction fails LVS, so only the labels name the nets, and
-the pattern must read the bits of that column wrong.
+the short column read must read the bits of that column wrong. In every sign-off it reads 2 wrong
+bits of 16 at each of the five corners, column 3 on both reads.
+
+The pattern itself was run once with the fault planted, outside CI, so that the path from the
+strike labels to each column's decision is still exercised under a layout fault. It read 32 wrong
+bits of 256 at each of the five corners, every one in column 3, where the fault-free array reads
+none. That run was ``signoff sim signoff/sram8x8.toml pattern -j 2 --samples 0`` on a clean clone
+of commit 8c8e8e4 with ``tests/faults/swapped_column.patch`` applied and the layout rebuilt, on
+2026-12-25 (330 s on 2 cores).
 
 .. datasheet:: faults
 

@@ -18,7 +18,7 @@ KEEP = {
     + ["rsnm/tt_27_sample_*", "rsnm/tt_27_vdd_1.08_sample_*", "wwtv/tt_27", "wwtv/ss_m55", "seu/tt_27",
        "hold/tt_27", "wat/tt_27", "rat/tt_27", "seu_access/tt_27"],
     "sense_amp": [f"resolve/{corner}" for corner in CORNERS] + ["offset/tt_27_sample_*"],
-    "sram8x8": ["pattern/*"],
+    "sram8x8": ["pattern/*", "column_read/*"],
 }
 
 
@@ -50,8 +50,8 @@ def trim(name, run, out, config):
                     (target / log).write_text("\n".join(lines) + "\n")
         if (folder / "run.sp").is_file() and "_sample_" not in folder.name:
             (target / "run.sp").write_text(deck(folder / "run.sp"))
-        if (folder / "pattern_reads.txt").is_file():
-            shutil.copy2(folder / "pattern_reads.txt", target / "pattern_reads.txt")
+        for reads in folder.glob("*_reads.txt"):
+            shutil.copy2(reads, target / reads.name)
 
     # waveforms are never committed, so none is copied and tests/cases/waveforms.py writes synthetic ones
     size = sum(path.stat().st_size for path in out.rglob("*") if path.is_file())

@@ -50,8 +50,8 @@ fails or its data cannot be read.
 
 ## Results
 
-The tables come from runs of 2026-12-25 at commit 446e605 with the uncommitted column read
-generator, on the extracted array, with both commands above on cores 2, 3 and 4 of an 8-core
+The tables come from runs of 2026-12-25 at commit 446e605 with the pattern generator that commit
+8c8e8e4 holds, on the extracted array, with both commands above on cores 2, 3 and 4 of an 8-core
 machine. The case with the wait took 123 s (303 CPU s), and the case without it 119 s (294 CPU s).
 The layout was the `build/gds/sram8x8.gds` written at 03:38 UTC that day, before the runs, and
 its SHA-256 began 3f62dbf55ef8 after them.

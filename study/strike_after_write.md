@@ -155,3 +155,8 @@ charge after an access is therefore 419.9 fC, 4.2 times the 100 fC of the row.
 The coarser limits put the least charge up to 38.7 fC too high, which is more than the 5 fC bracket
 of the bisection but far from the 100 fC of the row. The sign-off and the search therefore strike
 at the forced steps, and the bisection runs at 10 ps everywhere.
+
+The sign-off deck has since moved its breakpoints from 10 ps to 20 ps apart, which holds the steps
+in the forced spans at 10 ps or less in fewer of them, and solves with KLU. The study "CI run time"
+(section Strike and read-access benches) compares it with the deck above. The bisection here keeps
+its 10 ps everywhere.
