@@ -457,7 +457,11 @@ rows stand in ``signoff/pending`` under ``next:tiled_array:replica``.
      - high
      - The target is a ratio against e7e41ff measured in one session: the present CI at 0.55.
        column_read is costed, and swapped_column moves to it.
-     - RATIO_ROW
+     - ``.ci/run`` on clean clones pinned to 2 cores with an empty HOME, one after the other on
+       2026-12-25 with the machine otherwise idle: commit e7e41ff took 1757 s and commit c7ec0b8
+       841 s, 0.479 of it. Both step tables are in the study "CI run time" (section Ratio
+       against e7e41ff), and the README gives the second. column_read costs about 14 s a corner
+       on one core, and the array's fault step fell from 529 s to 58 s in the same two runs.
    * - V4
      - The write pulse was sized from WAT on ideal bit lines, up to the Q and QB crossing, at a
        corner that is not the worst, so a far cell could be left half written.

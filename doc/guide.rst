@@ -688,5 +688,9 @@ The studies in ``study/`` run outside CI, and each file names the runs that made
      - the sense-enable delay, the array's extraction and the pattern's solver
    * - ``study/second_methods.md``
      - every measure against its second method
+   * - ``study/back_to_back.md``
+     - reads of one row in consecutive cycles, and why the split falls after the first
+   * - ``study/wide_s_pullups.md``
+     - the three attempts to catch the planted fault wide_s_pullups
    * - ``study/ci_times.md``
-     - CI run times and the changes measured against them
+     - CI run times, the ratio against e7e41ff and the changes measured against them

@@ -93,26 +93,27 @@ every netlist, layout and LEF abstract, runs the search's short form, then `make
 `make check-datasheets` on the runs that `make test` has just made. `make test` runs the unit tests
 on two workers (pytest-xdist), `signoff run` on every configuration and prints `signoff/pending`. CI
 fails when a step changes a tracked file. CI must finish within 60 minutes, and the plan keeps 10
-minutes of margin under that. The step times below were measured on a clean clone of commit 357bb95
-with an empty HOME, the run pinned to 2 cores with `taskset -c 0,1` (run of 2026-12-24, nothing else
-running on the machine):
+minutes of margin under that.
+
+The machine's speed varies by up to 1.7 times between runs, so the budget is held as a ratio
+against commit e7e41ff, run on the same machine in the same session. The step times below come from
+a clean clone of commit c7ec0b8 with an empty HOME, pinned to 2 cores with `taskset -c 0,1`, run on
+2026-12-25 right after the same run of e7e41ff with nothing else running on the machine. It took
+0.479 of the time of e7e41ff (841 s against 1757 s), within the 0.55 that leaves room for the tiled
+array. The study `study/ci_times.md` gives both tables and the changes behind them.
 
 | step | time on 2 cores |
 |---|---|
 | tools | 0 s |
-| packages (`iverilog`, already installed) | 4 s |
-| install | 55 s |
-| build (netlists, layouts, LEF abstracts) | 4 s |
-| search short form, strike benches on extracted netlists | 578 s |
-| model check and unit tests on two workers, with one pattern run on the extracted array at tt_27 | 335 s |
-| rhsp16t sign-off (DRC, LVS, RC, 9 corners at 1.2 V, the supply rows at 1.08 V and 1.32 V, WAT, the after-access strikes, two 40-sample runs, LEF, 2 faults) | 862 s |
-| sense_amp sign-off (9 corners, 40 samples with bisection, LEF, 1 fault) | 172 s |
-| sram8x8 sign-off (DRC, LVS, C extraction, LEF, 5 pattern corners on the extracted array in 628 s, then the fault on the layout and on the model in 894 s) | 1524 s |
-| datasheets (`make check-datasheets`) | 1 s |
-| total | 3535 s (58.9 min) |
+| packages (`iverilog`, already installed) | 2 s |
+| install | 22 s |
+| build (netlists, layouts, LEF abstracts) | 2 s |
+| search short form, one generation of four, strike benches on extracted netlists | 72 s |
+| model check and unit tests on two workers, with one short column read on the extracted array at tt_27 | 118 s |
+| rhsp16t sign-off (DRC, LVS, RC, 9 corners at 1.2 V, the supply rows at 1.08 V and 1.32 V, WAT, the after-access strikes, two 40-sample runs, LEF, 2 faults) | 222 s |
+| sense_amp sign-off (9 corners, 40 samples with bisection, LEF, 1 fault) | 68 s |
+| sram8x8 sign-off (DRC, LVS, C extraction, LEF, 5 pattern and 5 short column read corners on the extracted array in 277 s, then the fault on the layout and on the model in 58 s) | 335 s |
+| datasheets (`make check-datasheets`) | 0 s |
+| total | 841 s (14.0 min) |
 
-This total is above the plan's 50 minutes, although under the 60 minute limit. The machine ran
-slower than on the earlier runs of the same code, by about a fifth: the unchanged short form took
-578 s here against 468 s at commit 812d228. A clean clone of commit 812d228 took 3400 s on this
-machine, where the CI of record took 2437 s on commit 85408a3, whose code is the same. A block that
-adds CI time must first win time back (`study/ci_times.md`).
+A block that adds CI time is costed against this table as a share of the e7e41ff run.

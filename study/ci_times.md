@@ -8,7 +8,40 @@ which leaves room for the tiled array with replica timing.
 
 ## Ratio against e7e41ff
 
-RATIO_SECTION
+The present CI took 841 s against 1757 s for commit e7e41ff, 0.479 of its time, within the 0.55
+that leaves room for the tiled array. Both runs were clean clones run with `HOME=$(mktemp -d)
+taskset -c 0,1 bash .ci/run`, one after the other on 2026-12-25 with nothing else running on the
+8-core machine: commit e7e41ff from 04:43:49 to 05:13:06 UTC, then commit c7ec0b8 from 05:13:06 to
+05:27:07 UTC. Both passed.
+
+The lock that `signoff run` compares has gained the short column read rows and the 8x16 limits
+since e7e41ff, so a clean clone of e7e41ff now fails its `lock` check and stops after the bitcell.
+Its clone was therefore placed in a folder of its own, whose `../shared/lock` holds the three
+limits files of e7e41ff itself and the present locked pending list. There `signoff lock` passes as
+it did at that commit, and nothing of the commit was changed.
+
+| step | e7e41ff | c7ec0b8 | ratio |
+|---|---|---|---|
+| tools | 0 s | 0 s | |
+| packages (`iverilog`, already installed) | 2 s | 2 s | |
+| install | 20 s | 22 s | |
+| build (netlists, layouts, LEF abstracts) | 2 s | 2 s | |
+| search short form | 213 s | 72 s | 0.34 |
+| model check and unit tests on two workers | 160 s | 118 s | 0.74 |
+| rhsp16t sign-off | 453 s | 222 s | 0.49 |
+| sense_amp sign-off | 76 s | 68 s | 0.89 |
+| sram8x8 sign-off | 831 s | 335 s | 0.40 |
+| datasheets (`make check-datasheets`) | 0 s | 0 s | |
+| total | 1757 s (29.3 min) | 841 s (14.0 min) | 0.479 |
+
+The model check, unit tests and the three sign-offs are the one `test` step of `.ci/run` (1520 s
+and 743 s). The split comes from the times that `make test` prints for the unit tests and for each
+`signoff run`. The array's sign-off spent 302 s and 277 s on its specification rows and 529 s and
+58 s on its faults. Its DRC took 111 s and 105 s in these clean clones, against 9 s to 12 s in a
+working tree where it had run before, which was seen and not looked into.
+
+On the slower day, when e7e41ff took 3466 s, the present CI would take about 0.479 x 3466 s =
+1660 s (27.7 min), which leaves about 22 minutes under the plan's 50 for the tiled array's 18.
 
 ## Strike and read-access benches
 
@@ -17,8 +50,8 @@ the strike bench, the after-access bench and the read-access bench. Each was cha
 takes fewer steps or cheaper ones, with the same figures within the tolerance given below. The old
 and new decks were run side by side with `signoff sim signoff/rhsp16t.toml BENCH --corner C -j 1
 --samples 0` on 2026-12-25, the old ones on a clean clone of commit 446e605 on core 0 and the new
-ones on the working tree that became commit 8c8e8e4 on core 1 (the after-access bench again with its
-final 20 ps spacing). CPU is the user time of the whole `signoff sim` call.
+ones, as committed in ca6bc1b, on the working tree on core 1 (the three strike runs on cores 0, 1
+and 4 at once). CPU is the user time of the whole `signoff sim` call.
 
 | bench | corner | CPU before | CPU after | figures before | figures after |
 |---|---|---|---|---|---|
@@ -82,7 +115,29 @@ and the write into a copy of the schematic, and its strike benches run the faste
 loop over later generations is held by the unit tests of `tests/test_search.py` on stand-in
 benches, at two and three generations.
 
-UNIT_SECTION
+The ten slowest unit tests, from the CI run of c7ec0b8 above (`make unit` prints them) and from a
+run of the unit tests of e7e41ff alone on the same two cores after its CI run:
+
+| test | e7e41ff | c7ec0b8 |
+|---|---|---|
+| `test_pattern.py::test_split_and_delay_against_meas_on_the_same_run` | 94.2 s | 12.7 s |
+| `test_seu.py::test_pair_bisection_meets_sweep` | 35.5 s | 25.0 s |
+| `test_seu_access.py::test_schematic_at_fs_m55_counts_its_known_upsets` | 13.6 s | 8.8 s |
+| `test_layout_lengths.py::test_mixed_lengths_extract_at_their_length` | 13.1 s | 9.3 s |
+| `test_layout_lengths.py::test_range_corner_is_drc_clean[narrow-short]` | 12.3 s | 9.6 s |
+| `test_layout_lengths.py::test_range_corner_is_drc_clean[wide-long]` | 10.3 s | 8.6 s |
+| `test_layout_lengths.py::test_range_corner_is_drc_clean[wide-short]` | 9.9 s | 9.4 s |
+| `test_layout_lengths.py::test_range_corner_is_drc_clean[narrow-long]` | 9.5 s | 9.2 s |
+| `test_sense_amp.py::test_offset_agrees_with_stepped_split` | 9.2 s | 8.8 s |
+| `test_access.py::test_rat_meets_hand_estimate` | 7.7 s | under 8.3 s |
+| `test_eqm.py::test_command_prints_metric_of_its_figures` | under 7.7 s | 8.3 s |
+
+The second method for the array's split and delay now runs the short column read on the extracted
+array in place of the pattern. It compares the same measure with an ngspice `meas` on the read of
+the inverse word, column 0 of row 7, within 2 mV and 2 ps, which still separates a factor of 2 or
+a swapped edge. The strike tests run the faster strike deck. The signoff call of
+`tests/test_layout_lengths.py` no longer carries a limit in seconds, and the Icarus runs of
+`tests/test_model.py` neither, because each testbench ends on its own `$finish`.
 
 ## Views and datasheets
 

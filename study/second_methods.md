@@ -62,12 +62,17 @@ The resolve bench takes its supply from the header. At tt_27 its delay is 179.7 
 
 ## Array
 
-The split at sense enable and the delay from RSEL to a 50 mV split are checked on the pattern at
-tt_27 on the array extracted by `signoff extract`. ngspice `meas` on the raw points is held against
-the post script on the linearized data, for column 0 on the first read after the first hold (`pytest
--s tests/test_pattern.py -k meas`). In the run of 2026-12-24 on the tree of commit 4dded82 with this
-test, the split was 215.21 against 215.21 mV, held within 2 mV, and the delay 80.89 against 80.89
-ps, held within 2 ps.
+The split at sense enable and the delay from RSEL to a 50 mV split are checked on the short column
+read at tt_27 on the array extracted by `signoff extract`. It is written by the pattern's generator
+and read by the pattern's measure, and it takes 5 ns of simulated time against the pattern's 93 ns.
+ngspice `meas` on the raw points is held against the post script on the linearized data, for column
+0 on the read of the inverse word of row 7, which holds 1 there (`pytest -s tests/test_pattern.py
+-k meas`). In the run of 2026-12-25 on commit c7ec0b8, the split was 198.50 against 198.50 mV,
+held within 2 mV, and the delay 82.66 against 82.66 ps, held within 2 ps.
+
+Before commit 8c8e8e4 the same comparison ran on the pattern, for column 0 on the first read after
+the first hold. In the run of 2026-12-24 on the tree of commit 4dded82, the split was 215.21
+against 215.21 mV and the delay 80.89 against 80.89 ps.
 
 The test ran on the schematic before. With the 170 ps sense-enable delay the schematic reads 12
 wrong bits at tt_27 (rows 0, 3 and 4, every cell struck at Q), because its cells lack the S-node
