@@ -421,10 +421,12 @@ wrong bits at fs_m55. Each finding is kept with the test or run that covers it.
 Review of the tiled array with replica timing
 ---------------------------------------------
 
-The plan's clocked 8x16 memory with replica timing, the CI budget that it needs and the move of
-swapped_column to the short column read were reviewed before the 8x16 was drawn. V1, V2 and V4
-concern the 8x16 memory, whose first part builds the tests and runs that cover them. Until then its
-rows stand in ``signoff/pending`` under ``next:tiled_array:replica``.
+These findings come from the design review of the plan's clocked 8x16 memory with replica timing,
+the CI budget that it needs and the move of swapped_column to the short column read, made before
+the 8x16 was drawn. V1, V2 and V4 concern the 8x16 memory, whose first part builds the tests and
+runs that cover them. Until then its rows stand in ``signoff/pending``, under
+``next:tiled_array:replica`` and its own rows (``sram8x16:spec:*``, ``faults:sram8x16:early_sense``
+and the views).
 
 .. list-table::
    :header-rows: 1

@@ -154,9 +154,10 @@ def test_post_prints_the_figures_and_the_read_list(tmp_path, capsys):
     assert reads[1 + 12].split()[1:4] == ["4", "10101010", "10101011"]
 
 
-def test_post_refuses_a_garbled_line(tmp_path, capsys):
-    (tmp_path / "pattern.dat").write_text((CASES / "pattern" / "garbled.dat").read_text())
-    assert post.main(["post", "pattern", str(tmp_path)]) == 1
+@pytest.mark.parametrize("name", ["pattern", "column_read"])
+def test_post_refuses_a_garbled_line(tmp_path, capsys, name):
+    (tmp_path / f"{name}.dat").write_text((CASES / "pattern" / "garbled.dat").read_text())
+    assert post.main(["post", name, str(tmp_path)]) == 1
     assert "unreadable line" in capsys.readouterr().err
 
 
@@ -248,12 +249,6 @@ def test_column_read_post_writes_its_own_read_list(tmp_path, capsys):
     assert len(reads) == 1 + 2
     assert reads[1].split()[1:4] == ["7", "01010101", "01110101"]
     assert not (tmp_path / "pattern_reads.txt").exists()
-
-
-def test_column_read_post_refuses_a_garbled_line(tmp_path, capsys):
-    (tmp_path / "column_read.dat").write_text((CASES / "pattern" / "garbled.dat").read_text())
-    assert post.main(["post", "column_read", str(tmp_path)]) == 1
-    assert "unreadable line" in capsys.readouterr().err
 
 
 def test_column_read_post_refuses_a_missing_file(tmp_path, capsys):

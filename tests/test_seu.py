@@ -1,5 +1,6 @@
 """Strike bench: bisection, outcome of a run, and the pair against its sweep"""
 
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -201,3 +202,18 @@ def test_pair_bisection_meets_sweep(typical, tmp_path):
               f"sweep held {swept[f'sweep_pair_{name}_fc']:.1f} fC", flush=True)
         assert swept[f"sweep_upset_{name}"] == 1 and swept[f"sweep_late_holds_{name}"] == 0
         assert abs(searches[case].held - swept[f"sweep_pair_{name}_fc"]) <= seu.STEP_FC
+
+
+def test_strike_bench_forces_its_steps_every_20_ps_through_the_strike():
+    # the source is written out by hand, so its corners are held here
+    text = (ROOT / "benches" / "seu.sp").read_text()
+    source = re.search(r"^vsteps steps 0 pwl\((.*?)\)$", re.sub(r"\n\+ ", " ", text), re.M)
+    assert source, "no vsteps source in benches/seu.sp"
+    values = source.group(1).split()
+    times = [float(value.rstrip("n")) for value in values[2::2]]
+    levels = [int(value) for value in values[3::2]]
+    assert values[:2] == ["0", "0"]
+    assert times == pytest.approx([0.9 + 0.02 * index for index in range(106)])
+    assert levels == [index % 2 for index in range(106)]
+    assert re.search(r"^tran 1p 21n 0 250p$", text, re.M)
+    assert re.search(r"^\.param at=1n$", text, re.M)

@@ -291,3 +291,12 @@ def test_wide_s_pullups_refuses_garbled_wwtv_data(tmp_path):
     (tmp_path / "wwtv.dat").write_text("0 1.2 0 garbled\n")
     with pytest.raises(Exception, match="(?i)unreadable|garbled|vectors|rows|column"):
         module.split_trip(tmp_path)
+
+
+@pytest.mark.parametrize("case, one", [("wwtv_unequal", 600.0), ("wwtv_unequal_reversed", 540.0)])
+def test_wide_s_pullups_later_crossing_is_the_post_scripts_trip(tmp_path, case, one):
+    # the later of the two crossings is the figure that hoist.post wwtv prints for a stored 1
+    module = study("wide_s_pullups")
+    (tmp_path / "wwtv.dat").write_text((ROOT / "tests" / "cases" / f"{case}.dat").read_text())
+    trips = module.split_trip(tmp_path)
+    assert 1e3 * min(trips["storage"], trips["inner"]) == pytest.approx(one, abs=0.5)

@@ -86,6 +86,12 @@ Without the wait, the row is read in the cycle after its write:
 The least split of either case is 95.9 mV, at ss_m55 on the second read after the write. No read
 at any corner falls below the 50 mV of the array's least-split rule, and every bit is read right.
 
+Each deck also measures, with ngspice `meas` on the raw points, the split of column 0 at sense
+enable on the last read of the inverse word in row 7. In the runs with the wait it agrees with the
+post script on the linearized data to the 0.1 mV that the read list prints: 196.52 against 196.5
+mV at tt_27, 136.81 against 136.8 mV at ss_m55, 259.38 against 259.4 mV at ff_125, 205.37
+against 205.4 mV at sf_125 and 192.02 against 192.0 mV at fs_m55.
+
 ## Cause
 
 A read of 0 pulls BL through P8 towards S1, and a read of 1 pulls BLB through P1 towards S0. That

@@ -134,7 +134,7 @@ No WWTV row has samples, so the sign-off never runs WWTV under mismatch. Both ce
 | ss_m55 1.08 | 39 | 10009 | 371.43 | 370.41 | 370.41 | -3.73 | -0.66 | 367.69 | 366.98 |
 | tt_27 1.08 | 40 | 10009 | 463.28 | 460.16 | 460.16 | -5.38 | -2.72 | 459.32 | 456.36 |
 
-One faulted sample gave no figure. At ss_m55 and 1.08 V, seed 10040, the post script stopped with "stored 0 cell starts in the wrong state", because the operating point placed the stored-0 cell in the stored-1 state (the good cell of the same seed gives 392.58 mV). The cell itself holds a 0 at that seed. This was shown by hand runs of copies of that sample's deck (ngspice on cores 5 and 6, 2026-12-25, from the same run made at commit 446e605, whose WWTV bench is that of 8c8e8e4). The deck with its `.nodeset` values written as numbers finds the stored-0 point (Q 0 V, QB 0.832 V, S1 0.279 V, S0 1.08 V), and the faulted cell written to 0 and then held stays at 0 for 1 us. The operating point flips when the nodeset of S1 changes by 1e-16 V, so this is an artefact of the Newton solve at the bench's start and not a change of the write. signoff counts a run that fails as a broken run, not as a caught fault, and no sign-off row runs WWTV with samples.
+One faulted sample gave no figure. At ss_m55 and 1.08 V, seed 10040, the post script stopped with "stored 0 cell starts in the wrong state", because the operating point placed the stored-0 cell in the stored-1 state (the good cell of the same seed gives 392.58 mV). The cell itself holds a 0 at that seed, as runs of edited copies of that sample's deck show (ngspice on cores 5 and 6, 2026-12-25, from the same run made at commit 446e605, whose WWTV bench is that of 8c8e8e4). The deck with its `.nodeset` values written as numbers finds the stored-0 point (Q 0 V, QB 0.832 V, S1 0.279 V, S0 1.08 V), and the faulted cell written to 0 and then held stays at 0 for 1 us. The operating point flips when the nodeset of S1 changes by 1e-16 V, so this is an artefact of the Newton solve at the bench's start and not a change of the write. signoff counts a run that fails as a broken run, not as a caught fault, and no sign-off row runs WWTV with samples.
 
 ### Attempt 3, the S-node trip
 
