@@ -324,7 +324,8 @@ Array
 The 8x8 array, ``cells/sram8x8.sch``, holds 64 cells, one word a row, with a precharge, a write
 driver and a sense amplifier in each column and a WL driver and a WWL driver in each row. The row
 selects, precharge, write enable, data and sense enable are ports that the testbench drives. SAE
-follows RSEL by a fixed sense-enable delay of 170 ps (``study/array_timing.md``).
+follows RSEL by a fixed sense-enable delay of 270 ps and stays high for 0.85 ns
+(``study/array_timing.md``).
 
 ``layout/sram8x8.py`` draws the array flat. It tiles the signed-off cell from the cell's own
 drawing, with odd rows mirrored so that neighbouring rows share their rails, places the row drivers

@@ -23,6 +23,7 @@ class Read:
     splits: list
     values: list
     split_times: list
+    settle_times: list
 
     def directed(self, column):
         """Split towards the stored value, negative when the bit lines split the wrong way."""
@@ -109,7 +110,7 @@ def reads(data):
             raise MeasureError(f"column {column} is already split by {1e3 * max(early):.1f} mV when row {row} "
                                f"is selected at {1e9 * select:.3f} ns")
 
-        splits, values, split_times = [], [], []
+        splits, values, split_times, settle_times = [], [], [], []
         for column in range(COLUMNS):
             split = data["bl"][column] - data["blb"][column]
             splits.append(float(np.interp(sense, time, split)))
@@ -121,6 +122,17 @@ def reads(data):
             else:
                 values.append(None)
 
+            # last entry into the decided state before SAE falls; an undecided bit counts the whole phase
+            outs, outbs = data["out"][column][start:end + 1], data["outb"][column][start:end + 1]
+            high, low = HIGH * supply, LOW * supply
+            decided = ((outs > high) & (outbs < low)) | ((outs < low) & (outbs > high))
+            if decided[-1]:
+                undecided = np.nonzero(~decided)[0]
+                entry = start + int(undecided[-1]) + 1 if undecided.size else start
+                settle_times.append(float(time[entry]) - sense)
+            else:
+                settle_times.append(float(time[end]) - sense)
+
             # first 50 mV of split, of either sign, up to the end of sensing
             size = np.abs(split)
             reached = np.nonzero(size[first:end + 1] >= LEAST_SPLIT)[0]
@@ -129,7 +141,7 @@ def reads(data):
                 split_times.append(crossing(time, size, LEAST_SPLIT, index - 1))
             else:
                 split_times.append(None)
-        found.append(Read(row, select, sense, before[-1], splits, values, split_times))
+        found.append(Read(row, select, sense, before[-1], splits, values, split_times, settle_times))
     if not found:
         raise MeasureError("no read in the data")
     return found
@@ -146,8 +158,10 @@ def summary(found):
                                f"on the read of row {read.row} at {1e9 * read.select:.3f} ns")
     delay = max(max(read.split_times) - read.select for read in found)
     sense = max(read.sense - read.select for read in found)
+    settle = max(max(read.settle_times) for read in found)
     return {"bit_errors": float(wrong), "bits_read": float(COLUMNS * len(found)),
-            "least_split_mv": 1e3 * least, "split_delay_ps": 1e12 * delay, "sense_delay_ps": 1e12 * sense}
+            "least_split_mv": 1e3 * least, "split_delay_ps": 1e12 * delay, "sense_delay_ps": 1e12 * sense,
+            "settle_ps": 1e12 * settle}
 
 
 def figures(columns):

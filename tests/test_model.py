@@ -245,9 +245,9 @@ def test_unknown_output_fails(case, message):
 
 
 @pytest.mark.parametrize("case, message, summary", [
-    ("missing_read", "read of row 5 at 44.110 ns is missing", "1 reads missing"),
-    ("extra_read", "read of row 5 at 14.110 ns appears again, first on line 6", "1 reads extra"),
-    ("wrong_row", "read of row 6 at 16.110 ns is not in the pattern", "1 reads missing, 1 reads extra"),
+    ("missing_read", "read of row 5 at 53.710 ns is missing", "1 reads missing"),
+    ("extra_read", "read of row 5 at 19.710 ns appears again, first on line 6", "1 reads extra"),
+    ("wrong_row", "read of row 6 at 22.510 ns is not in the pattern", "1 reads missing, 1 reads extra"),
 ])
 def test_missing_or_extra_read_fails(case, message, summary):
     code, output = checker(CASES / f"{case}.txt")
@@ -259,7 +259,7 @@ def test_missing_or_extra_read_fails(case, message, summary):
 def test_garbled_line_fails():
     code, output = checker(CASES / "garbled.txt")
     assert code == 1
-    assert "garbled.txt:24: unparsed line 'read 62.110 7 10101010 010'" in output
+    assert "garbled.txt:24: unparsed line 'read 78.910 7 10101010 010'" in output
     assert "model pattern" not in output
 
 

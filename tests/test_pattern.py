@@ -41,6 +41,35 @@ def test_split_delay_matches_the_discharge_rate():
     assert figures()["split_delay_ps"] == pytest.approx(100.0, abs=1.0)
 
 
+# latch settling
+
+def test_settle_is_the_latch_time_after_sense_enable():
+    # outputs settle 50 ps after SAE crosses VDD/2, seen on the next 10 ps sample
+    assert figures()["settle_ps"] == pytest.approx(55.0, abs=5.5)
+
+
+@pytest.mark.parametrize("first, second", [(200e-12, 300e-12), (300e-12, 200e-12)])
+def test_slowest_settle_is_printed_in_both_orders(first, second):
+    found = figures(settles={(3, 2): first, (30, 6): second})
+    assert found["settle_ps"] == pytest.approx(305.0, abs=5.5)
+    assert found["bit_errors"] == 0
+
+
+def test_settle_just_inside_sense_enable_is_right():
+    # decided 30 ps before SAE falls, so the bit still reads right
+    width = 1e-9 * make_pattern.SAE_WIDTH
+    found = figures(settles={(12, 4): width - 30e-12})
+    assert found["bit_errors"] == 0
+    assert found["settle_ps"] == pytest.approx(1e12 * width - 25.0, abs=5.5)
+
+
+def test_undecided_bit_counts_the_whole_sense_enable():
+    # a high output at 0.85 VDD never reaches 0.9 VDD, so the bit is wrong and settle spans SAE
+    found = figures(highs={(7, 1): 0.85})
+    assert found["bit_errors"] == 1
+    assert found["settle_ps"] == pytest.approx(1e3 * make_pattern.SAE_WIDTH - 5.0, abs=6.0)
+
+
 # wrong bits
 
 def test_one_wrong_bit_counts_once():
@@ -77,9 +106,9 @@ def test_split_of_the_wrong_sign_is_wrong_and_least():
 
 
 def test_read_that_never_splits_by_50_mv_fails():
-    # 10 mV at sense enable grows to under 50 mV by the end of sensing
+    # 5 mV at sense enable grows to about 35 mV by the end of sensing
     with pytest.raises(measures.MeasureError, match="column 4 never splits by 50 mV on the read of row 1"):
-        figures(splits={(17, 4): 0.010})
+        figures(splits={(17, 4): 0.005})
 
 
 @pytest.mark.parametrize("share, errors", [(0.899, 1), (0.901, 0)])
@@ -318,8 +347,14 @@ def test_split_and_delay_against_meas_on_the_same_run(tmp_path):
 
     # name each cell's nets as the extraction does, xdut.xr0c0.q as xdut.xr0c0_q
     bench = tmp_path / "column_read.sp"
-    bench.write_text(re.sub(r"(?i)\bxdut\.(xr\d+c\d+)\.", r"xdut.\1_",
-                            (ROOT / "benches" / "column_read.sp").read_text()))
+    text = re.sub(r"(?i)\bxdut\.(xr\d+c\d+)\.", r"xdut.\1_", (ROOT / "benches" / "column_read.sp").read_text())
+
+    # OUTB0 falls through 0.1 VDD once after sense enable; OUT0 last crosses 0.9 VDD on its way back
+    # from a dip, or on the reset after the first read, which reads a 0
+    settles = ["let high = 0.9 * v(vdd)[0]", "let low = 0.1 * v(vdd)[0]",
+               "meas tran outb_low_at when v(outb0)=$&low fall=1 td=$&sense_at",
+               "meas tran out_high_last when v(out0)=$&high cross=last", "linearize"]
+    bench.write_text(text.replace("\nlinearize\n", "\n" + "\n".join(settles) + "\n", 1))
     print("running the short column read at tt_27 on the extracted array")
     run = tmp_path / "run"
     figures = ngspice.run(ngspice.compose(bench, [netlist], corner), run)
@@ -341,4 +376,12 @@ def test_split_and_delay_against_meas_on_the_same_run(tmp_path):
     assert read.row == make_pattern.FARTHEST_ROW and read.expected[0] == 1
     assert split == pytest.approx(figures["split_check"], abs=2e-3)
     assert delay == pytest.approx(meas_delay, abs=2e-12)
+
+    # the post script takes the first 10 ps sample in the settled state
+    sense = figures["sense_at"]
+    meas_settle = max(figures["outb_low_at"], figures["out_high_last"]) - sense
+    settle = read.settle_times[0]
+    print(f"sense enable to settled outputs by post script {1e12 * settle:.1f} ps, by meas {1e12 * meas_settle:.1f} ps")
+    assert read.sense == pytest.approx(sense, abs=1e-12)
+    assert settle == pytest.approx(meas_settle + 5e-12, abs=6e-12)
     assert figures["bit_errors"] == 0

@@ -54,12 +54,13 @@ def test_sweep_refuses_a_missing_or_garbled_sizing(tmp_path):
 
 # Crossings
 
-def crossing_run(crossings, bench, corner, vdd):
-    limits = crossings.load(crossings.LIMITS)
-    samples = bench == "rsnm_mc"
-    rows = crossings.applying(limits["spec"], "rsnm" if samples else bench, corner, samples, limits["corner"])
-    place = next(entry for entry in limits["corner"] if entry["name"] == corner)
-    return crossings.Run(bench, place, vdd, crossings.CONFIG, rows, samples)
+def crossing_run(crossings, bench, corner, vdd, name="rhsp16t"):
+    block = crossings.BLOCKS[name]
+    corners = crossings.load(block.limits)["corner"]
+    passive = crossings.load(block.passive)["corner"]
+    rows = crossings.applying(block, bench, corner, corners)
+    place = next(entry for entry in corners + passive if entry["name"] == corner)
+    return crossings.Run(block, bench, place, vdd, block.config if place in corners else block.passive, rows)
 
 
 def test_crossing_reads_figure_and_verdicts():
@@ -112,6 +113,98 @@ def test_crossing_monte_carlo_band_against_signoff_sigma(tmp_path, monkeypatch, 
     assert run.value == pytest.approx(208.8956)
     assert run.mean == pytest.approx((208.8956 + 259.6832) / 2, abs=1e-3)
     assert run.sigma == pytest.approx(8.46, abs=0.005)
+
+
+# Crossings of the sense amplifier and the array
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_crossing_offset_band_at_the_high_supply_in_both_orders(tmp_path, monkeypatch, reverse):
+    crossings = study("crossings")
+    monkeypatch.setattr(crossings, "OUT", tmp_path)
+    run = crossing_run(crossings, "offset", "ff_125", 1.32, "sense_amp")
+    assert [row["name"] for row in run.rows] == ["sa_offset"]
+    (run.folder / "spec").mkdir(parents=True)
+    lines = (FIXTURES / "offset_ff_125_1.32.values.csv").read_text().splitlines()
+    (run.folder / "spec" / "values.csv").write_text("\n".join(lines[:1] + (lines[:0:-1] if reverse else lines[1:])))
+    assert crossings.parse(run, (FIXTURES / "offset_ff_125_1.32.out").read_text()) == ""
+    print(run.line())
+
+    # band -51.17 to 53.52 mV: the upper end sets the row, signoff printed sigma 17.4 mV for the samples
+    assert run.value == pytest.approx(53.51856) and run.status == "missed"
+    assert run.mean == pytest.approx((53.51856 - 51.17482) / 2, abs=1e-3)
+    assert run.sigma == pytest.approx(17.4, abs=0.05)
+
+
+def resolve_text(binding, stretch):
+    text = (FIXTURES / "resolve_sf_125_1.08.out").read_text()
+    if binding == "missed":
+        text = text.replace("row sa_resolve, met: 1 (at least 1)", "row sa_resolve, missed: 0 (at least 1)")
+    if stretch == "met":
+        text = text.replace("row sense_delay, missed: 278.802 ps", "row sense_delay, met: 178.802 ps")
+    return text
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("binding, stretch, status", [
+    ("met", "missed", "stretch missed"), ("missed", "met", "missed"), ("missed", "missed", "missed"),
+    ("met", "met", "met")])
+def test_crossing_stretch_miss_is_told_from_a_binding_miss(binding, stretch, status, reverse):
+    crossings = study("crossings")
+    run = crossing_run(crossings, "resolve", "sf_125", 1.08, "sense_amp")
+    assert [row["name"] for row in run.rows] == ["sa_resolve", "sense_delay"]
+    if reverse:
+        run.rows.reverse()
+    assert crossings.parse(run, resolve_text(binding, stretch)) == ""
+    print(run.line())
+    assert run.status == status
+    assert run.figures["delay_ps"] == 278.8
+
+
+def test_crossing_pattern_takes_wrong_bits_and_split():
+    crossings = study("crossings")
+    run = crossing_run(crossings, "pattern", "sf_125", 1.08, "sram8x8")
+    assert crossings.parse(run, (FIXTURES / "pattern_sf_125_1.08.out").read_text()) == ""
+    print(run.line())
+    assert run.value == 242.0 and run.status == "missed"
+    assert run.figures["least_split_mv"] == 131.76 and run.figures["split_delay_ps"] == 118.08
+
+
+def test_crossing_plans_the_sense_amplifier_and_array_cases():
+    crossings = study("crossings")
+    runs = crossings.plan(crossings.BLOCKS["sense_amp"])
+    offsets = [run for run in runs if run.bench == "offset"]
+    assert len(offsets) == 5 * 2 + 4 * 3
+    assert {run.corner["name"] for run in offsets} == set(crossings.PATTERN_CORNERS) | {
+        "ss_m55_bcs", "ss_125_bcs", "ff_m55_wcs", "ff_125_wcs"}
+    assert all([row["name"] for row in run.rows] == ["sa_offset"] for run in offsets)
+    assert len([run for run in runs if run.bench == "resolve"]) == 9 * 2 + 4 * 3
+
+    # every row of the array is judged at the passive crossings too, and the longest runs start first
+    runs = crossings.plan(crossings.BLOCKS["sram8x8"])
+    assert len(runs) == 2 * (5 * 2 + 4 * 3)
+    assert [run.bench for run in runs] == ["pattern"] * 22 + ["column_read"] * 22
+    assert all([row["name"] for row in run.rows] == [run.bench, run.bench + "_reads"] for run in runs)
+    cell = crossings.plan(crossings.BLOCKS["rhsp16t"], ["hold", "rsnm_mc"], ["ss_m55", "tt_27"])
+    assert [run.bench for run in cell[:2]] == ["rsnm_mc", "rsnm_mc"]
+    assert [run.rows for run in cell if run.bench == "hold" and run.corner["name"] == "ss_m55"] == [[], []]
+
+
+def test_crossing_refuses_an_unknown_bench_or_corner():
+    crossings = study("crossings")
+    with pytest.raises(SystemExit, match="sram8x8 has no bench resolve; there are pattern, column_read"):
+        crossings.plan(crossings.BLOCKS["sram8x8"], ["resolve"])
+    with pytest.raises(SystemExit, match="no corner tt_200"):
+        crossings.plan(crossings.BLOCKS["sense_amp"], None, ["tt_200"])
+
+
+@pytest.mark.parametrize("text", [None, "{not json", json.dumps({"block": "sram4x4", "runs": []})])
+def test_crossing_tables_refuse_a_missing_or_garbled_summary(tmp_path, text):
+    crossings = study("crossings")
+    path = tmp_path / "summary.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SystemExit, match="is no study summary"):
+        crossings.tables(path)
 
 
 # Strike after a write
@@ -222,7 +315,7 @@ def test_back_to_back_reads_one_row_the_stated_times_in_a_row():
         for first in range(0, 24, 6):
             assert not [time for time in writes if schedule.reads[first][0] < time < schedule.reads[first + 5][0]]
     text = module.deck(hold=True)
-    assert "tran 10p 109n 0 250p" in text and "rise=12" in text
+    assert "tran 10p 120.6n 0 250p" in text and "rise=12" in text
     assert "wrdata back_to_back_nodes.dat v(pcb) v(xdut.xr7c0.s0)" in text
 
 

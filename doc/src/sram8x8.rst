@@ -97,7 +97,7 @@ Operation
 ---------
 
 In hold, PCB is low, so every bit line sits at VDD, WL is high and WWL is low. Every cycle lasts
-1 ns and every edge takes 20 ps. Times are from the start of the cycle.
+1.4 ns and every edge takes 20 ps. Times are from the start of the cycle.
 
 .. list-table:: Cycle timing
    :header-rows: 1
@@ -108,7 +108,7 @@ In hold, PCB is low, so every bit line sits at VDD, WL is high and WWL is low. E
      - Hold
    * - PCB
      - high from 0.05 to 0.80 ns
-     - high from 0.05 to 0.85 ns
+     - high from 0.05 to 1.25 ns
      - low
    * - RSEL of the row
      - high from 0.15 to 0.65 ns
@@ -124,16 +124,19 @@ In hold, PCB is low, so every bit line sits at VDD, WL is high and WWL is low. E
      - low
    * - SAE
      - low
-     - high for 0.55 ns, from the sense-enable delay after RSEL
+     - high for 0.85 ns, from the sense-enable delay after RSEL
      - low
 
 A write asserts both selects, because the cell writes with WL low and WWL high, and D is set at
 the start of the cycle. A stored 1 discharges BLB through the PMOS read path, so OUT ends high.
 
-SAE must follow RSEL by 170 ps. The delay is a timing requirement of the array, because the word
-line, its driver and the periphery on the bit line all add to the cell's own read access. It is
-the largest delay from RSEL to a 50 mV split on the extracted array, plus 50 ps of margin for skew
-between SAE and the select lines, rounded up.
+SAE must follow RSEL by 270 ps and stay high for 0.85 ns. The delay is a timing requirement of the
+array, because the word line, its driver and the periphery on the bit line all add to the cell's
+own read access. It is the largest delay from RSEL to a 50 mV split on the extracted array over the
+whole supply range, 210.6 ps at ss_m55 and 1.08 V, plus 50 ps of margin for skew between SAE and
+the select lines, rounded up. The width holds SAE until the outputs of the slowest latch are past
+0.9 and 0.1 VDD, 730 ps after SAE rises at ss_125 and 1.08 V. Both figures are from the supply
+crossings in ``study/crossings_sram8x8.md``.
 
 Operating conditions
 --------------------

@@ -38,7 +38,7 @@ def column_expected(index):
 
 
 def waveforms(delay=DELAY, splits=None, flips=(), drop=None, stop=None, highs=None, early=None,
-              plan=None, words=expected):
+              plan=None, words=expected, settles=None):
     """Columns of pattern.dat, or of another array deck's data with plan and words, for a working array.
 
     splits maps (read, column) to the split at sense enable (V), flips holds (read, column)
@@ -46,9 +46,10 @@ def waveforms(delay=DELAY, splits=None, flips=(), drop=None, stop=None, highs=No
     stop cuts the data at that time (s). highs maps (read, column) to the level of the latch
     output that ends high, as a share of VDD, and early maps a read to a split (V) that its
     column 0 already has when the row is selected. plan is the generator's schedule (the pattern's
-    own by default) and words gives the pattern that each read should find.
+    own by default) and words gives the pattern that each read should find. settles maps (read,
+    column) to the time from sense enable to settled outputs (s), SETTLE where it is not given.
     """
-    splits, highs, early = splits or {}, highs or {}, early or {}
+    splits, highs, early, settles = splits or {}, highs or {}, early or {}, settles or {}
     schedule = (plan or make_pattern.plan)(delay)
     time = np.arange(0.0, 1e-9 * schedule.time + STEP / 2, STEP)
     if stop is not None:
@@ -79,7 +80,8 @@ def waveforms(delay=DELAY, splits=None, flips=(), drop=None, stop=None, highs=No
 
             # latch outputs while sense enable is high
             read = 1 - bit if (index, column) in flips else bit
-            settled = (time >= sense + SETTLE) & (time <= end + 1e-9 * make_pattern.EDGE) & (index != drop)
+            settle = settles.get((index, column), SETTLE)
+            settled = (time >= sense + settle) & (time <= end + 1e-9 * make_pattern.EDGE) & (index != drop)
             high = VDD * highs.get((index, column), 1.0)
             out[column] = np.where(settled, high * read, out[column])
             outb[column] = np.where(settled, high * (1 - read), outb[column])

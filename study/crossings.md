@@ -8,10 +8,10 @@ Build the cell at the sizing to be judged, then run the study from the repositor
 
 ```
 make venv netlist layout
-study/crossings.py --jobs 2
+study/crossings.py rhsp16t --jobs 2
 ```
 
-The script runs one `signoff sim` for each bench, corner and supply, on the netlist that signoff extracts from `build/gds/rhsp16t.gds`, and prints one line for each as it ends, with the figure, the bound and the rows that set it. At the end it prints the lines again in order, the time taken by each bench and the number of missed rows.
+The same script runs the sense amplifier (`sense_amp`) and the array (`sram8x8`), whose results are in `study/crossings_sense_amp.md` and `study/crossings_sram8x8.md`. For the cell it runs one `signoff sim` for each bench, corner and supply, on the netlist that signoff extracts from `build/gds/rhsp16t.gds`, and prints one line for each as it ends, with the figure, the bound and the rows that set it. At the end it prints the lines again in order, the time taken by each bench and the number of missed rows.
 
 | option | use |
 |---|---|
@@ -20,9 +20,9 @@ The script runs one `signoff sim` for each bench, corner and supply, on the netl
 | `--corners LIST` | some corners, passive ones included, with commas between them |
 | `--table [SUMMARY]` | print the tables of this document from a summary, and run nothing |
 
-The script exits 1 when any run crashes, prints no figure, or sees the layout change under it. A missed row is a result, so it is printed and recorded but does not fail the study. The summary is written to `build/study/crossings/summary.json`, with the layout's SHA-256 and the commit. Each run keeps its own signoff folder in `build/study/crossings/runs/BENCH/CORNER_VDD/`, with signoff's output beside it in `CORNER_VDD.out`.
+The script exits 1 when any run crashes, prints no figure, or sees the layout change under it. A missed row is a result, so it is printed and recorded but does not fail the study. A missed stretch row is printed as "stretch missed", apart from a missed binding row. The summary is written to `build/study/crossings/BLOCK/summary.json`, with the layout's SHA-256, the commit, the wall time and the CPU time of the sims. Each run keeps its own signoff folder in `build/study/crossings/BLOCK/runs/BENCH/CORNER_VDD/`, with signoff's output beside it in `CORNER_VDD.out`.
 
-Every run is given its own `--out` folder. Without it, two sims of the same bench share `build/signoff/rhsp16t.sim.BENCH`, and the second stops with "another run is using ...". A Monte Carlo run counts as two jobs, because signoff runs two of its samples side by side even at `-j 1`. The layout is hashed before and after every run, because `build/` is shared and a rebuild during the study would mix two sizings.
+Every run is given its own `--out` folder. Without it, two sims of the same bench share `build/signoff/BLOCK.sim.BENCH`, and the second stops with "another run is using ...". A Monte Carlo run counts as two jobs, because signoff runs two of its samples side by side even at `-j 1`. The layout is hashed before and after every run, because `build/` is shared and a rebuild during the study would mix two sizings.
 
 ## What is run
 
@@ -56,7 +56,7 @@ These corners are run at 1.08 V, 1.2 V and 1.32 V. Note that on SG13G2 the res a
 
 ## Results on the extracted cell
 
-The tables below were printed by `study/crossings.py --table` from a full run, `study/crossings.py --jobs 4` on 2026-12-23, on the extracted cell at the sizing of the search with lengths (`sizing/rhsp16t.toml`, run nsga2-seed1-p16-g12). The run made 122 sims in 418 s.
+The tables below were printed by `study/crossings.py --table` from a full run, `study/crossings.py --jobs 4` on 2026-12-23 (before the block argument was added), on the extracted cell at the sizing of the search with lengths (`sizing/rhsp16t.toml`, run nsga2-seed1-p16-g12). The run made 122 sims in 418 s.
 
 | corner | RSNM at 1.08 V (mV) | RSNM at 1.32 V (mV) | WWTV at 1.08 V (mV) | WWTV at 1.32 V (mV) |
 |---|---|---|---|---|
