@@ -80,7 +80,8 @@ First review
        allows RC.
      - ``.ci/run`` prints the time of every step, and the README's CI table gives the array's
        sign-off time on 2 cores. The pattern takes 95 s to 109 s a corner on one core, and 263 s
-       at ss_m55 (CI run of 2026-12-23 at commit 90c6f31).
+       at ss_m55 (CI run of 2026-12-23 at commit 90c6f31). The read cycle is 1.4 ns since the
+       supply crossings of 2026-12-25 (``study/crossings_sram8x8.md``).
    * - R8
      - A sense-amplifier search with 40 samples and bisection on every evaluation needs about
        7 CPU hours.
@@ -165,9 +166,13 @@ simulation that the built parts allow.
        and S0 at 0.2 VDD. At the first search's sizing RSNM missed its bound at sf_125 and 1.08 V
        (145.3 mV after extraction), which became the locked row ``rsnm_supply``. At the sizing of
        the search with lengths every case is met, the least RSNM being 207.5 mV at sf_m55 and
-       1.08 V (``study/crossings.md``, run of 2026-12-23). The offset bench and the pattern have
-       not been run at the supply ends: pending rows ``study:crossings:sense_amp`` and
-       ``study:crossings:sram8x8``.
+       1.08 V (``study/crossings.md``, run of 2026-12-23). The same script runs the sense
+       amplifier and the array (``study/crossings_sense_amp.md``,
+       ``study/crossings_sram8x8.md``, runs of 2026-12-25). The offset reaches 53.5 mV at
+       ff_125 and 1.32 V, against the 50 mV bound, and stays in the pending row
+       ``study:crossings:sense_amp`` until the amplifier is sized again. The array read 240 to
+       256 wrong bits at 1.08 V at every pattern corner with its 1.2 V timing, and its read
+       timing was set again over the whole supply range.
 
 Review of the sizing search
 ---------------------------
@@ -309,7 +314,10 @@ crossings study. Each finding is kept with the test or run that covers it.
      - On the extracted array the pattern bench measures RSEL to a 50 mV split on every read, at
        most 115.3 ps (ss_m55), against 63.2 ps on the schematic, and the delay is set to 170 ps
        (``doc/sram8x8.rst``, ``signoff run`` on the tree of commit 4dded82, 2026-12-24). The
-       schematic's 120 ps read 30 wrong bits at sf_125 after extraction. The test with sense
+       schematic's 120 ps read 30 wrong bits at sf_125 after extraction. The supply crossings of
+       2026-12-25 then found 210.6 ps at ss_m55 and 1.08 V, and the latch outputs settling up to
+       730 ps after SAE, so the delay is now 270 ps with SAE high for 0.85 ns in a 1.4 ns cycle
+       (``study/crossings_sram8x8.md``). The test with sense
        enable 10 % early is not written. At 153 ps the split at ss_m55 would still be well above
        50 mV, which it reaches at 115 ps, so such a test would not count reads wrong at this
        delay.

@@ -679,6 +679,10 @@ The studies in ``study/`` run outside CI, and each file names the runs that made
      - the channel length of each bitcell group
    * - ``study/crossings.md``
      - every bitcell bench at both supply ends and at the passive crossings
+   * - ``study/crossings_sense_amp.md``
+     - the sense amplifier's offset and resolve benches at both supply ends
+   * - ``study/crossings_sram8x8.md``
+     - the array's pattern and short column read at both supply ends, and its read timing
    * - ``study/pair_strikes.md``
      - strikes shared by two nodes, and the pair critical charge
    * - ``study/strike_after_write.md``

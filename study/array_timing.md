@@ -2,8 +2,10 @@
 
 SAE follows RSEL by a fixed sense-enable delay, set in `benches/make_pattern.py`. That delay is a
 timing requirement of the array, because the word line, its driver and the periphery on the bit line
-all add to the cell's own read access. This file gives the runs that set it at 170 ps, and the
-choices that keep the pattern's runs short enough for CI.
+all add to the cell's own read access. This file gives the runs that first set it at 170 ps from
+the 1.2 V corners, and the choices that keep the pattern's runs short enough for CI. The supply
+crossings then set it again at 270 ps, with SAE high for 0.85 ns in a 1.4 ns cycle, as the last
+section says.
 
 ## Sense-enable delay
 
@@ -34,6 +36,18 @@ The extracted array also holds the strikes at fs_m55 that flip every struck Q an
 schematic (64 wrong bits there), because the Metal2 tracks on S0 and S1 hold the cell after an
 access (`study/strike_after_write.md`). The run named above read 0 wrong bits of 256 at every
 corner.
+
+## Over the supply range
+
+The delay above was taken at 1.2 V. On the extracted array at 1.08 V with the 1 ns cycle, 170 ps
+delay and 0.55 ns of sense enable, the pattern read 240 to 256 wrong bits at every pattern corner
+(`study/crossings_sram8x8.md`). At ss_m55 the split takes up to 210.6 ps to reach 50 mV, and at
+every corner the latch outputs take 510 to 730 ps after SAE to pass 0.9 and 0.1 VDD, so sense
+enable ended before they were decided. The delay is now the largest split delay over 1.08 V to
+1.32 V plus 50 ps, rounded up to 270 ps. SAE stays high for 0.85 ns, which covers the slowest
+settling (730 ps at ss_125 and 1.08 V) with 120 ps to spare, and the read cycle grows to 1.4 ns so
+that precharge keeps its 0.2 ns. The pattern's figures at the three supplies are in the crossings
+study, and the sign-off figures at 1.2 V in the datasheet.
 
 ## Extraction with capacitance only
 

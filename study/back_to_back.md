@@ -50,6 +50,11 @@ fails or its data cannot be read.
 
 ## Results
 
+These runs used the generator's earlier timing, a 1 ns cycle with 170 ps of sense-enable delay
+and 0.55 ns of sense enable. The generator has since moved to a 1.4 ns cycle, 270 ps and 0.85 ns
+(`study/array_timing.md`), and the study has not been run again at that timing, so the figures
+below describe the earlier cycle.
+
 The tables come from runs of 2026-12-25 at commit 446e605 with the pattern generator that commit
 8c8e8e4 holds, on the extracted array, with both commands above on cores 2, 3 and 4 of an 8-core
 machine. The case with the wait took 123 s (303 CPU s), and the case without it 119 s (294 CPU s).

@@ -64,11 +64,18 @@ The resolve bench takes its supply from the header. At tt_27 its delay is 179.7 
 
 The split at sense enable and the delay from RSEL to a 50 mV split are checked on the short column
 read at tt_27 on the array extracted by `signoff extract`. It is written by the pattern's generator
-and read by the pattern's measure, and it takes 5 ns of simulated time against the pattern's 93 ns.
+and read by the pattern's measure, and it takes 7 ns of simulated time against the pattern's 114.2 ns.
 ngspice `meas` on the raw points is held against the post script on the linearized data, for column
 0 on the read of the inverse word of row 7, which holds 1 there (`pytest -s tests/test_pattern.py
--k meas`). In the run of 2026-12-25 on commit c7ec0b8, the split was 198.50 against 198.50 mV,
-held within 2 mV, and the delay 82.66 against 82.66 ps, held within 2 ps.
+-k meas`). In the run of 2026-12-25 on commit c7ec0b8, with the earlier 170 ps delay, the split
+was 198.50 against 198.50 mV, held within 2 mV, and the delay 82.66 against 82.66 ps, held within
+2 ps. With the 270 ps delay the same test gave 293.14 against 293.14 mV and 82.27 against 82.27 ps.
+
+The latch settle time (`settle_ps`, SAE at VDD/2 to both outputs past 0.9 and 0.1 VDD for the last
+time before SAE falls) is held in the same test against `meas` on the raw points: OUTB0 falling
+through 0.1 VDD after sense enable, or OUT0 crossing 0.9 VDD for the last time if that is later. The
+post script takes the first 10 ps sample in the settled state, so it may read up to one step later.
+In the same run with the 270 ps delay and 0.85 ns of sense enable, the settle time was 410.0 against 403.7 ps, held between 1 ps below and 11 ps above meas.
 
 Before commit 8c8e8e4 the same comparison ran on the pattern, for column 0 on the first read after
 the first hold. In the run of 2026-12-24 on the tree of commit 4dded82, the split was 215.21
