@@ -132,10 +132,10 @@ the start of the cycle. A stored 1 discharges BLB through the PMOS read path, so
 
 SAE must follow RSEL by 270 ps and stay high for 0.85 ns. The delay is a timing requirement of the
 array, because the word line, its driver and the periphery on the bit line all add to the cell's
-own read access. It is the largest delay from RSEL to a 50 mV split on the extracted array over the
-whole supply range, 210.6 ps at ss_m55 and 1.08 V, plus 50 ps of margin for skew between SAE and
-the select lines, rounded up. The width holds SAE until the outputs of the slowest latch are past
-0.9 and 0.1 VDD, 730 ps after SAE rises at ss_125 and 1.08 V. Both figures are from the supply
+own read access. It covers the largest delay from RSEL to a 50 mV split on the extracted array
+over the whole supply range, 205.7 ps at ss_m55 and 1.08 V, with 64 ps of margin for skew between
+SAE and the select lines. The width holds SAE until the outputs of the slowest latch are past 0.9
+and 0.1 VDD, 730 ps after SAE rises at ss_125 and 1.08 V. Both figures are from the supply
 crossings in ``study/crossings_sram8x8.md``.
 
 Operating conditions
@@ -205,9 +205,9 @@ Reads of one row in consecutive cycles leave less split, because each read leave
 storage node higher for the next one. The split drops on the second read and then holds. The table
 gives the least split over six back-to-back reads of rows 0 and 7, after a 20 ns wait and in the
 cycle after the write, from the study "Back-to-back reads" (section Results). Its runs were made on
-2026-12-25 at commit 446e605 with the pattern generator that commit 8c8e8e4 holds, on cores 2, 3 and 4 of an
-8-core machine, with ``study/back_to_back.py --jobs 3`` and the same with ``--no-hold``. No read
-falls below the 50 mV of the least-split rule.
+2026-12-25 at commit 03f7ece, with ``study/back_to_back.py --jobs 4`` and the same with
+``--no-hold``, each on four cores of an 8-core machine. No read falls below the 50 mV of the
+least-split rule.
 
 .. list-table:: Back-to-back reads, least split at sense enable (mV)
    :header-rows: 1
@@ -217,25 +217,25 @@ falls below the 50 mV of the least-split rule.
      - Later reads after the wait
      - Reads after a write, no wait
    * - tt_27
-     - 197.4
-     - 181.3
-     - 180.7
+     - 288.2
+     - 281.5
+     - 276.8
    * - ss_m55
-     - 140.0
-     - 121.2
-     - 95.9
+     - 221.1
+     - 208.0
+     - 161.4
    * - ff_125
-     - 253.0
-     - 241.3
-     - 239.9
+     - 354.0
+     - 347.4
+     - 346.6
    * - sf_125
-     - 200.8
-     - 190.2
-     - 186.5
+     - 302.7
+     - 296.8
+     - 289.6
    * - fs_m55
-     - 189.1
-     - 176.2
-     - 174.9
+     - 273.4
+     - 266.2
+     - 264.1
 
 Layout checks
 -------------

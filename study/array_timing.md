@@ -41,12 +41,12 @@ corner.
 
 The delay above was taken at 1.2 V. On the extracted array at 1.08 V with the 1 ns cycle, 170 ps
 delay and 0.55 ns of sense enable, the pattern read 240 to 256 wrong bits at every pattern corner
-(`study/crossings_sram8x8.md`). At ss_m55 the split takes up to 210.6 ps to reach 50 mV, and at
-every corner the latch outputs take 510 to 730 ps after SAE to pass 0.9 and 0.1 VDD, so sense
-enable ended before they were decided. The delay is now the largest split delay over 1.08 V to
-1.32 V plus 50 ps, rounded up to 270 ps. SAE stays high for 0.85 ns, which covers the slowest
-settling (730 ps at ss_125 and 1.08 V) with 120 ps to spare, and the read cycle grows to 1.4 ns so
-that precharge keeps its 0.2 ns. The pattern's figures at the three supplies are in the crossings
+(`study/crossings_sram8x8.md`). At ss_m55 the split takes up to 205.7 ps to reach 50 mV, and at
+1.08 V the latch outputs take 390 to 730 ps after SAE to pass 0.9 and 0.1 VDD, so sense enable
+ended before they were decided. The delay is now 270 ps, at least 50 ps after the largest split
+delay from 1.08 V to 1.32 V. SAE stays high for 0.85 ns, which covers the slowest settling (730 ps
+at ss_125 and 1.08 V) with 120 ps to spare, and the read cycle grows to 1.4 ns so that precharge
+keeps its 0.2 ns. The pattern's figures at the three supplies are in the crossings
 study, and the sign-off figures at 1.2 V in the datasheet.
 
 ## Extraction with capacitance only

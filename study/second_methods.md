@@ -75,7 +75,8 @@ The latch settle time (`settle_ps`, SAE at VDD/2 to both outputs past 0.9 and 0.
 time before SAE falls) is held in the same test against `meas` on the raw points: OUTB0 falling
 through 0.1 VDD after sense enable, or OUT0 crossing 0.9 VDD for the last time if that is later. The
 post script takes the first 10 ps sample in the settled state, so it may read up to one step later.
-In the same run with the 270 ps delay and 0.85 ns of sense enable, the settle time was 410.0 against 403.7 ps, held between 1 ps below and 11 ps above meas.
+In the same run with the 270 ps delay and 0.85 ns of sense enable, the settle time was 410.0
+against 403.7 ps, held between 1 ps below and 11 ps above meas.
 
 Before commit 8c8e8e4 the same comparison ran on the pattern, for column 0 on the first read after
 the first hold. In the run of 2026-12-24 on the tree of commit 4dded82, the split was 215.21
