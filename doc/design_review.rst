@@ -315,12 +315,12 @@ crossings study. Each finding is kept with the test or run that covers it.
        most 115.3 ps (ss_m55), against 63.2 ps on the schematic, and the delay is set to 170 ps
        (``doc/sram8x8.rst``, ``signoff run`` on the tree of commit 4dded82, 2026-12-24). The
        schematic's 120 ps read 30 wrong bits at sf_125 after extraction. The supply crossings of
-       2026-12-25 then found 210.6 ps at ss_m55 and 1.08 V, and the latch outputs settling up to
+       2026-12-25 then found 205.7 ps at ss_m55 and 1.08 V, and the latch outputs settling up to
        730 ps after SAE, so the delay is now 270 ps with SAE high for 0.85 ns in a 1.4 ns cycle
        (``study/crossings_sram8x8.md``). The test with sense
-       enable 10 % early is not written. At 153 ps the split at ss_m55 would still be well above
-       50 mV, which it reaches at 115 ps, so such a test would not count reads wrong at this
-       delay.
+       enable 10 % early is not written. At 243 ps the split at ss_m55 and 1.08 V would still be
+       above 50 mV, which it reaches at 205.7 ps, so such a test would not count reads wrong at
+       this delay.
    * - T5
      - The CI table already summed to the 60 minute limit, and supply rows for the strike, the
        sense amplifier and the array would have taken CI near 95 minutes on 2 cores.
@@ -472,6 +472,9 @@ and the views).
        841 s, 0.479 of it. Both step tables are in the study "CI run time" (section Ratio
        against e7e41ff), and the README gives the second. column_read costs about 14 s a corner
        on one core, and the array's fault step fell from 529 s to 58 s in the same two runs.
+       After the array's read cycle grew to 1.4 ns, commit 08f898a took 985 s beside 1804 s
+       for e7e41ff, run side by side in one session, 0.546 of it (section "After the array's
+       timing over the supply range" of the same study).
    * - V4
      - The write pulse was sized from WAT on ideal bit lines, up to the Q and QB crossing, at a
        corner that is not the worst, so a far cell could be left half written.

@@ -8,7 +8,7 @@ which leaves room for the tiled array with replica timing.
 
 ## Ratio against e7e41ff
 
-The present CI took 841 s against 1757 s for commit e7e41ff, 0.479 of its time, within the 0.55
+The CI of commit c7ec0b8 took 841 s against 1757 s for commit e7e41ff, 0.479 of its time, within the 0.55
 that leaves room for the tiled array. Both runs were clean clones run with `HOME=$(mktemp -d)
 taskset -c 0,1 bash .ci/run`, one after the other on 2026-12-25 with nothing else running on the
 8-core machine: commit e7e41ff from 04:43:49 to 05:13:06 UTC, then commit c7ec0b8 from 05:13:06 to
@@ -40,8 +40,40 @@ and 743 s). The split comes from the times that `make test` prints for the unit 
 58 s on its faults. Its DRC took 111 s and 105 s in these clean clones, against 9 s to 12 s in a
 working tree where it had run before, which was seen and not looked into.
 
-On the slower day, when e7e41ff took 3466 s, the present CI would take about 0.479 x 3466 s =
-1660 s (27.7 min), which leaves about 22 minutes under the plan's 50 for the tiled array's 18.
+On the slower day, when e7e41ff took 3466 s, the CI of c7ec0b8 would have taken about 0.479 x
+3466 s = 1660 s (27.7 min), which left about 22 minutes under the plan's 50 for the tiled array's
+18. The next section gives the ratio after the array's timing change.
+
+## After the array's timing over the supply range
+
+The array's read cycle grew from 1 ns to 1.4 ns, with 270 ps of sense-enable delay and 0.85 ns of
+sense enable (`study/crossings_sram8x8.md`). The CI of commit 08f898a was measured against
+e7e41ff again on 2026-12-25. Both clean clones ran with `HOME=$(mktemp -d) bash .ci/run` at the
+same time, from 07:38 UTC, commit 08f898a with `taskset -c 0,1` until 07:54:47 and e7e41ff with
+`taskset -c 2,3` until 08:08:27, with nothing else running on the 8-core machine. The e7e41ff
+clone was placed as described above. Both passed.
+
+| step | e7e41ff | 08f898a | ratio |
+|---|---|---|---|
+| tools | 0 s | 0 s | |
+| packages (`iverilog`, already installed) | 2 s | 1 s | |
+| install | 20 s | 21 s | |
+| build (netlists, layouts, LEF abstracts) | 2 s | 1 s | |
+| search short form | 262 s | 79 s | 0.30 |
+| model check and unit tests on two workers | 180 s | 117 s | 0.65 |
+| rhsp16t sign-off | 492 s | 271 s | 0.55 |
+| sense_amp sign-off | 83 s | 86 s | 1.04 |
+| sram8x8 sign-off | 762 s | 408 s | 0.54 |
+| datasheets (`make check-datasheets`) | 0 s | 1 s | |
+| total | 1804 s (30.1 min) | 985 s (16.4 min) | 0.546 |
+
+The ratio is 0.546, within the 0.55 but with little room left. The array's sign-off spent 340 s
+on its specification rows and 67 s on its faults, against 277 s and 58 s at c7ec0b8, because the
+pattern's simulated time grew from 93 ns to 114.2 ns. The bitcell's sign-off, which did not change
+between the two measurements, went from 0.49 to 0.55 of its e7e41ff time, so running the two
+clones side by side has moved the ratios by several hundredths, and part of the rise from 0.479
+is that and not the array. On the slower day the CI of 08f898a would take about 0.546 x 3466 s =
+1892 s (31.5 min), which leaves about 18.5 minutes under the plan's 50 for the tiled array's 18.
 
 ## Strike and read-access benches
 
