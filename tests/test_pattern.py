@@ -63,6 +63,14 @@ def test_settle_just_inside_sense_enable_is_right():
     assert found["settle_ps"] == pytest.approx(1e12 * width - 25.0, abs=5.5)
 
 
+def test_settle_just_after_sense_enable_is_wrong():
+    # decided 20 ps after SAE falls, so the bit is wrong and settle spans SAE
+    width = 1e-9 * make_pattern.SAE_WIDTH
+    found = figures(settles={(12, 4): width + 20e-12})
+    assert found["bit_errors"] == 1
+    assert found["settle_ps"] == pytest.approx(1e12 * width - 5.0, abs=6.0)
+
+
 def test_undecided_bit_counts_the_whole_sense_enable():
     # a high output at 0.85 VDD never reaches 0.9 VDD, so the bit is wrong and settle spans SAE
     found = figures(highs={(7, 1): 0.85})

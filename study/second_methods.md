@@ -78,6 +78,13 @@ post script takes the first 10 ps sample in the settled state, so it may read up
 In the same run with the 270 ps delay and 0.85 ns of sense enable, the settle time was 410.0
 against 403.7 ps, held between 1 ps below and 11 ps above meas.
 
+The CPU time that `study/crossings.py` records for a study (`cpu_seconds`, from getrusage of its
+finished children) was compared once by hand with the sum of the wall times of its runs, which it
+should nearly match because each sim runs one ngspice thread, apart from the Monte Carlo runs,
+which run two samples side by side part of the time. In the array's study of
+2026-12-25 at commit 03f7ece the two were 2948 s and 2962 s, and in the sense amplifier's study
+1936 s and 1951 s, within 1 %. This comparison is not a unit test.
+
 Before commit 8c8e8e4 the same comparison ran on the pattern, for column 0 on the first read after
 the first hold. In the run of 2026-12-24 on the tree of commit 4dded82, the split was 215.21
 against 215.21 mV and the delay 80.89 against 80.89 ps.
