@@ -425,6 +425,11 @@ wrong bits at fs_m55. Each finding is kept with the test or run that covers it.
        bench, and ``doc/rhsp16t.rst`` gives the EQM at tt_27 from ``signoff run
        signoff/rhsp16t.toml`` at commit 5d76ced (2026-12-24). In ``.ci/run`` on a clean clone of
        commit 357bb95 the step held all 292 figures after the three sign-offs, in 1 s.
+   * - U6
+     - No bench struck the cell while WL is low, where 100 fC on Q or QB upsets it.
+     - high
+     - The seu_read row, out of reach after three attempts.
+     - ``benches/seu_read.sp``: 4 of 8 cases upset at every corner.
 
 Review of the tiled array with replica timing
 ---------------------------------------------

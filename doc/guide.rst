@@ -67,6 +67,10 @@ the sizing search uses.
      - one cell a case, written from the opposite state or read, then struck with 100 fC 1, 10 or
        100 ns after the access
      - ``upsets`` of the 24 cases, and ``cases``, the count judged
+   * - ``benches/seu_read.sp``
+     - one cell a case, read with both bit lines at VDD and struck with 100 fC as WL falls or
+       halfway through WL low
+     - ``upsets`` of the 8 cases, and ``cases``, the count judged
    * - ``benches/rat.sp``
      - stored 0 selected among 64 cells on one bit-line pair, bit lines precharged and released, WL
        falling with a 50 ps edge
@@ -110,11 +114,22 @@ the access and for 2 ns after each strike, which keeps the steps there at 10 ps 
 steps of up to 250 ps elsewhere. The strike bench places them 25 ps apart from 0.9 ns to 3 ns. Both decks and
 the read-access deck solve with KLU, which the shared bit lines of the read-access deck need most.
 
+The cell is also struck while it is read. Each of the 8 cells of ``benches/seu_read.sp`` is read
+with WL low from 1.02 ns to 1.50 ns and both bit lines held at VDD, and is struck at one sensitive
+node as WL falls through VDD/2 or halfway through WL low. ``python -m hoist.post seu_read`` judges
+each case as the after-access bench does. The run fails when a cell does not hold its value in hold
+or just before its strike (Q-QB at least 0.25 VDD on its side and S1-S0 of the right sign, because
+the read pulls S0 or S1 most of the way up), when a strike delivers a charge more than 1 % away from
+the one asked for, or when one of two cells read without a strike draws less than 1 uA from its bit
+line. The deck is written by ``benches/make_seu_read.py``. The seu_read row is not met: strikes on Q
+and QB upset the cell at every corner, and ``study/seu_read.md`` gives the cause and three attempts
+to mend it.
+
 Sign-off rows
 ~~~~~~~~~~~~~
 
-The rows and bounds come from ``signoff/rhsp16t.limits.toml``, and ``write_access`` from
-``signoff/rhsp16t.toml``. Rows marked stretch do not gate the sign-off.
+The rows and bounds come from ``signoff/rhsp16t.limits.toml``, and ``write_access``, ``seu_read`` and
+``seu_read_cases`` from ``signoff/rhsp16t.toml``. Rows marked stretch do not gate the sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -141,6 +156,18 @@ The rows and bounds come from ``signoff/rhsp16t.limits.toml``, and ``write_acces
      - cases judged by the after-access bench
      - every corner
      - at least 24 cases
+     -
+     - see ``doc/rhsp16t.rst``
+   * - seu_read
+     - cases upset by 100 fC while WL is low, from ``signoff/rhsp16t.toml``
+     - every corner
+     - 0 upsets, not met
+     -
+     - see ``doc/rhsp16t.rst``
+   * - seu_read_cases
+     - cases judged by the strike-during-read bench, from ``signoff/rhsp16t.toml``
+     - every corner
+     - at least 8 cases
      -
      - see ``doc/rhsp16t.rst``
    * - rsnm
@@ -449,6 +476,8 @@ section 3.5 at one corner, and it is never gated.
    * - ``hoist/seu_access.py``
      - the after-access measure of each case, and the bisection of the least charge that upsets a
        case
+   * - ``hoist/seu_read.py``
+     - the strike-during-read measure of each case
    * - ``hoist/eqm.py``
      - the electric quality metric from one run of every bench at one corner
    * - ``hoist/netlist.py``
@@ -697,5 +726,7 @@ The studies in ``study/`` run outside CI, and each file names the runs that made
      - reads of one row in consecutive cycles, and why the split falls after the first
    * - ``study/wide_s_pullups.md``
      - the three attempts to catch the planted fault wide_s_pullups
+   * - ``study/seu_read.md``
+     - strikes while the cell is read, the critical charge there and three attempts to mend the cell
    * - ``study/ci_times.md``
      - CI run times, the ratio against e7e41ff and the changes measured against them

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from hoist import measures, pattern as array, sense, seu_access as access
+from hoist import measures, pattern as array, sense, seu_access as access, seu_read as during_read
 
 
 def rsnm(folder):
@@ -67,8 +67,13 @@ def seu_access(folder):
     return access.measure(folder)
 
 
+def seu_read(folder):
+    return during_read.measure(folder)
+
+
 BENCHES = {"rsnm": rsnm, "wwtv": wwtv, "rat": rat, "wat": wat, "resolve": resolve, "offset_steps": offset_steps,
-           "pattern": pattern, "column_read": column_read, "seu_access": seu_access}
+           "pattern": pattern, "column_read": column_read, "seu_access": seu_access,
+           "seu_read": seu_read}
 
 
 def main(argv):

@@ -5,7 +5,9 @@ The RHSP16T is a radiation-hardened polar bitcell of sixteen transistors, from "
 and Highly Stable Low-Power SRAM for Satellite Applications" (Applied Sciences, 2025, section 2).
 It stores its value on two storage nodes, Q and QB, that carry NMOS diffusion only, and two
 internal nodes, S1 and S0, that carry PMOS diffusion only. A particle strike can therefore upset
-only one node of each pair for a given stored value, and the other pair restores it. Writes go
+only one node of each pair for a given stored value. In hold and after an access the other pair
+restores it. While WL is low, a 100 fC strike on Q of a stored 1 or on QB of a stored 0 upsets the
+cell (see Strikes while the cell is read). Writes go
 through an NMOS access pair on WWL and reads through a PMOS access pair on WL. Every device is a
 thin-oxide sg13_lv_nmos or sg13_lv_pmos at 1.2 V.
 
@@ -121,7 +123,10 @@ Specification
 -------------
 
 A binding row must hold at every corner it names. The critical charge search stops at 1000 fC, so
-a node that holds at that charge is given as more than 1000 fC.
+a node that holds at that charge is given as more than 1000 fC. The seu_100fc row strikes the cell
+in hold, with WL high, and seu_access strikes it after an access. Both hold only there: a 100 fC
+strike on Q or QB while WL is low upsets the cell, and the seu_read row, which counts those
+upsets, is not met.
 
 .. datasheet:: binding
 
@@ -164,6 +169,26 @@ cell is also struck with 100 fC at each sensitive node 1 ns, 10 ns and 100 ns af
 after a read. A case is upset when Q-QB or S1-S0 has the wrong sign 20 ns after its strike.
 
 .. datasheet:: strike
+
+Strikes while the cell is read
+------------------------------
+
+The cell is also struck with 100 fC at each sensitive node of either stored value while it is
+read: once as WL falls through VDD/2 and once halfway through the 0.5 ns of WL low, with both bit
+lines held at VDD. A case is upset when Q-QB or S1-S0 has the wrong sign 20 ns after its strike.
+Strikes on S0 and S1 hold, but strikes on Q of a stored 1 and on QB of a stored 0 upset the cell
+at every corner, so the seu_read row counts 4 upsets of 8 cases and is not met.
+
+While WL is low, P1 ties S0 to BLB. S0 can be pulled down only through the PMOS P3, which stops
+conducting as S0 nears its threshold, so S0 rises to 0.97 to 1.01 V in a read and N3 conducts. The
+pull-up of QB is then held off only by P4, whose gate is Q. A strike that pulls Q below ground
+turns P4 on and N2 off, QB rises, and the cell latches the opposite value. In hold, S0 stays low
+and the cell restores. The least charge that upsets Q or QB in a read is 8.6 to 13.3 fC over the
+nine corners, least at sf_m55, against more than 1000 fC in hold. The study "Strikes while the
+cell is read" records three attempts to mend the cell within its structure. Gating N2 and N7 by
+S1 and S0 and resizing the cell left every upset. Moving the read access to the middle nodes of
+the read stacks held every strike, but the cell could then no longer be written with a WWTV of
+250 mV. The row is therefore recorded as out of reach.
 
 Electric quality metric
 -----------------------

@@ -75,8 +75,8 @@ The make targets run these steps for every block:
 | `make clean` | removes `build/` |
 
 The array's schematic and its pattern deck are written by scripts (`cells/make_sram8x8.py`,
-`benches/make_pattern.py`), and so are the read and after-access decks of the cell
-(`benches/make_rat.py`, `benches/make_seu_access.py`). Edit the script and run it again, rather than
+`benches/make_pattern.py`), and so are the read, after-access and strike-during-read decks of the
+cell (`benches/make_rat.py`, `benches/make_seu_access.py`, `benches/make_seu_read.py`). Edit the script and run it again, rather than
 the file it writes.
 
 `signoff` compares the committed abstract `lef/NAME.lef` with the one just built, so copy

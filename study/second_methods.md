@@ -38,6 +38,17 @@ ratios). With the ramp stretched to 2 us the same bench and measure give 678.8 m
 the DC sweep, and that case is kept as a passing test. The ramp figure is the lower, so the 20 ns
 row is the stricter of the two.
 
+## Strikes while the cell is read
+
+The strike-during-read bench (`tests/test_seu_read.py`, run of 2026-12-25) and its study
+(`study/seu_read_attempts.py`, run of 2026-12-25 on the extracted cell):
+
+| figure | second method | agreement | result |
+|---|---|---|---|
+| read current of the unstruck read, at 1.42 ns | DC operating point of the same read bias on the schematic at tt_27 | 2 % | 43.92 against 43.90 uA |
+| upsets and pair levels at the forced steps | the same two cases at tt_27 with every step at 10 ps | the same upsets, 5 mV | q_mid upset and s0_fall held in both |
+| least upsetting charge of q_mid at tt_27, bisected | a sweep at fixed charges with every step at 10 ps | within the 0.5 fC bracket | holds at 11.5 fC and upsets at 12 fC, against 11.7 to 12.1 fC |
+
 ## Read bench with both stored values
 
 The read bench simulates the stored-0 read only, because a second column more than doubles its run
