@@ -176,19 +176,16 @@ Strikes while the cell is read
 The cell is also struck with 100 fC at each sensitive node of either stored value while it is
 read: once as WL falls through VDD/2 and once halfway through the 0.5 ns of WL low, with both bit
 lines held at VDD. A case is upset when Q-QB or S1-S0 has the wrong sign 20 ns after its strike.
-Strikes on S0 and S1 hold, but strikes on Q of a stored 1 and on QB of a stored 0 upset the cell
-at every corner, so the seu_read row counts 4 upsets of 8 cases and is not met.
+Strikes on S0 and S1 hold. Strikes on Q of a stored 1 and on QB of a stored 0 upset the cell at
+every corner, so seu_read counts 4 upsets of 8 cases.
 
-While WL is low, P1 ties S0 to BLB. S0 can be pulled down only through the PMOS P3, which stops
-conducting as S0 nears its threshold, so S0 rises to 0.97 to 1.01 V in a read and N3 conducts. The
-pull-up of QB is then held off only by P4, whose gate is Q. A strike that pulls Q below ground
-turns P4 on and N2 off, QB rises, and the cell latches the opposite value. In hold, S0 stays low
-and the cell restores. The least charge that upsets Q or QB in a read is 8.6 to 13.3 fC over the
-nine corners, least at sf_m55, against more than 1000 fC in hold. The study "Strikes while the
-cell is read" records three attempts to mend the cell within its structure. Gating N2 and N7 by
-S1 and S0 and resizing the cell left every upset. Moving the read access to the middle nodes of
-the read stacks held every strike, but the cell could then no longer be written with a WWTV of
-250 mV. The row is therefore recorded as out of reach.
+While WL is low, P1 ties S0 to BLB, and S0 can be pulled down only through the PMOS P3, so S0
+sits at 0.97 to 1.01 V in a read and N3 conducts. The pull-up of QB is then held off only by P4,
+whose gate is Q. A strike that pulls Q below ground turns P4 on and N2 off, QB rises, and the cell
+latches the opposite value. The least charge that upsets Q or QB in a read is 8.6 to 13.3 fC over
+the nine corners, least at sf_m55. The write needs the same path from the bit lines to S0 and S1,
+and three attempts to mend the cell within its structure failed (study "Strikes while the cell is
+read"), so the row is recorded as out of reach and stays open.
 
 Electric quality metric
 -----------------------

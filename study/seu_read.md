@@ -96,7 +96,7 @@ its own, and is not taken.
 
 ## Runs
 
-- The three attempt records and the critical charge record: `study/seu_read_attempts.py
-  --jobs 8` on 2026-12-25, 67 s of wall time on 8 cores.
-- The row's figure at the nine corners: `signoff run signoff/rhsp16t.toml` on 2026-12-25, whose
-  run also gives the cell's datasheet.
+- The three attempt records and the critical charge record: `study/seu_read_attempts.py --jobs 8`
+  at commit 54e47b9 on 2026-12-25, about 70 s of wall time on 8 cores.
+- The row's figure at the nine corners: `signoff run signoff/rhsp16t.toml` at commit 54e47b9
+  (report of 2026-12-25 18:03 UTC), the run that also gives the cell's datasheet.
