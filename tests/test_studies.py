@@ -393,3 +393,60 @@ def test_wide_s_pullups_later_crossing_is_the_post_scripts_trip(tmp_path, case, 
     (tmp_path / "wwtv.dat").write_text((ROOT / "tests" / "cases" / f"{case}.dat").read_text())
     trips = module.split_trip(tmp_path)
     assert 1e3 * min(trips["storage"], trips["inner"]) == pytest.approx(one, abs=0.5)
+
+
+# Strikes while the cell is read
+
+NETLIST_LINES = """.subckt rhsp16t BL BLB WL WWL VDD VSS
+XP8 BL WL S1 VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+XP1 BLB WL S0 VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+XN7 nc QB VSS VSS sg13_lv_nmos w=0.425u l=0.13u ng=1 m=1
+XN2 nd Q VSS VSS sg13_lv_nmos w=0.425u l=0.13u ng=1 m=1
+.ends
+"""
+
+
+def test_read_attempts_regate_decouple_resize_and_wire():
+    attempts = study("seu_read_attempts")
+    text = attempts.variant(NETLIST_LINES, {**attempts.DECOUPLE, **attempts.REGATE},
+                            {"access_p": (0.8, 0.2), "read_partner": (None, 0.15)}, wired=True)
+    assert "XP8 BL WL nc VDD sg13_lv_pmos w=0.8u l=0.2u" in text
+    assert "XP1 BLB WL nd VDD sg13_lv_pmos w=0.8u l=0.2u" in text
+    assert "XN7 nc S0 VSS VSS sg13_lv_nmos w=0.425u l=0.15u" in text
+    assert "XN2 nd S1 VSS VSS sg13_lv_nmos w=0.425u l=0.15u" in text
+    assert text.index("Cwire_s0 S0 VSS 3.0f") < text.index(".ends")
+    assert "Cwire_s1 S1 VSS 3.0f" in text
+    assert "Cwire" not in attempts.variant(NETLIST_LINES, attempts.REGATE, {}, wired=False)
+
+
+def test_read_attempts_refuse_a_netlist_without_the_edited_line():
+    attempts = study("seu_read_attempts")
+    with pytest.raises(SystemExit, match="no line 'XN2 nd Q VSS VSS'"):
+        attempts.variant(NETLIST_LINES.replace("XN2 nd Q", "XN2 nd QB"), attempts.REGATE, {}, wired=False)
+    with pytest.raises(SystemExit, match="no device N6"):
+        attempts.variant(NETLIST_LINES, {}, {"pulldown": (0.15, None)}, wired=False)
+
+
+def test_read_attempts_failed_run_is_never_zero_upsets(tmp_path):
+    attempts = study("seu_read_attempts")
+    missing = attempts.upsets(tmp_path)
+    assert isinstance(missing, str) and missing.startswith("failed run: ")
+    assert attempts.shown(missing) == missing
+    (tmp_path / "seu_read.txt").write_text("supply = 1.2\ngarbage\n")
+    assert attempts.upsets(tmp_path).startswith("failed run: ")
+    assert attempts.shown([]) == "0"
+    assert attempts.shown(["q_fall", "qb_mid"]) == "2: q_fall, qb_mid"
+
+
+def test_read_attempts_write_trip_tells_no_write_from_a_failed_run(tmp_path, monkeypatch):
+    attempts = study("seu_read_attempts")
+    from hoist.measures import MeasureError
+
+    def never(folder):
+        raise MeasureError("stored 1 cell is never written")
+    monkeypatch.setattr(attempts.post, "wwtv", never)
+    assert attempts.write_trip(tmp_path) == "not written"
+    monkeypatch.setattr(attempts.post, "wwtv", lambda folder: {"wwtv_mv": 203.34})
+    assert attempts.write_trip(tmp_path) == "203.3 mV"
+    monkeypatch.undo()
+    assert attempts.write_trip(tmp_path).startswith("failed run: ")
