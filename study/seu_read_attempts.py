@@ -3,7 +3,9 @@
 
 import argparse
 import datetime
+import itertools
 import os
+import random
 import re
 import shutil
 import subprocess
@@ -39,8 +41,9 @@ DECOUPLE = {"XP8 BL WL S1 VDD": "XP8 BL WL nc VDD", "XP1 BLB WL S0 VDD": "XP1 BL
 
 # each attempt: what it changes, and its variants as (label, connections, sizes {group: (w, l)})
 ATTEMPTS = {
-    1: ("N2 and N7 gated by S1 and S0, so that a strike on Q or QB no longer opens the read stack, with the "
-        "PMOS read access lengthened to weaken the pull of the bit line on S0",
+    1: ("the gates of the stack devices. N2 and N7 gated by S1 and S0, so that a strike on Q or QB no longer "
+        "opens the read stack, with the PMOS read access lengthened to weaken the pull of the bit line on S0, "
+        "and then every other symmetric choice of the stack gates",
         [("N2 on S1, N7 on S0", REGATE, {}),
          ("and access_p L 0.30 um", REGATE, {"access_p": (None, 0.30)}),
          ("and access_p L 0.50 um", REGATE, {"access_p": (None, 0.50)})]),
@@ -60,6 +63,168 @@ ATTEMPTS = {
          ("and access_p 0.80/0.13, read_partner 0.80, internal_pullup L 0.50 um", {**DECOUPLE, **REGATE},
           {"access_p": (0.80, 0.13), "read_partner": (0.80, None), "internal_pullup": (None, 0.50)})]),
 }
+
+# every symmetric choice of the stack gates that keeps each path on in its own state and off in the other:
+# Q's pull-up N5 and P5, S1's pull-down P7 and N7, and their mirrors N3, P4, P3 and N2
+STACK = {"N5": "XN5 Q {} nb VSS", "P5": "XP5 nb {} VDD VDD", "P7": "XP7 S1 {} nc VDD", "N7": "XN7 nc {} VSS VSS",
+         "N3": "XN3 QB {} na VSS", "P4": "XP4 na {} VDD VDD", "P3": "XP3 S0 {} nd VDD", "N2": "XN2 nd {} VSS VSS"}
+STACK_MIRROR = {"N5": "N3", "P5": "P4", "P7": "P3", "N7": "N2"}
+NODE_MIRROR = {"Q": "QB", "QB": "Q", "S1": "S0", "S0": "S1"}
+STACK_CHOICES = {"N5": ("S1", "Q"), "P5": ("QB", "S0"), "P7": ("Q", "S1"), "N7": ("QB", "S0")}
+COMMITTED_GATES = {"N5": "S1", "P5": "QB", "P7": "Q", "N7": "QB"}
+
+
+# where the read access of the gate search connects
+GATE_PLACEMENTS = {"on_s": {}, "decoupled": DECOUPLE}
+
+
+def gate_assignments():
+    """Every gate choice of the left half's stack devices, mirrored to the right half, as line edits."""
+    committed = {**COMMITTED_GATES, **{STACK_MIRROR[name]: NODE_MIRROR[gate] for name, gate in COMMITTED_GATES.items()}}
+    found = []
+    for choice in itertools.product(*STACK_CHOICES.values()):
+        gates = dict(zip(STACK_CHOICES, choice))
+        gates.update({STACK_MIRROR[name]: NODE_MIRROR[gate] for name, gate in list(gates.items())})
+        edits = {STACK[name].format(committed[name]): STACK[name].format(gates[name])
+                 for name in STACK if gates[name] != committed[name]}
+        found.append((gates, edits))
+    return found
+
+
+# random sizings of the two decoupled cells that hold every read strike at the committed sizing: group
+# widths on the 5 nm grid, lengths from a short list with the shortest twice as likely
+SIZED_FAMILIES = {"N2 on S1, N7 on S0": ({**DECOUPLE, **REGATE}, 21),
+                  "N2 on S1, N7 on S0, P5 on S0, P4 on S1": ({**DECOUPLE, **REGATE,
+                                                             "XP5 nb QB VDD VDD": "XP5 nb S0 VDD VDD",
+                                                             "XP4 na Q VDD VDD": "XP4 na S1 VDD VDD"}, 22)}
+SIZED_COUNT = 200
+WIDTHS_UM = (0.15, 1.2)
+LENGTHS_UM = (0.13, 0.13, 0.2, 0.3, 0.5)
+SIZED_CORNERS = {"wwtv": ("ss_m55", "fs_m55"), "seu_read": ("tt_27", "ff_125", "ss_m55", "sf_m55")}
+LEAST_WWTV_MV = 250.0
+
+
+def draw_sizes(rng):
+    sizes = {}
+    for group in GROUPS:
+        width = round(round(rng.uniform(*WIDTHS_UM) / 0.005) * 0.005, 3)
+        length = 0.13 if group == "access_n" else rng.choice(LENGTHS_UM)
+        sizes[group] = (width, length)
+    return sizes
+
+
+def random_sizings(jobs, count=SIZED_COUNT):
+    """WWTV and read-strike upsets of each family's random sizings, with the sizes drawn."""
+    base = NETLIST.read_text()
+    limits = ngspice.load_corners(LIMITS)
+    work, keys, drawn = [], [], {}
+    for index, (family, (connections, seed)) in enumerate(SIZED_FAMILIES.items()):
+        rng = random.Random(seed)
+        for sample in range(count):
+            sizes = draw_sizes(rng)
+            drawn[(family, sample)] = sizes
+            netlist = RUNS / f"sized{index}" / f"sample{sample:03d}.spice"
+            netlist.parent.mkdir(parents=True, exist_ok=True)
+            netlist.write_text(variant(base, connections, sizes, wired=True))
+            for bench, corners in SIZED_CORNERS.items():
+                for corner in corners:
+                    folder = RUNS / f"sized{index}" / f"{bench}_{sample:03d}_{corner}"
+                    if folder.exists():
+                        shutil.rmtree(folder)
+                    work.append((ngspice.compose(ROOT / "benches" / f"{bench}.sp", [netlist], limits[corner]), folder))
+                    keys.append((family, sample, bench))
+    found = {}
+    for (family, sample, bench), (_, folder), result in zip(keys, work, ngspice.run_many(work, jobs)):
+        entry = found.setdefault((family, sample), {"wwtv": [], "seu_read": []})
+        if bench == "wwtv":
+            trip = write_trip(folder) if not isinstance(result, Exception) else "failed run"
+            entry["wwtv"].append(float(trip.split()[0]) if trip.endswith(" mV") else None)
+        else:
+            judged = upsets(folder) if not isinstance(result, Exception) else "failed run"
+            entry["seu_read"].append(None if isinstance(judged, str) else len(judged))
+    return found, drawn
+
+
+def nearest_rows(found, drawn, jobs):
+    """RSNM, hold power and after-access upsets at tt_27 of each family's nearest writing sizing, added to found."""
+    base = NETLIST.read_text()
+    corner = ngspice.load_corners(LIMITS)["tt_27"]
+    work, keys = [], []
+    for index, (family, (connections, _)) in enumerate(SIZED_FAMILIES.items()):
+        writing = [sample for sample in range(SIZED_COUNT)
+                   if all(trip is not None and trip >= LEAST_WWTV_MV for trip in found[(family, sample)]["wwtv"])]
+        if not writing:
+            continue
+        sample = min(writing, key=lambda item: (max(c if c is not None else 8 for c in found[(family, item)]["seu_read"]),
+                                                item))
+        netlist = RUNS / f"sized{index}" / f"sample{sample:03d}.spice"
+        for bench in ("rsnm", "hold", "seu_access"):
+            folder = RUNS / f"sized{index}" / f"{bench}_{sample:03d}_tt_27"
+            if folder.exists():
+                shutil.rmtree(folder)
+            work.append((ngspice.compose(ROOT / "benches" / f"{bench}.sp", [netlist], corner), folder))
+            keys.append((family, sample, bench))
+    for (family, sample, bench), (_, folder), result in zip(keys, work, ngspice.run_many(work, jobs)):
+        shown = found[(family, sample)].setdefault("tt_27", {})
+        try:
+            if isinstance(result, Exception):
+                raise result
+            if bench == "rsnm":
+                shown["RSNM"] = f"{post.rsnm(folder)['rsnm_mv']:.1f} mV"
+            elif bench == "hold":
+                shown["hold power"] = f"{result['hold_power_nw']:.3f} nW"
+            else:
+                shown["after-access upsets"] = f"{post.seu_access(folder)['upsets']:.0f} of 24"
+        except (ngspice.SpiceError, MeasureError, KeyError, ValueError) as error:
+            shown[{"rsnm": "RSNM", "hold": "hold power", "seu_access": "after-access upsets"}[bench]] = \
+                f"failed run ({str(error).splitlines()[0][-120:]})"
+    return found
+
+
+def sized_summary(found, drawn):
+    """For each family: samples, those that hold every strike, those that write, and the nearest miss."""
+    lines = ["## Random sizings of the decoupled cell", "",
+             f"{SIZED_COUNT} sizings of each decoupled cell that held every read strike at the committed sizing, "
+             f"drawn with a fixed seed: every group width from {WIDTHS_UM[0]} to {WIDTHS_UM[1]} um on the 5 nm "
+             f"grid, and every length but access_n's from {', '.join(f'{value:g}' for value in sorted(set(LENGTHS_UM)))} "
+             "um, 0.13 um twice as likely. Each sizing is wired and run at "
+             f"{' and '.join(SIZED_CORNERS['wwtv'])} for WWTV and at {', '.join(SIZED_CORNERS['seu_read'])} for "
+             "the read strikes. A failed run or a write that never completes counts as missing the row.", "",
+             "| cell | seed | sizings | no upset at any corner | of those, best least WWTV | WWTV at least "
+             f"{LEAST_WWTV_MV:g} mV at both corners | of those, least upsets at one corner | both |",
+             "|---|---|---|---|---|---|---|---|"]
+    nearest = []
+    for family, (_, seed) in SIZED_FAMILIES.items():
+        samples = [(sample, found[(family, sample)]) for sample in range(SIZED_COUNT)]
+        holding = [(sample, entry) for sample, entry in samples
+                   if all(count == 0 for count in entry["seu_read"])]
+        writing = [(sample, entry) for sample, entry in samples
+                   if all(trip is not None and trip >= LEAST_WWTV_MV for trip in entry["wwtv"])]
+        both = [sample for sample, entry in holding if sample in dict(writing)]
+        best_trip = max((min(trip if trip is not None else 0.0 for trip in entry["wwtv"]) for _, entry in holding),
+                        default=None)
+        least_upsets = min((max(count if count is not None else 8 for count in entry["seu_read"])
+                            for _, entry in writing), default=None)
+        lines.append(f"| {family} | {seed} | {SIZED_COUNT} | {len(holding)} | "
+                     f"{'' if best_trip is None else f'{best_trip:.1f} mV'} | {len(writing)} | "
+                     f"{'' if least_upsets is None else least_upsets} | {len(both)} |")
+        if writing:
+            sample, entry = min(writing, key=lambda item: (max(c if c is not None else 8 for c in item[1]["seu_read"]),
+                                                           item[0]))
+            nearest.append((family, sample, entry))
+    lines.append("")
+    for family, sample, entry in nearest:
+        others = entry.get("tt_27", {})
+        sizes = ", ".join(f"{group} {width:g}/{length:g}" for group, (width, length) in drawn[(family, sample)].items())
+        trips = ", ".join(f"{corner} {trip:.1f} mV" for corner, trip in zip(SIZED_CORNERS["wwtv"], entry["wwtv"]))
+        counts = ", ".join(f"{corner} {'failed run' if count is None else count}"
+                           for corner, count in zip(SIZED_CORNERS["seu_read"], entry["seu_read"]))
+        rest = ", ".join(f"{name} {value}" for name, value in others.items())
+        lines.append(f"The nearest writing sizing of the cell with {family} is sample {sample} ({sizes} um): "
+                     f"WWTV {trips}, upsets {counts}" + (f", and at tt_27 {rest}." if rest else "."))
+        lines.append("")
+    return lines
+
 
 OP_DECK = """* read level of S0 and read current of a stored 1, 0.4 ns into a read from hold
 xc bl blb wl 0 vdd 0 rhsp16t
@@ -140,12 +305,25 @@ def run_attempts(corners, jobs):
                         if folder.exists():
                             shutil.rmtree(folder)
                         work.append(((number, index, wired, bench, corner), decks[bench], netlist, folder))
+    for placement, access in GATE_PLACEMENTS.items():
+        for index, (_, edits) in enumerate(gate_assignments(), 1):
+            for wired in (False, True):
+                netlist = RUNS / f"gates_{placement}{index:02d}{'_wired' if wired else ''}.spice"
+                netlist.write_text(variant(base, {**access, **edits}, {}, wired))
+                benches = ["seu_read"] + (["wwtv"] if placement == "decoupled" and wired else [])
+                for bench in benches:
+                    for corner in corners:
+                        folder = RUNS / netlist.stem / bench / corner
+                        if folder.exists():
+                            shutil.rmtree(folder)
+                        work.append((("gates", placement, index, wired, bench, corner), decks[bench], netlist,
+                                     folder))
     limits = ngspice.load_corners(LIMITS)
     results = ngspice.run_many([(ngspice.compose(deck, [netlist], limits[corner]), folder)
-                                for (_, _, _, _, corner), deck, netlist, folder in work], jobs)
+                                for (*_, corner), deck, netlist, folder in work], jobs)
     found = {}
     for (key, _, _, folder), result in zip(work, results):
-        bench = key[3]
+        bench = key[-2]
         if isinstance(result, Exception):
             found[key] = f"failed run: {str(result).splitlines()[0][-160:]}"
         elif bench == "seu_read":
@@ -153,7 +331,7 @@ def run_attempts(corners, jobs):
         elif bench == "wwtv":
             found[key] = write_trip(folder)
         else:
-            found[key] = (result["s0_read"], result["read_current"]) if result["q_read"] > 0.5 * limits[key[4]]["vdd"] \
+            found[key] = (result["s0_read"], result["read_current"]) if result["q_read"] > 0.5 * limits[key[-1]]["vdd"] \
                 else "the operating point holds no stored 1"
     return found
 
@@ -164,7 +342,53 @@ def shown(result):
     return f"{len(result)}: {', '.join(result)}" if result else "0"
 
 
-def record(number, found, corners, commit, day):
+def spread(results):
+    """Upsets of one netlist over the corners, as the least and most, with any failed runs counted."""
+    failed = [result for result in results if isinstance(result, str)]
+    counts = sorted(len(result) for result in results if not isinstance(result, str))
+    parts = []
+    if counts:
+        parts.append(str(counts[0]) if counts[0] == counts[-1] else f"{counts[0]} to {counts[-1]}")
+    if failed:
+        reason = failed[0].removeprefix("failed run: ")
+        parts.append(f"failed run at {len(failed)} of {len(results)} corners ({reason})")
+    return ", ".join(parts)
+
+
+def gate_table(found, corners, placement):
+    decoupled = placement == "decoupled"
+    where = "on nd and nc, as in this attempt's variants" if decoupled else "on S0 and S1"
+    header = ["N5", "P5", "P7", "N7", "upsets, bare", "upsets, wired"] + (["WWTV, wired"] if decoupled else [])
+    lines = ["## Every gate assignment of the stack devices", "",
+             "Each stack device of the left half takes either gate that keeps its path on in the stored value "
+             "that needs it and off in the other, and the right half mirrors it (N3, P4, P3 and N2 take the "
+             "mirror of N5, P5, P7 and N7). That gives 16 cells at the committed sizing, with the read access "
+             f"{where}. Each cell gives the least and most upsets of 8 over the nine corners"
+             + (", and the least and most WWTV." if decoupled else "."), "",
+             "| " + " | ".join(header) + " |", "|---" * len(header) + "|"]
+    for index, (gates, edits) in enumerate(gate_assignments(), 1):
+        label = [gates[name] for name in ("N5", "P5", "P7", "N7")]
+        if not edits:
+            label[-1] += " (committed)"
+        cells = [spread([found[("gates", placement, index, wired, "seu_read", corner)] for corner in corners])
+                 for wired in (False, True)]
+        if decoupled:
+            cells.append(trip_spread([found[("gates", placement, index, True, "wwtv", corner)] for corner in corners]))
+        lines.append("| " + " | ".join(label + cells) + " |")
+    return lines + [""]
+
+
+def trip_spread(results):
+    """WWTV of one netlist over the corners, as the least and most, with the corners that wrote nothing."""
+    values = sorted(float(result.split()[0]) for result in results if result.endswith(" mV"))
+    others = [result for result in results if not result.endswith(" mV")]
+    parts = [f"{values[0]:.1f} to {values[-1]:.1f} mV"] if values else []
+    if others:
+        parts.append(f"{others[0]} at {len(others)} of {len(results)} corners")
+    return ", ".join(parts)
+
+
+def record(number, found, corners, commit, day, sized=None):
     summary, variants = ATTEMPTS[number]
     lines = [f"# Attempt {number} at seu_read", "", f"{STAMP}. Run at commit {commit} on {day}.", "",
              f"Change: {summary}.", "",
@@ -189,6 +413,12 @@ def record(number, found, corners, commit, day):
                 row += [found[(number, index, True, "wwtv", corner)]]
             lines.append("| " + " | ".join(row) + " |")
         lines.append("")
+    if number == 1:
+        lines += gate_table(found, corners, "on_s")
+    if number == 3:
+        lines += gate_table(found, corners, "decoupled")
+        if sized is not None:
+            lines += sized_summary(*sized)
     if number == 3:
         lines += ["WWTV is VDD minus WWL where the later pair crosses while WWL rises over 20 ns. 0.0 mV means that "
                   "the write completed only after WWL had reached VDD, and not written that it never completed in "
@@ -322,8 +552,10 @@ def main(argv=None):
     OUT.mkdir(parents=True, exist_ok=True)
 
     found = run_attempts(CORNERS, args.jobs)
+    sized = random_sizings(args.jobs)
+    nearest_rows(*sized, args.jobs)
     for number in ATTEMPTS:
-        (OUT / f"attempt_{number}.md").write_text(record(number, found, CORNERS, commit, day))
+        (OUT / f"attempt_{number}.md").write_text(record(number, found, CORNERS, commit, day, sized))
         print(f"seu_read_attempts: wrote {OUT / f'attempt_{number}.md'}")
     if not args.skip_charge:
         netlist = extracted()

@@ -450,3 +450,88 @@ def test_read_attempts_write_trip_tells_no_write_from_a_failed_run(tmp_path, mon
     assert attempts.write_trip(tmp_path) == "203.3 mV"
     monkeypatch.undo()
     assert attempts.write_trip(tmp_path).startswith("failed run: ")
+
+
+def test_read_attempts_gate_assignments_are_mirrored_and_hold_the_committed_one():
+    attempts = study("seu_read_attempts")
+    found = attempts.gate_assignments()
+    assert len(found) == 16
+    assert sum(1 for _, edits in found if not edits) == 1
+    for gates, edits in found:
+        for left, right in attempts.STACK_MIRROR.items():
+            assert gates[right] == attempts.NODE_MIRROR[gates[left]]
+        for old, new in edits.items():
+            assert old.split()[0] == new.split()[0] and old != new
+    regated = next(edits for gates, edits in found if gates["N7"] == "S0" and gates["P5"] == "QB"
+                   and gates["N5"] == "S1" and gates["P7"] == "Q")
+    assert regated == attempts.REGATE
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_read_attempts_spread_takes_least_and_most_in_both_orders(reverse):
+    attempts = study("seu_read_attempts")
+    results = [["q_fall"], ["q_fall", "q_mid", "qb_fall"], []]
+    assert attempts.spread(results[::-1] if reverse else results) == "0 to 3"
+    assert attempts.spread([["q_fall"], ["qb_mid"]]) == "1"
+
+
+def test_read_attempts_spread_counts_failed_runs_with_their_reason():
+    attempts = study("seu_read_attempts")
+    failed = "failed run: the read of a stored 1 draws only 0.002 uA from its bit line"
+    assert attempts.spread([failed, failed]) == \
+        "failed run at 2 of 2 corners (the read of a stored 1 draws only 0.002 uA from its bit line)"
+    assert attempts.spread([["q_fall"], failed]).startswith("1, failed run at 1 of 2 corners")
+
+
+def test_read_attempts_draw_sizes_on_the_grid_and_from_the_seed():
+    attempts = study("seu_read_attempts")
+    import random
+    first = [attempts.draw_sizes(random.Random(21)) for _ in range(2)]
+    assert first[0] == first[1]
+    for sizes in (attempts.draw_sizes(random.Random(seed)) for seed in range(20)):
+        assert set(sizes) == set(attempts.GROUPS)
+        for group, (width, length) in sizes.items():
+            assert attempts.WIDTHS_UM[0] - 0.0025 <= width <= attempts.WIDTHS_UM[1] + 0.0025
+            assert abs(width / 0.005 - round(width / 0.005)) < 1e-6
+            assert length in attempts.LENGTHS_UM and (group != "access_n" or length == 0.13)
+
+
+def sized_found(attempts, entries):
+    """A random-sizing result of both families from {sample: (wwtv list, upsets list)}, others missing the row."""
+    found, drawn = {}, {}
+    for family in attempts.SIZED_FAMILIES:
+        for sample in range(attempts.SIZED_COUNT):
+            trips, counts = entries.get(sample, ([None, None], [None] * 4))
+            found[(family, sample)] = {"wwtv": list(trips), "seu_read": list(counts)}
+            drawn[(family, sample)] = {"access_p": (0.5, 0.13)}
+    return found, drawn
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_read_attempts_sized_summary_counts_and_picks_the_nearest_miss(reverse):
+    attempts = study("seu_read_attempts")
+    entries = {3: ([260.0, 251.0], [0, 2, 0, 0]), 7: ([300.0, 249.9], [0, 0, 0, 0]),
+               9: ([310.0, 270.0], [0, 1, 0, 0]), 11: ([120.0, 0.0], [0, 0, 0, 0])}
+    if reverse:
+        entries = dict(reversed(list(entries.items())))
+    lines = attempts.sized_summary(*sized_found(attempts, entries))
+    row = next(line for line in lines if line.startswith("| N2 on S1, N7 on S0 |"))
+    # samples 7 and 11 hold every strike, 7 with the better least WWTV; 3 and 9 write, 9 with fewer upsets
+    assert [cell.strip() for cell in row.strip("|").split("|")][3:8] == ["2", "249.9 mV", "2", "1", "0"]
+    assert any("sample 9 " in line and "upsets tt_27 0, ff_125 1" in line for line in lines)
+
+
+def test_read_attempts_sized_summary_counts_a_failed_run_as_a_miss():
+    attempts = study("seu_read_attempts")
+    entries = {4: ([300.0, 300.0], [0, None, 0, 0]), 5: ([None, 300.0], [0, 0, 0, 0])}
+    lines = attempts.sized_summary(*sized_found(attempts, entries))
+    row = next(line for line in lines if line.startswith("| N2 on S1, N7 on S0 |"))
+    assert [cell.strip() for cell in row.strip("|").split("|")][3:8] == ["1", "0.0 mV", "1", "8", "0"]
+
+
+def test_read_attempts_trip_spread_tells_written_from_unwritten():
+    attempts = study("seu_read_attempts")
+    assert attempts.trip_spread(["300.0 mV", "250.5 mV"]) == "250.5 to 300.0 mV"
+    assert attempts.trip_spread(["250.5 mV", "not written", "300.0 mV"]) == \
+        "250.5 to 300.0 mV, not written at 1 of 3 corners"
+    assert attempts.trip_spread(["not written"]) == "not written at 1 of 1 corners"

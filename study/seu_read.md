@@ -65,30 +65,44 @@ corners, once on the bare netlist and once with 3 fF added from S0 and from S1 t
 stands in for the Metal2 wiring that the extracted cell puts on those nodes. The records name
 the commit they ran at.
 
-1. **N2 and N7 gated by S1 and S0** (record "Attempt 1 at seu_read"). S1 is high for a stored 1
-   and carries PMOS diffusion only, so no strike can pull it down, and a strike on Q then no
-   longer opens the read stack. The PMOS read access was also lengthened to 0.30 um and 0.50 um
-   to weaken the pull of BLB on S0. Every variant upsets 4 of 8 cases at every corner, bare and
-   wired. S0 still sits at 0.752 V to 1.005 V 0.4 ns into a read, because the PMOS pull-down
-   cannot hold it lower against any read current that reads the cell (15.7 uA to 27.3 uA at 0.50 um).
+1. **The gates of the stack devices** (record "Attempt 1 at seu_read"). N2 and N7 were first
+   gated by S1 and S0. S1 is high for a stored 1 and carries PMOS diffusion only, so no strike
+   can pull it down, and a strike on Q then no longer opens the read stack. The PMOS read access
+   was also lengthened to 0.30 um and 0.50 um to weaken the pull of BLB on S0. Every variant
+   upsets 4 of 8 cases at every corner, bare and wired. S0 still sits at 0.752 V to 1.005 V
+   0.4 ns into a read, because the PMOS pull-down cannot hold it lower against any read current
+   that reads the cell (15.7 uA to 27.3 uA at 0.50 um). Then every symmetric choice of the stack
+   gates was run: N5 on S1 or Q, P5 on QB or S0, P7 on Q or S1 and N7 on QB or S0, mirrored in
+   the other half, 16 cells in all. Each either upsets 4 or more cases at every corner where it
+   can be judged, or does not hold or read a stored 1 at some corner.
 2. **The storage loop resized** (record "Attempt 2 at seu_read"): the pull-downs N6 and N4
    narrower and longer and the pull-up stack stronger, so that Q restores against N6 while QB
    is limited to S0 minus a threshold, with the committed gating and with attempt 1's. Every
    variant upsets 4 of 8 cases at every corner.
 3. **A read decoupled from the S nodes** (record "Attempt 3 at seu_read"): P8 and P1 connect the
-   bit lines to nc and nd, the middle nodes of the read stacks, with N2 and N7 gated by S1 and
-   S0, so that neither a read nor a strike reaches S0 or S1 from a bit line. Every variant holds
-   all 8 cases at every corner. The cell can then no longer be written: the S pair is written
-   only through two PMOS devices in series, against the internal pull-up. In the first variant
-   no write completes at six corners, and over all three variants WWTV reaches at most 203.3 mV
-   (ff_125) against 250 mV, with 0.0 mV or no write at all at most corners.
+   bit lines to nc and nd, the middle nodes of the read stacks, so that a read no longer reaches
+   S0 or S1. With N2 and N7 gated by S1 and S0, every variant holds all 8 cases at every corner,
+   but the cell can no longer be written. The S pair is then written only through two PMOS
+   devices in series, and the regated N2 and N7 hold the S pair as a latch. In the first variant
+   no write completes at six corners, and over the three variants WWTV reaches at most 203.3 mV
+   (ff_125) against 250 mV. Of the 16 gate choices with the decoupled read, only the two with N7
+   on S0 and P7 on Q hold every strike at the committed sizing, and neither writes at six
+   corners. 200 random sizings of each of those two cells, drawn with fixed seeds, give the
+   trade-off directly. Of the first cell's sizings, 136 hold every strike and none of them
+   writes with WWTV above 0 mV at ss_m55 and fs_m55, while the 2 that write with WWTV of
+   250 mV or more at both corners upset 4 cases. Of the second cell's sizings (P5 and P4 also
+   gated by S0 and S1), 185 hold every strike and the best of them reaches 8.6 mV, while the one
+   that writes upsets 2 cases at ff_125, and at tt_27 has an RSNM of 80.8 mV, 2.073 nW of hold
+   power and 4 after-access upsets (record "Attempt 3 at seu_read", section "Random sizings of
+   the decoupled cell").
 
 ## Conclusion
 
 Within the structure that the requirements name, the S nodes reach the bit lines only through
 the PMOS read access on WL. The write needs that path to pull S0 up and S1 down, and the read
 opens the same path, so S0 is high in every read and QB is held low only by Q. Attempts 1 and 2
-leave that path and keep every upset. Attempt 3 removes it and loses the write. The row is
+leave that path and keep every upset, whatever the gates of the stack devices. Attempt 3 removes
+it, and then a sizing either holds the strikes or writes, never both. The row is
 therefore recorded as out of reach, with its three attempt records named in the row's
 `out_of_reach`, and it stays in `signoff/pending` with its figure. A mend would need a change
 that the requirements do not allow here, such as a write path to the S nodes on a word line of
@@ -97,6 +111,6 @@ its own, and is not taken.
 ## Runs
 
 - The three attempt records and the critical charge record: `study/seu_read_attempts.py --jobs 8`
-  at commit 54e47b9 on 2026-12-25, about 70 s of wall time on 8 cores.
+  at the commit that each record names, on 2026-12-25, about 12 minutes of wall time on 8 cores.
 - The row's figure at the nine corners: `signoff run signoff/rhsp16t.toml` at commit 54e47b9
   (report of 2026-12-25 18:03 UTC), the run that also gives the cell's datasheet.
