@@ -97,9 +97,9 @@ minutes of margin under that.
 
 The machine's speed varies by up to 1.7 times between runs, so the budget is held as a ratio
 against commit e7e41ff, run on the same machine in the same session. The step times below come from
-a clean clone of commit 08f898a with an empty HOME, pinned to 2 cores with `taskset -c 0,1`, run on
+a clean clone of commit c637517 with an empty HOME, pinned to 2 cores with `taskset -c 0,1`, run on
 2026-12-25 beside the same run of e7e41ff on cores 2 and 3, with nothing else running on the
-machine. It took 0.546 of the time of e7e41ff (985 s against 1804 s), within the 0.55 that leaves
+machine. It took 0.535 of the time of e7e41ff (997 s against 1863 s), within the 0.55 that leaves
 room for the tiled array. The study `study/ci_times.md` gives both tables and the changes behind
 them.
 
@@ -109,12 +109,12 @@ them.
 | packages (`iverilog`, already installed) | 1 s |
 | install | 21 s |
 | build (netlists, layouts, LEF abstracts) | 1 s |
-| search short form, one generation of four, strike benches on extracted netlists | 79 s |
-| model check and unit tests on two workers, with one short column read on the extracted array at tt_27 | 117 s |
-| rhsp16t sign-off (DRC, LVS, RC, 9 corners at 1.2 V, the supply rows at 1.08 V and 1.32 V, WAT, the after-access strikes, two 40-sample runs, LEF, 2 faults) | 271 s |
+| search short form, one generation of four, strike benches on extracted netlists | 78 s |
+| model check and unit tests on two workers, with one short column read on the extracted array at tt_27 | 126 s |
+| rhsp16t sign-off (DRC, LVS, RC, 9 corners at 1.2 V, the supply rows at 1.08 V and 1.32 V, WAT, the after-access strikes, the strikes during a read, two 40-sample runs, LEF, 2 faults) | 294 s |
 | sense_amp sign-off (9 corners, 40 samples with bisection, LEF, 1 fault) | 86 s |
-| sram8x8 sign-off (DRC, LVS, C extraction, LEF, 5 pattern and 5 short column read corners on the extracted array in 340 s, then the fault on the layout and on the model in 67 s) | 408 s |
+| sram8x8 sign-off (DRC, LVS, C extraction, LEF, 5 pattern and 5 short column read corners on the extracted array, then the fault on the layout and on the model) | 388 s |
 | datasheets (`make check-datasheets`) | 1 s |
-| total | 985 s (16.4 min) |
+| total | 997 s (16.6 min) |
 
 A block that adds CI time is costed against this table as a share of the e7e41ff run.

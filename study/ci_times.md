@@ -75,6 +75,35 @@ clones side by side has moved the ratios by several hundredths, and part of the 
 is that and not the array. On the slower day the CI of 08f898a would take about 0.546 x 3466 s =
 1892 s (31.5 min), which leaves about 18.5 minutes under the plan's 50 for the tiled array's 18.
 
+## After the strike-during-read bench
+
+The cell's sign-off gained the strike-during-read bench, nine runs of 8 cases on the extracted cell.
+Its nine runs took 17.9 s of CPU time on the extracted cell (2.7 s at most a run), against 149.8 s for
+the after-access bench in the same measurement, so on 2 cores it adds about 9 s, or 0.005 of the
+e7e41ff run. The CI of commit c637517 was measured against e7e41ff on 2026-12-25. Both clean clones
+ran with `HOME=$(mktemp -d) bash .ci/run` from 19:40:58 UTC, commit c637517 with `taskset -c 0,1`
+until 19:57:35 and e7e41ff with `taskset -c 2,3` until 20:12:01, with nothing else running on the
+8-core machine. The e7e41ff clone was placed as described above. Both passed.
+
+| step | e7e41ff | c637517 | ratio |
+|---|---|---|---|
+| tools | 0 s | 0 s | |
+| packages (`iverilog`, already installed) | 1 s | 1 s | |
+| install | 21 s | 21 s | |
+| build (netlists, layouts, LEF abstracts) | 1 s | 1 s | |
+| search short form | 283 s | 78 s | 0.28 |
+| model check and unit tests on two workers | 178 s | 126 s | 0.71 |
+| rhsp16t sign-off | 477 s | 294 s | 0.62 |
+| sense_amp sign-off | 90 s | 86 s | 0.96 |
+| sram8x8 sign-off | 812 s | 388 s | 0.48 |
+| datasheets (`make check-datasheets`) | 0 s | 1 s | |
+| total | 1863 s (31.1 min) | 997 s (16.6 min) | 0.535 |
+
+The ratio is lower than the 0.546 of commit 08f898a although the cell's sign-off gained a bench,
+because e7e41ff ran slower in this session, mostly in its short form (283 s against 262 s in the
+run of 08f898a). The cell's sign-off rose from 271 s to 294 s, of which the new bench accounts for
+about 9 s, so the ratio moves by about 0.01 from one side-by-side run to the next.
+
 ## Strike and read-access benches
 
 Three decks of the bitcell carried most of its sign-off time and most of the search's short form:
