@@ -76,8 +76,11 @@ def seed(cell, stored):
 
 
 def strike(name, cell, node, delay, charge):
-    """Two EXP sources whose difference carries charge fC, out of an NMOS node or into a PMOS node."""
-    time = strike_time(delay)
+    return strike_at(name, cell, node, strike_time(delay), charge)
+
+
+def strike_at(name, cell, node, time, charge):
+    """Two EXP sources at time (ns) whose difference carries charge fC, out of an NMOS node or into a PMOS node."""
     amplitude = f"{{{charge:.6g}*per_fc}}"
     fast, slow = (f"{cell}.{node} 0", f"0 {cell}.{node}") if node in ("q", "qb") else \
         (f"0 {cell}.{node}", f"{cell}.{node} 0")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from make_seu_access import pulse, seed  # noqa: E402
+from make_seu_access import pulse, seed, strike_at  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "seu_read.sp"
@@ -47,16 +47,6 @@ PLOTTED = "q_mid"
 
 def end_time(when):
     return STRIKES[when] + RECOVERY
-
-
-def strike(name, cell, node, when, charge):
-    """Two EXP sources whose difference carries charge fC, out of an NMOS node or into a PMOS node."""
-    time = STRIKES[when]
-    amplitude = f"{{{charge:.6g}*per_fc}}"
-    fast, slow = (f"{cell}.{node} 0", f"0 {cell}.{node}") if node in ("q", "qb") else \
-        (f"0 {cell}.{node}", f"{cell}.{node} 0")
-    return [f"ifast_{name} {fast} exp(0 {amplitude} {time:.3f}n 50p 1 1)",
-            f"islow_{name} {slow} exp(0 {amplitude} {time:.3f}n 200p 1 1)"]
 
 
 def breakpoints():
@@ -100,7 +90,7 @@ def deck(charges=None, only=None, fine=False, limit=COARSE_STEP):
               "* delay is held at 1 s, because EXP otherwise starts it one step after the rise",
               ".param per_fc={1e-15/150e-12}"]
     for name, node, stored, when in kept:
-        lines += strike(name, f"x{name}", node, when, charges.get(name, CHARGE_FC))
+        lines += strike_at(name, f"x{name}", node, STRIKES[when], charges.get(name, CHARGE_FC))
     lines.append("")
 
     # start states

@@ -66,6 +66,15 @@ def read_figures(path):
     return figures
 
 
+def asked_charge(name, figures):
+    """The charge (fC) asked of a case's strike, refused when the pulse did not deliver it."""
+    asked = figures[f"{name}_charge_fc"]
+    delivered = figures[f"{name}_delivered_c"] * 1e15
+    if asked < 0 or abs(delivered - asked) > CHARGE_TOLERANCE * asked + 0.01:
+        raise MeasureError(f"{name}: the strike delivered {delivered:.3f} fC, asked {asked:.3f} fC")
+    return asked
+
+
 def judge(figures, expected=CASES):
     """Judge every expected case, refusing a run that cannot stand for it."""
     if "supply" not in figures:
@@ -105,11 +114,7 @@ def judge(figures, expected=CASES):
             if sign * level < START_MARGIN * vdd:
                 raise MeasureError(f"{name}: cell does not hold {stored} before the strike ({pair} at {level:.3f} V)")
 
-        # the pulse must deliver the asked charge
-        asked = figures[f"{name}_charge_fc"]
-        delivered = figures[f"{name}_delivered_c"] * 1e15
-        if asked < 0 or abs(delivered - asked) > CHARGE_TOLERANCE * asked + 0.01:
-            raise MeasureError(f"{name}: the strike delivered {delivered:.3f} fC, asked {asked:.3f} fC")
+        asked = asked_charge(name, figures)
 
         # an upset is a wrong sign of either pair 20 ns on, counted once a case
         upset = any(sign * figures[f"{name}_{pair}_end"] < 0 for pair in PAIRS)

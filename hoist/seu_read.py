@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from hoist.measures import MeasureError
-from hoist.seu_access import CHARGE_TOLERANCE, START_MARGIN, read_figures
+from hoist.seu_access import START_MARGIN, asked_charge, read_figures
 
 # the deck's own list of cases: the struck node of each stored value, and when it is struck
 NODES = {"q": 1, "s0": 1, "qb": 0, "s1": 0}
@@ -68,11 +68,7 @@ def judge(figures, expected=CASES):
             if sign * level <= 0:
                 raise MeasureError(f"{name}: the S pair has the wrong sign {moment} the strike (spair at {level:.3f} V)")
 
-        # the pulse must deliver the asked charge
-        asked = figures[f"{name}_charge_fc"]
-        delivered = figures[f"{name}_delivered_c"] * 1e15
-        if asked < 0 or abs(delivered - asked) > CHARGE_TOLERANCE * asked + 0.01:
-            raise MeasureError(f"{name}: the strike delivered {delivered:.3f} fC, asked {asked:.3f} fC")
+        asked = asked_charge(name, figures)
 
         # an upset is a wrong sign of either pair 20 ns on, counted once a case
         upset = any(sign * figures[f"{name}_{pair}_end"] < 0 for pair in PAIRS)

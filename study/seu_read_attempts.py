@@ -145,18 +145,30 @@ def random_sizings(jobs, count=SIZED_COUNT):
     return found, drawn
 
 
+def writes(entry):
+    return all(trip is not None and trip >= LEAST_WWTV_MV for trip in entry["wwtv"])
+
+
+def most_upsets(entry):
+    """The most upsets of one sizing over its strike corners, a failed run counting as all 8."""
+    return max(count if count is not None else 8 for count in entry["seu_read"])
+
+
+def nearest_writing(found, family):
+    """The writing sizing of a family with the fewest upsets, the lower sample on a tie, or None."""
+    writing = [sample for sample in range(SIZED_COUNT) if writes(found[(family, sample)])]
+    return min(writing, key=lambda sample: (most_upsets(found[(family, sample)]), sample), default=None)
+
+
 def nearest_rows(found, drawn, jobs):
     """RSNM, hold power and after-access upsets at tt_27 of each family's nearest writing sizing, added to found."""
     base = NETLIST.read_text()
     corner = ngspice.load_corners(LIMITS)["tt_27"]
     work, keys = [], []
     for index, (family, (connections, _)) in enumerate(SIZED_FAMILIES.items()):
-        writing = [sample for sample in range(SIZED_COUNT)
-                   if all(trip is not None and trip >= LEAST_WWTV_MV for trip in found[(family, sample)]["wwtv"])]
-        if not writing:
+        sample = nearest_writing(found, family)
+        if sample is None:
             continue
-        sample = min(writing, key=lambda item: (max(c if c is not None else 8 for c in found[(family, item)]["seu_read"]),
-                                                item))
         netlist = RUNS / f"sized{index}" / f"sample{sample:03d}.spice"
         for bench in ("rsnm", "hold", "seu_access"):
             folder = RUNS / f"sized{index}" / f"{bench}_{sample:03d}_tt_27"
@@ -198,20 +210,17 @@ def sized_summary(found, drawn):
         samples = [(sample, found[(family, sample)]) for sample in range(SIZED_COUNT)]
         holding = [(sample, entry) for sample, entry in samples
                    if all(count == 0 for count in entry["seu_read"])]
-        writing = [(sample, entry) for sample, entry in samples
-                   if all(trip is not None and trip >= LEAST_WWTV_MV for trip in entry["wwtv"])]
+        writing = [(sample, entry) for sample, entry in samples if writes(entry)]
         both = [sample for sample, entry in holding if sample in dict(writing)]
         best_trip = max((min(trip if trip is not None else 0.0 for trip in entry["wwtv"]) for _, entry in holding),
                         default=None)
-        least_upsets = min((max(count if count is not None else 8 for count in entry["seu_read"])
-                            for _, entry in writing), default=None)
+        least_upsets = min((most_upsets(entry) for _, entry in writing), default=None)
         lines.append(f"| {family} | {seed} | {SIZED_COUNT} | {len(holding)} | "
                      f"{'' if best_trip is None else f'{best_trip:.1f} mV'} | {len(writing)} | "
                      f"{'' if least_upsets is None else least_upsets} | {len(both)} |")
-        if writing:
-            sample, entry = min(writing, key=lambda item: (max(c if c is not None else 8 for c in item[1]["seu_read"]),
-                                                           item[0]))
-            nearest.append((family, sample, entry))
+        sample = nearest_writing(found, family)
+        if sample is not None:
+            nearest.append((family, sample, found[(family, sample)]))
     lines.append("")
     for family, sample, entry in nearest:
         others = entry.get("tt_27", {})

@@ -535,3 +535,35 @@ def test_read_attempts_trip_spread_tells_written_from_unwritten():
     assert attempts.trip_spread(["250.5 mV", "not written", "300.0 mV"]) == \
         "250.5 to 300.0 mV, not written at 1 of 3 corners"
     assert attempts.trip_spread(["not written"]) == "not written at 1 of 1 corners"
+
+
+def test_read_attempts_nearest_writing_takes_fewest_upsets_in_both_orders():
+    attempts = study("seu_read_attempts")
+    family = next(iter(attempts.SIZED_FAMILIES))
+    for reverse in (False, True):
+        entries = {3: ([260.0, 251.0], [0, 2, 0, 0]), 9: ([310.0, 270.0], [0, 1, 0, 0]),
+                   12: ([310.0, 270.0], [0, 1, 0, None])}
+        if reverse:
+            entries = dict(reversed(list(entries.items())))
+        found, _ = sized_found(attempts, entries)
+        assert attempts.nearest_writing(found, family) == 9
+    found, _ = sized_found(attempts, {5: ([249.9, 300.0], [0, 0, 0, 0])})
+    assert attempts.nearest_writing(found, family) is None
+
+
+def test_read_attempts_s0_read_level_against_an_operating_point(tmp_path):
+    # the study's transient read level of S0 on the schematic at tt_27, against a DC operating point
+    attempts = study("seu_read_attempts")
+    from hoist import ngspice
+    netlist = ROOT / "build" / "netlist" / "rhsp16t.spice"
+    corner = ngspice.load_corners(ROOT / "signoff" / "rhsp16t.limits.toml")["tt_27"]
+    (tmp_path / "tran.sp").write_text(attempts.OP_DECK)
+    levels = ngspice.run(ngspice.compose(tmp_path / "tran.sp", [netlist], corner), tmp_path / "tran")
+    (tmp_path / "op.sp").write_text("\n".join([
+        "* read bias operating point", "xc bl blb 0 0 vdd 0 rhsp16t", "vdd vdd 0 {vdd}", "vbl bl 0 {vdd}",
+        "vblb blb 0 {vdd}", ".nodeset v(xc.q)={0.8*vdd} v(xc.qb)=0 v(xc.s1)={vdd} v(xc.s0)={0.2*vdd}",
+        ".control", "op", 'echo "s0_op = $&v(xc.s0)"', 'echo "current_op = $&i(vblb)"', ".endc", ".end", ""]))
+    point = ngspice.run(ngspice.compose(tmp_path / "op.sp", [netlist], corner), tmp_path / "op")
+    assert levels["q_read"] > 0.9 and 0.5 < point["s0_op"] < 1.2
+    assert levels["s0_read"] == pytest.approx(point["s0_op"], abs=0.005)
+    assert levels["read_current"] == pytest.approx(-point["current_op"], rel=0.02)

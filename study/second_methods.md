@@ -47,6 +47,7 @@ The strike-during-read bench (`tests/test_seu_read.py`, run of 2026-12-25) and i
 |---|---|---|---|
 | read current of the unstruck read, at 1.42 ns | DC operating point of the same read bias on the schematic at tt_27 | 2 % | 43.92 against 43.90 uA |
 | upsets and pair levels at the forced steps | the same two cases at tt_27 with every step at 10 ps | the same upsets, 5 mV | q_mid upset and s0_fall held in both |
+| S0 of a stored 1 0.4 ns into a read, in the study | DC operating point of the same read bias on the schematic at tt_27 | 5 mV | 0.9860 against 0.9861 V |
 | least upsetting charge of q_mid at tt_27, bisected | a sweep at fixed charges with every step at 10 ps | within the 0.5 fC bracket | holds at 11.5 fC and upsets at 12 fC, against 11.7 to 12.1 fC |
 
 ## Read bench with both stored values
