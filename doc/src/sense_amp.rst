@@ -117,8 +117,14 @@ Specification
 
 The offset is found on each mismatch sample by bisecting a split stepped from -200 mV to 200 mV,
 and the row holds the mean plus and minus 3 sigma of 40 samples. The resolve bench applies a
-50 mV split of either sign with 5 fF on each output, and its delay runs from SAE at VDD/2 to the
-falling output at VDD/2, the slower of the two decisions.
+50 mV split of either sign with 5 fF on each output and holds SAE high for 1.45 ns for each
+decision. Its delay runs from SAE at VDD/2 to the falling output at VDD/2, the slower of the two
+decisions. The array holds SAE high for only 0.85 ns. Within that time a 50 mV split still
+decides with the right sign, but it does not reach full swing at ss_125 at 1.08 V and 1.2 V or at
+fs_125 at 1.08 V (study "Supply crossings of the sense amplifier", scratch run at 823b948). The
+array therefore relies on its larger split at sense enable, which is at least 76.8 mV, on the
+short column read at ss_m55 and 1.08 V (study "Supply crossings of the 8x8 array", run at
+03f7ece).
 
 .. datasheet:: binding
 

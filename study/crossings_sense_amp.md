@@ -94,7 +94,8 @@ of CPU time on four cores of an 8-core machine, while the array's runs used the 
 ## Findings
 
 The amplifier resolves a 50 mV split of either sign to the right output at every corner, both
-supply ends and every passive crossing, so sa_resolve is met everywhere.
+supply ends and every passive crossing, so sa_resolve is met everywhere with SAE high for
+1.45 ns.
 
 The offset misses its 50 mV bound at ff_125 and 1.32 V, where the 3 sigma band reaches 53.5 mV
 (sigma 17.45 mV). The sigma grows with the supply and the temperature at ff_125 (14.59 mV at
@@ -115,8 +116,27 @@ The delay runs from SAE at VDD/2 to the falling output at VDD/2. It does not sho
 high output takes to come back above 0.9 VDD after the common discharge at the start of
 evaluation, which sets how long SAE must stay high. In the array that settling took up to 730 ps
 at 1.08 V, more than the 0.55 ns of sense enable that the pattern had, and the array's timing was
-taken again from it (`study/crossings_sram8x8.md`). The resolve bench holds SAE high for 1.45 ns,
-so its own decisions are not cut short.
+taken again from it (`study/crossings_sram8x8.md`). The resolve bench's longer sense enable does
+not cut its own decisions short.
+
+The array holds SAE high for 0.85 ns, and within that time a 50 mV split does not always reach
+full swing. A scratch run of 2026-12-25 shows this. It took the resolve deck of the sign-off run at
+823b948 on the extracted amplifier and changed only the SAE source to
+`pwl(0 0 0.975n 0 1.025n {vdd} 1.825n {vdd} 1.875n 0 3.475n 0 3.525n {vdd} 4.325n {vdd} 4.375n 0)`,
+so that SAE is above VDD/2 for 0.85 ns in each decision. It ran at the nine corners and at 1.08 V,
+1.2 V and 1.32 V, and each run was judged by the measure of `hoist.post resolve`. Its delays equal
+those of the table above and, at 1.2 V, those of the sign-off run. Every decision had the right
+sign, and the lower output ended at most 0.036 VDD, but the higher output stayed below 0.9 VDD at
+three points:
+
+| corner | supply (V) | higher output at the end of SAE, positive split (VDD) | higher output at the end of SAE, negative split (VDD) |
+|---|---|---|---|
+| ss_125 | 1.08 | 0.784 | 0.802 |
+| ss_125 | 1.2 | 0.880 | 0.890 |
+| fs_125 | 1.08 | 0.850 | 0.862 |
+
+The array reads right because it gives the amplifier a larger split at sense enable. Its least
+split there is 76.8 mV, on the short column read at ss_m55 and 1.08 V (`study/crossings_sram8x8.md`).
 
 ## Cost
 
