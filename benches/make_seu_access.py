@@ -173,19 +173,12 @@ def deck(charges=None, only=None, fine=False, limit=COARSE_STEP):
         lines += [f"wrdata seu_access.dat v(wl{access}) v(wwl{access}) {nodes}", ""]
 
     # measures of each case, written to the figures file rather than the log
-    for index, name in enumerate(case[0] for case in kept):
-        redirect = ">" if index == 0 else ">>"
-        lines.append(f'echo "{name}_charge_fc = {charges.get(name, CHARGE_FC):.6g}" {redirect} seu_access.txt')
-    lines.append(f"meas tran supply find v(vdd) at={BEFORE:.3f}n >> seu_access.txt")
+    lines += charge_lines([case[0] for case in kept], charges, "seu_access.txt")
     for name, node, stored, access, delay in kept:
         cell = f"x{name}"
         weak = WEAK[stored]
         lines.append(f"* {name}")
-        for pair, (plus, minus) in (("qpair", ("q", "qb")), ("spair", ("s1", "s0"))):
-            lines.append(f"let pair = v({cell}.{plus}) - v({cell}.{minus})")
-            for when, time in (("before", BEFORE), ("start", strike_time(delay) - LOOK_AHEAD),
-                               ("end", end_time(delay))):
-                lines.append(f"meas tran {name}_{pair}_{when} find pair at={time:.3f}n >> seu_access.txt")
+        lines += pair_lines(name, (BEFORE, strike_time(delay) - LOOK_AHEAD, end_time(delay)), "seu_access.txt")
         lines.append(f"let away = abs(v({cell}.{weak}) - v(xhold{stored}.{weak}))")
         lines.append(f"meas tran {name}_disturb max away from={ACCESS_START:.3f}n to={ACCESS_END:.3f}n >> seu_access.txt")
         lines.append(f"let delivered = integ(@ifast_{name}[current] - @islow_{name}[current])")
@@ -194,18 +187,43 @@ def deck(charges=None, only=None, fine=False, limit=COARSE_STEP):
     return "\n".join(lines) + "\n"
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="write the after-access strike deck")
+def charge_lines(names, charges, figures):
+    """The asked charge of every case and the supply, the first lines of the figures file."""
+    lines = []
+    for index, name in enumerate(names):
+        redirect = ">" if index == 0 else ">>"
+        lines.append(f'echo "{name}_charge_fc = {charges.get(name, CHARGE_FC):.6g}" {redirect} {figures}')
+    lines.append(f"meas tran supply find v(vdd) at={BEFORE:.3f}n >> {figures}")
+    return lines
+
+
+def pair_lines(name, times, figures):
+    """Both pairs of a struck cell in hold, just before its strike and 20 ns on."""
+    lines = []
+    for pair, (plus, minus) in (("qpair", ("q", "qb")), ("spair", ("s1", "s0"))):
+        lines.append(f"let pair = v(x{name}.{plus}) - v(x{name}.{minus})")
+        for when, time in zip(("before", "start", "end"), times):
+            lines.append(f"meas tran {name}_{pair}_{when} find pair at={time:.3f}n >> {figures}")
+    return lines
+
+
+def write_deck(tool, description, writer, cases, out, argv):
+    """The command line of a strike deck writer."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--charge", type=float, default=None, help="charge of every strike in fC (default 100)")
-    parser.add_argument("--out", type=Path, default=DECK)
+    parser.add_argument("--out", type=Path, default=out)
     args = parser.parse_args(argv)
     if args.charge is not None and not 0 <= args.charge <= 10000:
-        print(f"make_seu_access: charge {args.charge} fC is outside 0 to 10000 fC", file=sys.stderr)
+        print(f"{tool}: charge {args.charge} fC is outside 0 to 10000 fC", file=sys.stderr)
         return 2
-    charges = {name: args.charge for name in CASES} if args.charge is not None else None
-    args.out.write_text(deck(charges))
-    print(f"make_seu_access: wrote {args.out} with {len(CASES)} cases")
+    charges = {name: args.charge for name in cases} if args.charge is not None else None
+    args.out.write_text(writer(charges))
+    print(f"{tool}: wrote {args.out} with {len(cases)} cases")
     return 0
+
+
+def main(argv=None):
+    return write_deck("make_seu_access", "write the after-access strike deck", deck, CASES, DECK, argv)
 
 
 if __name__ == "__main__":

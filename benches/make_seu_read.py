@@ -1,13 +1,12 @@
 """Strike-during-read deck"""
 
-import argparse
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from make_seu_access import pulse, seed, strike_at  # noqa: E402
+from make_seu_access import charge_lines, pair_lines, pulse, seed, strike_at, write_deck  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "seu_read.sp"
@@ -118,20 +117,13 @@ def deck(charges=None, only=None, fine=False, limit=COARSE_STEP):
         lines += [f"wrdata seu_read.dat v(wl) {nodes}", ""]
 
     # measures, written to the figures file rather than the log
-    for index, (name, *_) in enumerate(kept):
-        redirect = ">" if index == 0 else ">>"
-        lines.append(f'echo "{name}_charge_fc = {charges.get(name, CHARGE_FC):.6g}" {redirect} seu_read.txt')
-    lines.append(f"meas tran supply find v(vdd) at={BEFORE:.3f}n >> seu_read.txt")
+    lines += charge_lines([case[0] for case in kept], charges, "seu_read.txt")
     for stored, line in DISCHARGED.items():
         lines.append(f"let drawn = -i(v{line}_r{stored})")
         lines.append(f"meas tran read{stored}_current find drawn at={READ_END - LOOK_AHEAD:.3f}n >> seu_read.txt")
     for name, node, stored, when in kept:
-        cell = f"x{name}"
         lines.append(f"* {name}")
-        for pair, (plus, minus) in (("qpair", ("q", "qb")), ("spair", ("s1", "s0"))):
-            lines.append(f"let pair = v({cell}.{plus}) - v({cell}.{minus})")
-            for moment, time in (("before", BEFORE), ("start", STRIKES[when] - LOOK_AHEAD), ("end", end_time(when))):
-                lines.append(f"meas tran {name}_{pair}_{moment} find pair at={time:.3f}n >> seu_read.txt")
+        lines += pair_lines(name, (BEFORE, STRIKES[when] - LOOK_AHEAD, end_time(when)), "seu_read.txt")
         lines.append(f"let delivered = integ(@ifast_{name}[current] - @islow_{name}[current])")
         lines.append(f"meas tran {name}_delivered_c find delivered at={end_time(when):.3f}n >> seu_read.txt")
     lines += [".endc", "", ".end"]
@@ -139,17 +131,7 @@ def deck(charges=None, only=None, fine=False, limit=COARSE_STEP):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write the strike-during-read deck")
-    parser.add_argument("--charge", type=float, default=None, help="charge of every strike in fC (default 100)")
-    parser.add_argument("--out", type=Path, default=DECK)
-    args = parser.parse_args(argv)
-    if args.charge is not None and not 0 <= args.charge <= 10000:
-        print(f"make_seu_read: charge {args.charge} fC is outside 0 to 10000 fC", file=sys.stderr)
-        return 2
-    charges = {name: args.charge for name in CASES} if args.charge is not None else None
-    args.out.write_text(deck(charges))
-    print(f"make_seu_read: wrote {args.out} with {len(CASES)} cases")
-    return 0
+    return write_deck("make_seu_read", "write the strike-during-read deck", deck, CASES, DECK, argv)
 
 
 if __name__ == "__main__":

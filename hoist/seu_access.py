@@ -75,24 +75,38 @@ def asked_charge(name, figures):
     return asked
 
 
-def judge(figures, expected=CASES):
-    """Judge every expected case, refusing a run that cannot stand for it."""
+def supply_of(figures):
+    """The run's supply (V), refused when it is missing or no supply."""
     if "supply" not in figures:
         raise MeasureError("no supply in the figures")
     vdd = figures["supply"]
     if not 0.5 < vdd < 2.0:
         raise MeasureError(f"supply {vdd} V is not a supply")
+    return vdd
+
+
+def require(name, figures, keys):
+    missing = [key for key in keys if key not in figures]
+    if missing:
+        raise MeasureError(f"{name}: no {', '.join(missing)}")
+
+
+def upset_of(name, sign, figures):
+    """A wrong sign of either pair 20 ns on, counted once a case."""
+    return any(sign * figures[f"{name}_{pair}_end"] < 0 for pair in PAIRS)
+
+
+def judge(figures, expected=CASES):
+    """Judge every expected case, refusing a run that cannot stand for it."""
+    vdd = supply_of(figures)
     judged = []
     for name in expected:
         stored = stored_of(name)
         access = name.split("_")[1]
         delay = int(name.rsplit("_", 1)[1][:-2])
         sign = 1 if stored else -1
-        keys = [f"{name}_{pair}_{when}" for pair in PAIRS for when in TIMES] + \
-            [f"{name}_disturb", f"{name}_delivered_c", f"{name}_charge_fc"]
-        missing = [key for key in keys if key not in figures]
-        if missing:
-            raise MeasureError(f"{name}: no {', '.join(missing)}")
+        require(name, figures, [f"{name}_{pair}_{when}" for pair in PAIRS for when in TIMES] +
+                [f"{name}_disturb", f"{name}_delivered_c", f"{name}_charge_fc"])
 
         # a write must start in the opposite state, or it writes nothing
         if access == "write":
@@ -115,10 +129,7 @@ def judge(figures, expected=CASES):
                 raise MeasureError(f"{name}: cell does not hold {stored} before the strike ({pair} at {level:.3f} V)")
 
         asked = asked_charge(name, figures)
-
-        # an upset is a wrong sign of either pair 20 ns on, counted once a case
-        upset = any(sign * figures[f"{name}_{pair}_end"] < 0 for pair in PAIRS)
-        judged.append(Case(name, stored, access, delay, asked, upset))
+        judged.append(Case(name, stored, access, delay, asked, upset_of(name, sign, figures)))
     return judged
 
 
@@ -131,11 +142,14 @@ def upset_names(judged):
     return [case.name for case in judged if case.upset]
 
 
+def write_upsets(path, judged):
+    path.write_text("".join(f"{name}\n" for name in upset_names(judged)) or "none\n")
+
+
 def measure(folder, expected=CASES):
     """The figures of one run folder, and the names of the upset cases in seu_access_upsets.txt."""
     judged = judge(read_figures(Path(folder) / "seu_access.txt"), expected)
-    names = upset_names(judged)
-    (Path(folder) / "seu_access_upsets.txt").write_text("".join(f"{name}\n" for name in names) or "none\n")
+    write_upsets(Path(folder) / "seu_access_upsets.txt", judged)
     return summary(judged)
 
 

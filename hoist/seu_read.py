@@ -4,14 +4,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from hoist.measures import MeasureError
-from hoist.seu_access import START_MARGIN, asked_charge, read_figures
+from hoist.seu_access import (PAIRS, START_MARGIN, TIMES, asked_charge, read_figures, require, summary, supply_of,
+                               upset_of, write_upsets)
 
 # the deck's own list of cases: the struck node of each stored value, and when it is struck
 NODES = {"q": 1, "s0": 1, "qb": 0, "s1": 0}
 STRIKES = ("fall", "mid")
 CASES = [f"{node}_{when}" for node in NODES for when in STRIKES]
-PAIRS = ("qpair", "spair")
-TIMES = ("before", "start", "end")
 # an unstruck read must draw this much from its bit line, or the word line never opened the cell; a
 # closed cell leaks nanoamperes, and a read draws tens of microamperes
 LEAST_READ_CURRENT = 1e-6
@@ -34,11 +33,7 @@ def stored_of(name):
 
 def judge(figures, expected=CASES):
     """Judge every expected case, refusing a run that cannot stand for it."""
-    if "supply" not in figures:
-        raise MeasureError("no supply in the figures")
-    vdd = figures["supply"]
-    if not 0.5 < vdd < 2.0:
-        raise MeasureError(f"supply {vdd} V is not a supply")
+    vdd = supply_of(figures)
 
     # the unstruck read of each stored value must draw current from its bit line, or the deck read nothing
     for stored in (1, 0):
@@ -52,11 +47,8 @@ def judge(figures, expected=CASES):
     for name in expected:
         stored = stored_of(name)
         sign = 1 if stored else -1
-        keys = [f"{name}_{pair}_{when}" for pair in PAIRS for when in TIMES] + \
-            [f"{name}_delivered_c", f"{name}_charge_fc"]
-        missing = [key for key in keys if key not in figures]
-        if missing:
-            raise MeasureError(f"{name}: no {', '.join(missing)}")
+        require(name, figures, [f"{name}_{pair}_{when}" for pair in PAIRS for when in TIMES] +
+                [f"{name}_delivered_c", f"{name}_charge_fc"])
 
         # in hold and just before the strike the storage pair must hold the value and the S pair
         # must have its sign; the read itself pulls the weak S node most of the way up
@@ -69,20 +61,12 @@ def judge(figures, expected=CASES):
                 raise MeasureError(f"{name}: the S pair has the wrong sign {moment} the strike (spair at {level:.3f} V)")
 
         asked = asked_charge(name, figures)
-
-        # an upset is a wrong sign of either pair 20 ns on, counted once a case
-        upset = any(sign * figures[f"{name}_{pair}_end"] < 0 for pair in PAIRS)
-        judged.append(Case(name, stored, name.rsplit("_", 1)[1], asked, upset))
+        judged.append(Case(name, stored, name.rsplit("_", 1)[1], asked, upset_of(name, sign, figures)))
     return judged
-
-
-def summary(judged):
-    return {"upsets": float(sum(case.upset for case in judged)), "cases": float(len(judged))}
 
 
 def measure(folder, expected=CASES):
     """The figures of one run folder, and the names of the upset cases in seu_read_upsets.txt."""
     judged = judge(read_figures(Path(folder) / "seu_read.txt"), expected)
-    names = [case.name for case in judged if case.upset]
-    (Path(folder) / "seu_read_upsets.txt").write_text("".join(f"{name}\n" for name in names) or "none\n")
+    write_upsets(Path(folder) / "seu_read_upsets.txt", judged)
     return summary(judged)
