@@ -72,6 +72,14 @@ At tt_27 on the schematic netlist at the searched sizing (`sizing/sense_amp.toml
 The resolve bench takes its supply from the header. At tt_27 its delay is 179.7 ps at 1.2 V and
 220.2 ps at 1.08 V on the schematic.
 
+The output levels at the end of a shortened sense enable, which the study "Supply crossings of the
+sense amplifier" gives for SAE above VDD/2 for 0.85 ns, were compared once with ngspice `meas`
+(`find v(out) when v(sae)=0.54 fall=1`, and the same for OUTB and the second decision) on the same
+scratch run, ss_125 at 1.08 V, on the extracted amplifier of the sign-off run at 823b948, on
+2026-12-25. The higher output was 0.784 against 0.783 VDD for the positive split and 0.802 against
+0.802 VDD for the negative split. The measure reads the last 2 ps sample with SAE above VDD/2, so
+it may read up to one sample early. This comparison is not a unit test.
+
 ## Array
 
 The split at sense enable and the delay from RSEL to a 50 mV split are checked on the short column
